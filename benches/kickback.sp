@@ -1,0 +1,23 @@
+* Pepper-trip kickback at the mux output
+.include sg13g2_stdcell.spice
+.include $ROOT/spice/droop_monitor.spice
+.include $ROOT/benches/fixture.inc
+
+.param code=15 channel=0
+.param tper={1/fclk}
+
+* Rail 1 mV above the threshold keeps every decision close, so the latch regenerates slowly.
+vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
+vrail railsrc0 0 {0.651+0.01*code}
+vidle1 railsrc1 0 0.9
+vidle2 railsrc2 0 0.9
+vidle3 railsrc3 0 0.9
+
+.control
+save v(xdut.sense) v(railsrc0) v(xdut.ref) v(clk)
+tran 10p 60n
+set wr_singlescale
+set wr_vecnames
+wrdata kickback.txt v(xdut.sense) v(railsrc0) v(xdut.ref) v(clk)
+.endc
+.end

@@ -1,0 +1,116 @@
+* Pepper-trip trip point against the programmed threshold
+.include sg13g2_stdcell.spice
+.include $ROOT/spice/droop_monitor.spice
+.include $ROOT/benches/fixture.inc
+
+.param code=15 channel=0
+.param tper={1/fclk}
+.param tstart={4*tper}
+
+* rail level before tstart, ramp end points and length, set between runs
+.param vpre={0.67+0.01*code} vbegin={0.67+0.01*code} vend={0.63+0.01*code} tramp={40*tper}
+
+vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
+
+* rail0 carries the ramp, the other rails sit healthy
+vramp railsrc0 0 pwl(0 {vpre} {tstart} {vpre} {tstart+100p} {vbegin} {tstart+tper} {vbegin}
++ {tstart+tper+tramp} {vend})
+vidle1 railsrc1 0 0.9
+vidle2 railsrc2 0 0.9
+vidle3 railsrc3 0 0.9
+
+.control
+save v(trip) v(railsrc0) v(xdut.ref) v(probe_tper) v(probe_vth) v(probe_vdd)
+
+* The trip point is the rail at the start of the first evaluation that
+* decided the other way, and ref is read at that instant too. Each tran
+* makes a new plot, so figures carried between runs are kept as variables.
+
+* falling, coarse ramp at 1 mV a cycle
+tran 20p 230n
+let tper = v(probe_tper)[0]
+let half = v(probe_vdd)[0]/2
+let tfrom = 5*tper
+let vth = v(probe_vth)[0]
+set tper = $&tper
+set half = $&half
+set tfrom = $&tfrom
+set vth = $&vth
+meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
+let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
+meas tran vcoarse find v(railsrc0) at=$&tedge
+let vbegin = vcoarse + 2m
+let vend = vcoarse - 2m
+let tramp = 20*$tper
+alterparam vpre = $&vbegin
+alterparam vbegin = $&vbegin
+alterparam vend = $&vend
+alterparam tramp = $&tramp
+reset
+
+* falling, fine ramp at 0.2 mV a cycle
+tran 20p 130n
+meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
+let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
+meas tran vfall find v(railsrc0) at=$&tedge
+meas tran reffall find v(xdut.ref) at=$&tedge
+let trip_error_mv = (vfall - $vth)*1000
+let ref_error_mv = (reffall - $vth)*1000
+echo "trip_error_mv = $&trip_error_mv"
+echo "ref_error_mv = $&ref_error_mv"
+set vfall = $&vfall
+let vbegin = $vth - 20m
+let vend = $vth + 20m
+let tramp = 40*$tper
+alterparam vpre = $&vbegin
+alterparam vbegin = $&vbegin
+alterparam vend = $&vend
+alterparam tramp = $&tramp
+reset
+
+* rising, coarse ramp
+tran 20p 230n
+meas tran ttrip when v(trip)=$half fall=1 from=$tfrom
+let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
+meas tran vcoarse find v(railsrc0) at=$&tedge
+let vbegin = vcoarse - 2m
+let vend = vcoarse + 2m
+let tramp = 20*$tper
+alterparam vpre = $&vbegin
+alterparam vbegin = $&vbegin
+alterparam vend = $&vend
+alterparam tramp = $&tramp
+reset
+
+* rising, fine ramp
+tran 20p 130n
+meas tran ttrip when v(trip)=$half fall=1 from=$tfrom
+let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
+meas tran vrise find v(railsrc0) at=$&tedge
+meas tran refrise find v(xdut.ref) at=$&tedge
+let trip_error_mv = (vrise - $vth)*1000
+let ref_error_mv = (refrise - $vth)*1000
+echo "trip_error_mv = $&trip_error_mv"
+echo "ref_error_mv = $&ref_error_mv"
+
+* falling fine ramp straight after a fast fall from 1.1 V
+* The input pair's charge lands on the hold cap here, which slow ramps never show.
+let vbegin = $vfall + 3m
+let vend = $vfall - 3m
+let tramp = 30*$tper
+alterparam vpre = 1.1
+alterparam vbegin = $&vbegin
+alterparam vend = $&vend
+alterparam tramp = $&tramp
+reset
+tran 20p 180n
+meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
+let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
+meas tran vafter find v(railsrc0) at=$&tedge
+meas tran refafter find v(xdut.ref) at=$&tedge
+let trip_error_mv = (vafter - $vth)*1000
+let ref_error_mv = (refafter - $vth)*1000
+echo "trip_error_mv = $&trip_error_mv"
+echo "ref_error_mv = $&ref_error_mv"
+.endc
+.end

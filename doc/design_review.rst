@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases by hand from the kit's
+process numbers and model files (NMOS mismatch coefficient 3.9 mV um, Miller
+capacitance 0.36 fF/um, threshold about 0.50 V for short and 0.20 V for long
+devices); nothing was simulated in the review itself. A second reading of the
+plan added cases S1 to S4. The table keeps each failing case, the fix taken
+into the design and the bench or run that now covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - A dynamic PA1 with a 4 um2 pair falls into deep triode in every
+       evaluation and moves 10 to 30 fC of gate charge an edge, which kicks a
+       1 kOhm sense node by 30 to 130 mV.
+     - PA1 is continuously biased from ibias, its loads never switch, and its
+       pair keeps one operating point in both phases.
+     - kickback bench at codes 0, 15 and 31 at every corner, which also prints
+       the PA1 common-source and drain swings between phases.
+   * - R2
+     - serious
+     - The same charge on the hold cap shifts ref at the decision by 3 to
+       10 mV, and unequal source impedances on the two inputs turn the
+       common-mode kick into 5 to 7 mV of early trip.
+     - R1 removes the charge. A replica of the sense path (1 kOhm rppd and an
+       always-on mux channel) sits between the hold cap and inn.
+     - trip bench at codes 0, 15 and 31 at every corner, printing ref at the
+       decision instant (ref_error_mv); monitor bench with a clock stop and
+       restart. The run with the source at 0.5 and 2 kOhm is not made yet.
+   * - R3
+     - serious
+     - A PMOS diode for the ACR mirror in series with the PA2 input stacks two
+       gate-source drops, so at slow and cold PA2 either tops out below the
+       latch threshold or never conducts.
+     - ACR current comes from PMOS copies that share gate and source with the
+       PA2 inputs, and PA2 uses longer PMOS.
+     - operating point at slow with the PA1 outputs forced low (figures in the
+       design notes); latency bench at slow.
+   * - R4
+     - serious
+     - At slow and cold a short NMOS switch never conducts between 0.65 and
+       0.96 V, so the mux reaches 3 kOhm or more; a 14 um PMOS makes the off
+       channels leak 1.3 mV of error at fast and hot.
+     - Mux and tree are sized from one table of on-resistance at slow against
+       leakage at fast and hot, with T-switch channels.
+     - mux bench sweep from 0.5 to 1.1 V at every corner; offchannel bench
+       with the off rails at vss and at vdd at the fast corner.
+   * - R5
+     - serious
+     - A 128-cycle mask after a channel change blinds the monitor for 640 ns,
+       and moving sel on the edge that drops en can turn two channels on.
+     - A channel change takes en low, moves sel on the next edge and raises en
+       on the third; the long mask is for code changes only.
+     - not covered yet, because the control logic is not built.
+   * - R6
+     - serious
+     - Whole-monitor decks of about 600 cycles take about 10 minutes each per
+       corner and push CI far past its 30-minute aim.
+     - Each deck runs one code or one channel from its own operating point,
+       with coarse then fine ramps.
+     - deck times at one corner are recorded in the design notes.
+   * - R7
+     - minor
+     - With 1 um tree switches the reference path at slow code 0 is about
+       180 kOhm and 14 mV of a code step is left when the mask lifts.
+     - Tree switches at or under 11 kOhm each at slow code 0.
+     - ladder step from code 31 to 0 at slow (figures in the design notes).
+       The mask itself belongs to the logic, which is not built yet.
+   * - R8
+     - minor
+     - The window used 7 mV of systematic error while the systematic budget
+       summed to 7.5 mV.
+     - The window takes its systematic term from the systematic row.
+     - not covered yet, because the model is not built.

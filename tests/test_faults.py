@@ -1,0 +1,151 @@
+import numpy as np
+import pytest
+
+from measure import faults
+
+PERIOD = 5e-9
+VDD = 1.2
+THRESHOLD = 0.8
+
+
+def clock_wave(time):
+    # high (reset) in the first half of each period, falling edges at 2.5 ns + n 5 ns
+    phase = np.mod(time, PERIOD)
+    return np.where(phase < PERIOD / 2, VDD, 0.0)
+
+
+def trip_from_decisions(time, decisions, delay=1e-9):
+    """Trip goes to decisions[n] at delay after the falling edge of cycle n."""
+    trip = np.zeros_like(time)
+    for n, below in enumerate(decisions):
+        start = PERIOD / 2 + n * PERIOD + delay
+        trip[time >= start] = VDD if below else 0.0
+    return trip
+
+
+def rail_steps(time, levels):
+    """Rail changes to levels[n] at the rising edge of cycle n (n 5 ns)."""
+    rail = np.full_like(time, levels[0])
+    for n, level in enumerate(levels):
+        rail[time >= n * PERIOD] = level
+    return rail
+
+
+@pytest.fixture
+def time():
+    return np.arange(0, 40 * PERIOD, 10e-12)
+
+
+def test_correct_monitor_has_no_fault(time):
+    levels = [0.85] * 10 + [0.78] * 10 + [0.85] * 20
+    below = [level < THRESHOLD for level in levels]
+    count, judged, _ = faults.judge(time, rail_steps(time, levels), clock_wave(time),
+                                    trip_from_decisions(time, below), THRESHOLD, VDD)
+    assert count == 0
+    assert judged == 39
+
+
+def test_missed_droop_cycles_are_counted(time):
+    levels = [0.85] * 10 + [0.78] * 10 + [0.85] * 20
+    below = [level < THRESHOLD for level in levels]
+    below[10] = False
+    below[11] = False
+    count, _, _ = faults.judge(time, rail_steps(time, levels), clock_wave(time),
+                               trip_from_decisions(time, below), THRESHOLD, VDD)
+    assert count == 2
+
+
+def test_inverted_trip_faults_every_judged_decision(time):
+    levels = [0.85] * 10 + [0.78] * 10 + [0.85] * 20
+    above = [level >= THRESHOLD for level in levels]
+    count, judged, _ = faults.judge(time, rail_steps(time, levels), clock_wave(time),
+                                    trip_from_decisions(time, above), THRESHOLD, VDD)
+    assert count == judged == 39
+
+
+def test_capture_is_on_the_rising_edge(time):
+    # The output settles 2 ns into evaluation: a falling-edge capture would read the last cycle.
+    levels = [0.78, 0.85] * 20
+    below = [level < THRESHOLD for level in levels]
+    count, _, _ = faults.judge(time, rail_steps(time, levels), clock_wave(time),
+                               trip_from_decisions(time, below, delay=2e-9), THRESHOLD, VDD)
+    assert count == 0
+    late = trip_from_decisions(time, below, delay=2.6e-9)
+    count, judged, _ = faults.judge(time, rail_steps(time, levels), clock_wave(time),
+                                    late, THRESHOLD, VDD)
+    assert count == judged
+
+
+def test_rail_near_threshold_is_not_judged(time):
+    levels = [0.805, 0.795] * 20
+    count, judged, _ = faults.judge(time, rail_steps(time, levels), clock_wave(time),
+                                    np.zeros_like(time), THRESHOLD, VDD)
+    assert (count, judged) == (0, 0)
+    levels = [0.815, 0.785] * 20
+    count, judged, _ = faults.judge(time, rail_steps(time, levels), clock_wave(time),
+                                    np.zeros_like(time), THRESHOLD, VDD)
+    assert judged == 39
+    assert count == 19
+
+
+def test_lookback_before_evaluation(time):
+    # A droop that starts 0.3 ns before the evaluation is not judged; one 0.7 ns before is.
+    for lead, judged_below in ((0.3e-9, False), (0.7e-9, True)):
+        edge = PERIOD / 2 + 10 * PERIOD
+        rail = np.where((time >= edge - lead) & (time < edge + 1e-9), 0.78, 0.85)
+        trip = np.zeros_like(time)
+        count, _, details = faults.judge(time, rail, clock_wave(time), trip, THRESHOLD, VDD)
+        assert (count == 1) == judged_below
+        if judged_below:
+            assert details[0][2] is True
+            assert details[0][0] == pytest.approx(edge, abs=20e-12)
+
+
+def test_metastable_output_is_a_fault(time):
+    levels = [0.85] * 40
+    trip = np.full_like(time, VDD / 2)
+    count, judged, _ = faults.judge(time, rail_steps(time, levels), clock_wave(time),
+                                    trip, THRESHOLD, VDD)
+    assert count == judged == 39
+
+
+def write_table(path, time, columns):
+    names = ["time"] + list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(time, *columns.values()):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_command_line(tmp_path, time, capsys):
+    levels = [0.85] * 10 + [0.78] * 10 + [0.85] * 20
+    below = [level < THRESHOLD for level in levels]
+    table = tmp_path / "monitor.txt"
+    write_table(table, time[::10], {
+        "v(stim)": rail_steps(time, levels)[::10],
+        "v(clk)": clock_wave(time)[::10],
+        "v(trip)": trip_from_decisions(time, below)[::10],
+        "v(probe_vth)": np.full(time[::10].shape, THRESHOLD),
+    })
+    args = [str(table), "--rail", "v(stim)", "--clock", "v(clk)", "--trip", "v(trip)",
+            "--threshold", "v(probe_vth)", "--vdd", "1.2", "--expect", "30"]
+    assert faults.main(args) == 0
+    out = capsys.readouterr().out
+    assert "trip_faults = 0" in out
+    assert faults.main(args[:-1] + ["50"]) == 1
+
+
+def test_bad_inputs_fail(tmp_path, capsys):
+    args = ["--rail", "v(stim)", "--clock", "v(clk)", "--trip", "v(trip)",
+            "--threshold", "0.8", "--vdd", "1.2", "--expect", "1"]
+    assert faults.main([str(tmp_path / "absent.txt")] + args) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(stim) v(clk) v(trip)\n0 0.8 x 0\n")
+    assert faults.main([str(garbled)] + args) == 1
+    short = tmp_path / "short.txt"
+    short.write_text("time v(stim) v(clk)\n0 0.8 1.2\n1e-9 0.8 0\n")
+    assert faults.main([str(short)] + args) == 1
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    assert faults.main([str(empty)] + args) == 1
+    assert "trip_faults" not in capsys.readouterr().out
