@@ -15,7 +15,7 @@ vidle3 railsrc3 0 0.9
 
 .control
 save v(xdut.sense) v(railsrc0) v(xdut.ref) v(clk)
-tran 10p 60n
+tran 20p 60n
 set wr_singlescale
 set wr_vecnames
 wrdata kickback.txt v(xdut.sense) v(railsrc0) v(xdut.ref) v(clk)

@@ -8,7 +8,7 @@
 .param tstart={4*tper}
 
 * ramp end points and the square wave, set between runs
-.param vhigh={0.67+0.01*code} vlow={0.63+0.01*code} tramp={40*tper} overdrive=0
+.param vhigh={0.67+0.01*code} vlow={0.63+0.01*code} tramp={20*tper} overdrive=0
 
 vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
 
@@ -24,8 +24,8 @@ save v(clk) v(trip) v(railsrc0) v(probe_tper) v(probe_vth) v(probe_vdd)
 
 * Each tran makes a new plot, so figures carried between runs are kept as variables.
 
-* coarse ramp, 1 mV a cycle
-tran 20p 230n
+* coarse ramp, 2 mV a cycle
+tran 100p 130n
 let tper = v(probe_tper)[0]
 let half = v(probe_vdd)[0]/2
 let tfrom = 4*tper
@@ -35,16 +35,16 @@ set tfrom = $&tfrom
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vcoarse find v(railsrc0) at=$&tedge
-let vhigh = vcoarse + 2m
-let vlow = vcoarse - 2m
-let tramp = 20*$tper
+let vhigh = vcoarse + 3m
+let vlow = vcoarse - 3m
+let tramp = 24*$tper
 alterparam vhigh = $&vhigh
 alterparam vlow = $&vlow
 alterparam tramp = $&tramp
 reset
 
-* fine ramp, 0.2 mV a cycle
-tran 20p 130n
+* fine ramp, 0.25 mV a cycle
+tran 100p 150n
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vtrip find v(railsrc0) at=$&tedge
@@ -56,7 +56,7 @@ alterparam overdrive = 5m
 reset
 
 * 5 mV either side of the trip point, the decision flips every cycle
-tran 10p 75n
+tran 50p 75n
 set wr_singlescale
 set wr_vecnames
 wrdata latency.txt v(clk) v(trip)

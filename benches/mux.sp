@@ -20,7 +20,7 @@ xmux rail0 rail1 rail2 rail3 sel0 sel1 en sense vdd 0 mux4
 cw_sense sense 0 5f
 
 * Test current drawn from the mux output. Two sweeps with opposite signs cancel the
-* off channels' leakage, which reaches a few hundred nA at ff, 125 C.
+* off channels' leakage, which reaches about 0.2 uA at ff, 125 C.
 itest sense 0 dc 1u
 
 * comparator load, clocks held in reset

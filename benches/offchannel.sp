@@ -42,19 +42,21 @@ alter voff dc=0.8
 op
 let sense_even = v(sense)
 
-let shift_high_mv = (op1.sense_high - sense_even)*1e3
-let shift_low_mv = (op2.sense_low - sense_even)*1e3
+* Error against the selected rail itself, so the leakage of the off channels into
+* their grounded middle nodes counts too, not only the part that moves with the off rails.
+let shift_high_mv = (op1.sense_high - 0.8)*1e3
+let shift_low_mv = (op2.sense_low - 0.8)*1e3
+let shift_even_mv = (sense_even - 0.8)*1e3
 let offchannel_error_mv = shift_high_mv
-if abs(shift_low_mv) > abs(shift_high_mv)
+if abs(shift_low_mv) > abs(offchannel_error_mv)
   let offchannel_error_mv = shift_low_mv
+end
+if abs(shift_even_mv) > abs(offchannel_error_mv)
+  let offchannel_error_mv = shift_even_mv
 end
 echo "offchannel_high_mv = $&shift_high_mv"
 echo "offchannel_low_mv = $&shift_low_mv"
+echo "offchannel_even_mv = $&shift_even_mv"
 echo "offchannel_error_mv = $&offchannel_error_mv"
-
-* The off channels leak into the output by the same amount at any rail level, so
-* this part drops out of the error above. It is a fixed offset of the sense path.
-let leakage_drop_mv = (0.8 - sense_even)*1e3
-echo "leakage_drop_mv = $&leakage_drop_mv"
 .endc
 .end

@@ -13,7 +13,7 @@ vidle1 railsrc1 0 0.9
 vidle2 railsrc2 0 0.9
 vidle3 railsrc3 0 0.9
 
-.tran 20p {24*tper}
+.tran 50p {24*tper}
 .meas tran supply_current avg i(vsup) from={4*tper} to={24*tper}
 
 * the figure is void unless the output toggled through the window

@@ -8,7 +8,7 @@
 .param tstart={4*tper}
 
 * rail level before tstart, ramp end points and length, set between runs
-.param vpre={0.67+0.01*code} vbegin={0.67+0.01*code} vend={0.63+0.01*code} tramp={40*tper}
+.param vpre={0.67+0.01*code} vbegin={0.67+0.01*code} vend={0.63+0.01*code} tramp={20*tper}
 
 vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
 
@@ -26,8 +26,8 @@ save v(trip) v(railsrc0) v(xdut.ref) v(probe_tper) v(probe_vth) v(probe_vdd)
 * decided the other way, and ref is read at that instant too. Each tran
 * makes a new plot, so figures carried between runs are kept as variables.
 
-* falling, coarse ramp at 1 mV a cycle
-tran 20p 230n
+* falling, coarse ramp at 2 mV a cycle
+tran 100p 130n
 let tper = v(probe_tper)[0]
 let half = v(probe_vdd)[0]/2
 let tfrom = 5*tper
@@ -39,17 +39,17 @@ set vth = $&vth
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vcoarse find v(railsrc0) at=$&tedge
-let vbegin = vcoarse + 2m
-let vend = vcoarse - 2m
-let tramp = 20*$tper
+let vbegin = vcoarse + 3m
+let vend = vcoarse - 3m
+let tramp = 24*$tper
 alterparam vpre = $&vbegin
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend
 alterparam tramp = $&tramp
 reset
 
-* falling, fine ramp at 0.2 mV a cycle
-tran 20p 130n
+* falling, fine ramp at 0.25 mV a cycle
+tran 100p 150n
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vfall find v(railsrc0) at=$&tedge
@@ -61,20 +61,6 @@ echo "ref_error_mv = $&ref_error_mv"
 set vfall = $&vfall
 let vbegin = $vth - 20m
 let vend = $vth + 20m
-let tramp = 40*$tper
-alterparam vpre = $&vbegin
-alterparam vbegin = $&vbegin
-alterparam vend = $&vend
-alterparam tramp = $&tramp
-reset
-
-* rising, coarse ramp
-tran 20p 230n
-meas tran ttrip when v(trip)=$half fall=1 from=$tfrom
-let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
-meas tran vcoarse find v(railsrc0) at=$&tedge
-let vbegin = vcoarse - 2m
-let vend = vcoarse + 2m
 let tramp = 20*$tper
 alterparam vpre = $&vbegin
 alterparam vbegin = $&vbegin
@@ -82,8 +68,22 @@ alterparam vend = $&vend
 alterparam tramp = $&tramp
 reset
 
+* rising, coarse ramp
+tran 100p 130n
+meas tran ttrip when v(trip)=$half fall=1 from=$tfrom
+let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
+meas tran vcoarse find v(railsrc0) at=$&tedge
+let vbegin = vcoarse - 3m
+let vend = vcoarse + 3m
+let tramp = 24*$tper
+alterparam vpre = $&vbegin
+alterparam vbegin = $&vbegin
+alterparam vend = $&vend
+alterparam tramp = $&tramp
+reset
+
 * rising, fine ramp
-tran 20p 130n
+tran 100p 150n
 meas tran ttrip when v(trip)=$half fall=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vrise find v(railsrc0) at=$&tedge
@@ -97,13 +97,13 @@ echo "ref_error_mv = $&ref_error_mv"
 * The input pair's charge lands on the hold cap here, which slow ramps never show.
 let vbegin = $vfall + 3m
 let vend = $vfall - 3m
-let tramp = 30*$tper
+let tramp = 24*$tper
 alterparam vpre = 1.1
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend
 alterparam tramp = $&tramp
 reset
-tran 20p 180n
+tran 100p 150n
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vafter find v(railsrc0) at=$&tedge

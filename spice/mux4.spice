@@ -8,14 +8,14 @@ xsel1_n sel1b sel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as sel0
 xsel1_p sel1b sel1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ as sel0
 
 * decoder, ctlbK = nand(en, sel1 term, sel0 term), ctlK = not ctlbK
-* ctlbK drives 56 um of switch PMOS (about 0.2 pF), so its pull-up is not minimum.
-xdec0_pe ctlb0 en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ lifts 0.2 pF of PMOS gates within 0.3 ns
+* ctlbK drives 56 um of switch PMOS gates, so its pull-up is not minimum.
+xdec0_pe ctlb0 en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ ctlb0 rises 0.25 ns after en falls at slow
 xdec0_p1 ctlb0 sel1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the enable leg
 xdec0_p0 ctlb0 sel0b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the enable leg
-xdec0_ne ctlb0 en dec0_a vss sg13_lv_nmos w=2u l=0.13u ng=1 $ three in series, so three times the inverter width
+xdec0_ne ctlb0 en dec0_a vss sg13_lv_nmos w=2u l=0.13u ng=1 $ three in series, so twice the inverter's width
 xdec0_n1 dec0_a sel1b dec0_b vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as the enable leg
 xdec0_n0 dec0_b sel0b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as the enable leg
-xctl0_n ctl0 ctlb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives 10 um of switch NMOS, about 0.1 pF
+xctl0_n ctl0 ctlb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives 10 um of switch NMOS gates
 xctl0_p ctl0 ctlb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ about equal edges with the NMOS
 
 xdec1_pe ctlb1 en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ sizes as channel 0
@@ -47,12 +47,12 @@ xctl3_p ctl3 ctlb3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * channel 0
 * At ss, 1.08 V, -40 C the NMOS stops conducting above about 0.6 V, so the PMOS alone
-* carries 0.65 to 0.96 V. Lengths come from the sizing table in the datasheet.
-xtg1n0 in0 ctl0 mid0 vss sg13_lv_nmos w=8u l=0.5u ng=2 $ long for the lowest threshold, keeps 0.54 V near 4.5 kOhm; its leak goes to the shunt
+* carries 0.65 to 0.96 V. Sizes come from the switch sizing table in the datasheet.
+xtg1n0 in0 ctl0 mid0 vss sg13_lv_nmos w=8u l=0.5u ng=2 $ 0.5 um conducts best at low signal, keeps 0.54 V near 4.5 kOhm; its leakage goes to the shunt
 xtg1p0 in0 ctlb0 mid0 vdd sg13_lv_pmos w=28u l=0.2u ng=4 $ 0.2 um has the least resistance a um at 0.65 V; 28 um keeps the channel near 1.6 kOhm
-xtg2n0 mid0 ctl0 out vss sg13_lv_nmos w=2u l=0.5u ng=1 $ narrow, since off it leaks about 36 nA a um into out at ff, 125 C
+xtg2n0 mid0 ctl0 out vss sg13_lv_nmos w=2u l=0.5u ng=1 $ narrow, since when off it leaks about 36 nA a um into out at ff, 125 C
 xtg2p0 mid0 ctlb0 out vdd sg13_lv_pmos w=28u l=0.2u ng=4 $ as the first PMOS; off, its gate sits above the signal, so it hardly leaks
-xshunt0 mid0 ctlb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum length leaks least when on; holds mid0 within 2 mV when off
+xshunt0 mid0 ctlb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum length leaks least while the channel is on; holds mid0 within 2 mV when off
 
 * channel 1, sizes as channel 0
 xtg1n1 in1 ctl1 mid1 vss sg13_lv_nmos w=8u l=0.5u ng=2

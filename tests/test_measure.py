@@ -68,15 +68,19 @@ def test_crossings_interpolate_and_keep_direction():
 # latency
 
 @pytest.mark.parametrize("delays", [(0.6e-9, 0.9e-9, 0.7e-9), (0.9e-9, 0.6e-9, 0.7e-9), (0.6e-9, 0.7e-9, 0.9e-9)])
-def test_latency_picks_the_largest_in_any_order(delays):
+def test_latency_picks_the_largest_in_any_order(tmp_path, delays):
     vdd, cycles = 1.2, 4
     time = np.arange(0, cycles * PERIOD, STEP)
     edges = falling_edges(cycles)
     # the output ramp is symmetric, so its half-supply crossing is half a ramp after the toggle
     toggles = [edge + delay - EDGE / 2 for edge, delay in zip(edges[1:], delays)]
-    found = latencies(time, clock_wave(time, vdd, cycles), output_wave(time, vdd, toggles), vdd, 0)
-    assert found == pytest.approx(delays, abs=1e-13)
-    assert found.max() == pytest.approx(max(delays), abs=1e-13)
+    clock, output = clock_wave(time, vdd, cycles), output_wave(time, vdd, toggles)
+    assert latencies(time, clock, output, vdd, 0) == pytest.approx(delays, abs=1e-13)
+
+    path = write_table(tmp_path / "three.txt", ["time", "v(clk_in)", "v(trip)"], [time, clock, output])
+    worst, count = worst_latency(path, "clk_in", "trip", vdd, 0, 3)
+    assert worst == pytest.approx(max(delays), abs=1e-12)
+    assert count == 3
 
 
 def test_latency_counts_falling_clock_edges_only():
