@@ -14,10 +14,10 @@ vidle2 railsrc2 0 0.9
 vidle3 railsrc3 0 0.9
 
 .control
-save v(xdut.sense) v(railsrc0) v(xdut.ref) v(clk)
+save v(xdut.sense) v(railsrc0) v(xdut.ref) v(clk) v(xdut.xcmp.tail) v(xdut.xcmp.drain1) v(xdut.xcmp.drain2)
 tran 20p 60n
 set wr_singlescale
 set wr_vecnames
-wrdata kickback.txt v(xdut.sense) v(railsrc0) v(xdut.ref) v(clk)
+wrdata kickback.txt v(xdut.sense) v(railsrc0) v(xdut.ref) v(clk) v(xdut.xcmp.tail) v(xdut.xcmp.drain1) v(xdut.xcmp.drain2)
 .endc
 .end

@@ -3,48 +3,50 @@
 .subckt comparator inp inn clk clkb clkbnew ibias outp outn vdd vss
 
 * bias mirror
-xbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
-xtail tail ibias vss vss sg13_lv_nmos w=12u l=1u ng=3
-xsink1 level1 ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
-xsink2 level2 ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
+xbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ; mirror unit, 10 uA at 2.5 uA a square
+xtail tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=6 ; six units, 60 uA keeps PA1 fast out of overload
+xsink1 level1 ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; about 4 uA, long and large for matching
+xsink2 level2 ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; about 4 uA, long and large for matching
 
 * first preamplifier, always on
-xin1 drain1 inp tail vss sg13_lv_nmos w=5u l=1u ng=2
-xin2 drain2 inn tail vss sg13_lv_nmos w=5u l=1u ng=2
-xload1 vdd drain1 vss rppd w=0.5u l=50u
-xload2 vdd drain2 vss rppd w=0.5u l=50u
+xin1 drain1 inp tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ; 4.2 um2 for offset, short l lowers the common source
+xin2 drain2 inn tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ; 4.2 um2 for offset, short l lowers the common source
+xload1 vdd drain1 vss rppd w=0.5u l=28u ; 15 kOhm, 0.45 V drop leaves the pair saturated at 0.96 V
+xload2 vdd drain2 vss rppd w=0.5u l=28u ; 15 kOhm, 0.45 V drop leaves the pair saturated at 0.96 V
 
 * level shift into the second preamplifier
-xshift1 vdd drain1 level1 vss sg13_lv_nmos w=2u l=0.5u ng=1
-xshift2 vdd drain2 level2 vss sg13_lv_nmos w=2u l=0.5u ng=1
+* The followers drop the PA2 gates by about 0.4 V, so PA2 conducts at slow and cold while PA1 keeps its headroom.
+xshift1 vdd drain1 level1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 1 um2 for matching, small gate load on drain1
+xshift2 vdd drain2 level2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 1 um2 for matching, small gate load on drain2
 
 * second preamplifier, clocked
-xswitch2 common2 clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xpa1 charge1 level1 common2 vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xpa2 charge2 level2 common2 vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xclear1 charge1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xclear2 charge2 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xswitch2 common2 clk vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ; weak on purpose, a slow common2 edge kicks the inputs less
+xpa1 charge1 level1 common2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 ; above minimum length for a lower threshold and matching
+xpa2 charge2 level2 common2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 ; above minimum length for a lower threshold and matching
+xclear1 charge1 clk vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ; slow clear edge, 2.5 ns is ample
+xclear2 charge2 clk vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ; slow clear edge, 2.5 ns is ample
 
 * current reuse copies
-xcopy1 reuse1 level1 common2 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-xcopy2 reuse2 level2 common2 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-xreuse1 node2 clkbnew reuse1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xreuse2 node1 clkbnew reuse2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xcopy1 reuse1 level1 common2 vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ; half of xpa1
+xcopy2 reuse2 level2 common2 vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ; half of xpa2
+xreuse1 node2 clkbnew reuse1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; switch, small drop at the copy current
+xreuse2 node1 clkbnew reuse2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; switch, small drop at the copy current
 
 * regenerative latch
-xlin1 foot1 charge1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xlin2 foot2 charge2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xln1 node1 node2 foot1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xln2 node2 node1 foot2 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xlp1 node1 node2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlp2 node2 node1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xset1 node1 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xset2 node2 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* Its nodes are set high in reset and the output inverters turn them into outp and outn, so both outputs stay low until the decision.
+xlin1 foot1 charge1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; twice the latch devices, less offset behind two stages
+xlin2 foot2 charge2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; twice the latch devices, less offset behind two stages
+xln1 node1 node2 foot1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; minimum length for regeneration speed
+xln2 node2 node1 foot2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; minimum length for regeneration speed
+xlp1 node1 node2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum length for regeneration speed
+xlp2 node2 node1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum length for regeneration speed
+xset1 node1 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small, the nodes have 2.5 ns to recover
+xset2 node2 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small, the nodes have 2.5 ns to recover
 
 * output inverters
-xon1 outp node1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xop1 outp node1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xon2 outn node2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xop2 outn node2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xon1 outp node1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives one sr_latch input
+xop1 outp node1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; drives one sr_latch input
+xon2 outn node2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives one sr_latch input
+xop2 outn node2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; drives one sr_latch input
 
 .ends comparator
