@@ -12,8 +12,9 @@ vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
 
 * The rail sits at 1.0 V, then at 1.1 V, and each time falls in 100 ps to 15 mV below the
 * threshold, crossing it 0.5 ns before an evaluation starts (52.5 and 112.5 ns at the source).
+* Last it falls from 1.1 V to 20 mV below the threshold with a 1 ns edge (201 to 202 ns).
 vstim stim 0 pwl(0 1.0 51.9n 1.0 52n {vth-0.015} 72n {vth-0.015} 72.1n 1.1
-+ 111.9n 1.1 112n {vth-0.015} 132n {vth-0.015})
++ 111.9n 1.1 112n {vth-0.015} 132n {vth-0.015} 132.1n 1.1 201n 1.1 202n {vth-0.02} 222n {vth-0.02})
 
 * the other rails sit healthy
 .param pick0={channel==0 ? 1 : 0} pick1={channel==1 ? 1 : 0}
@@ -25,7 +26,7 @@ brail3 railsrc3 0 v = v(stim)*pick3 + 0.9*(1-pick3)
 
 .control
 save v(stim) v(clk) v(trip) v(probe_vth) v(xdut.sense)
-tran 50p 135n
+tran 50p 225n
 set wr_singlescale
 set wr_vecnames
 wrdata droop.txt v(stim) v(clk) v(trip) v(probe_vth) v(xdut.sense)

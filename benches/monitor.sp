@@ -15,12 +15,11 @@ vstop clk_stop 0 pwl(0 0 250.5n 0 250.6n {vdd} 300.5n {vdd} 300.6n 0)
 bclk clk_src 0 v = max(v(clk_free), v(clk_stop))
 
 * droop events on the watched rail
-* 40 ns: slow droop 30 mV deep; 130 ns: droop 20 mV deep with 1 ns edges; 175 ns: the
-* same from 1.1 V; 270 ns: droop while the clock is stopped; 330 ns: rail 15 mV either
-* side of the threshold.
+* 40 ns: slow droop 30 mV deep; 130 ns: droop 20 mV deep with 1 ns edges; 270 ns: droop
+* while the clock is stopped; 330 ns: rail 15 mV either side of the threshold. Falls from
+* far above the threshold run in the droop bench.
 vstim stim 0 pwl(0 {vth+0.05} 40n {vth+0.05} 70n {vth-0.03} 90n {vth-0.03} 110n {vth+0.05}
 + 131n {vth+0.05} 132n {vth-0.02} 160n {vth-0.02} 161n {vth+0.05}
-+ 175n {vth+0.05} 176n 1.1 201n 1.1 202n {vth-0.02} 230n {vth-0.02} 231n {vth+0.05}
 + 270n {vth+0.05} 270.1n {vth-0.03} 320n {vth-0.03} 320.1n {vth+0.05}
 + 330n {vth+0.05} 330.1n {vth+0.015} 350n {vth+0.015} 350.1n {vth-0.015} 370n {vth-0.015}
 + 370.1n {vth+0.015} 390n {vth+0.015})
