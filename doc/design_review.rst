@@ -85,3 +85,56 @@ First review
        summed to 7.5 mV.
      - The window takes its systematic term from the systematic row.
      - not covered yet, because the model is not built.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - serious
+     - At slow, threshold 0.80 V, the rail falls fast from 1.0 to 0.785 V,
+       crossing 0.5 ns before an evaluation. The sense node and the overloaded
+       PA1 need 2 to 4 ns, so that evaluation reports a healthy rail.
+     - PA1 runs 60 uA into 15 kOhm loads so it leaves overload in well under a
+       nanosecond; the mux output capacitance is kept near 155 fF. The case
+       held for the plan and still holds at the low codes.
+     - own row fast_droop_faults (droop bench, channels 0 and 3, every corner).
+       Still open and listed in signoff/pending: the first decision is missed
+       at code 0 and after a fall from 1.1 V.
+   * - S2
+     - serious
+     - At the top code PA1 may sit near triode, its gain falls and the offset
+       of the later stages grows when referred to the input; an offset taken at
+       0.8 V alone hides it from the trip window.
+     - PA1's pair is short (0.35 um) so the common source stays low and the pair
+       stays saturated at 0.96 V at slow. The offset bench takes its common
+       mode as a parameter.
+     - own row offset_sigma_ends_mv (20 samples at 0.65 and 0.96 V, typical).
+       The model's use of offset against threshold is not built yet.
+   * - S3
+     - serious
+     - A fast fall from 1.1 V turns on the inn device of PA1, which draws about
+       5 fC from ref. On a 1 pF hold cap the threshold drops about 5 mV and
+       recovers over 90 ns.
+     - The hold cap is 5 pF, so 5 fC moves ref by about 1 mV. The code-change
+       mask grows with it (1.77 us to settle within 0.5 mV at slow).
+     - trip bench, third ramp straight after a fast fall from 1.1 V, printing
+       trip_error_mv and ref_error_mv at codes 0, 15 and 31, every corner. The
+       longer mask belongs to the logic, which is not built yet.
+   * - S4
+     - serious
+     - After a channel change the first decision can come before the sense
+       node and PA1 settle, and "masks only those cycles" can be read as masking
+       captures on the three edges or decisions in the three cycles.
+     - The masked captures are those on the second, third and fourth edges,
+       plus any further cycles that sense and PA1 settling need at slow.
+     - not covered yet, because the logic is not built; listed in
+       signoff/pending.

@@ -1,0 +1,167 @@
+Design notes
+============
+
+Each design failure met on the way is kept here with its cause and fix, and
+each attempt at a missed limit with its figure. Figures name the run that made
+them. "Hand run" means a plain ngspice deck outside the sign-off tool;
+"signoff sim" means ``signoff sim signoff/pepper_trip.toml BENCH --corner C``
+on the schematic.
+
+Benches
+-------
+
+Figures lost between transient runs
+   The latency and trip decks run several transients in one ngspice session
+   (coarse ramp, fine ramp, then the measurement). Vectors made with ``let``
+   belong to the plot of the run before, so the second run could not see the
+   coarse trip point and ngspice stopped on ``alterparam vhigh=``. We now copy
+   every figure that crosses a run into a control variable with ``set``.
+
+Rail routing by channel
+   The monitor deck first routed its stimulus with ``{channel==0 ? 1 : 0}``
+   inside a B-source expression, and every rail sat at 1 V. Braces are not
+   expanded there. The weights are now ``.param`` values used by name.
+
+Clock stop glitch
+   The gate that holds the bench clock high was released at 299.5 ns, while the
+   free-running clock was still low, so a 0.5 ns evaluation was started and
+   judged. The gate is now released at 300.5 ns, after the rising edge.
+
+Run time
+   With ``tran 20p`` ngspice never stepped above 20 ps, and the latency deck
+   took 3 minutes a run at typical. Raising the print step to 100 ps in the ramps
+   and 50 ps in the measured cycles moved the latency by under 2 ps and cut the
+   run to about 2 minutes. The coarse ramp now covers 40 mV at 2 mV a cycle and
+   the fine ramp 6 mV at 0.25 mV a cycle.
+
+Off-channel error
+   The first offchannel deck took the error against the output with the off
+   rails at the selected rail's level, which cancels the leakage of the off
+   channels into their grounded middle nodes (0.31 mV at fast). The figure is
+   now the output against the selected rail itself, with the off rails at vdd,
+   at vss and at the selected level, worst of the three.
+
+Comparator
+----------
+
+First cut kicked 8.9 mV
+   On the first cut the PA2 common source stepped about 0.5 V at the clock
+   edge. That step coupled through the PA2 gates into the level nodes, through
+   the followers into the PA1 drains (50 to 60 mV), and from there into the
+   inputs: 8.9 mV on bare 1 kOhm sources at fast, 0.96 V (hand run). Smaller
+   follower and PA2 gates, a weak PA2 tail switch (1u/0.25u) and slow clear
+   devices brought it to 3.8 mV on bare sources, and 1.3 mV at the mux output
+   in the kickback bench at fast.
+
+Offset sigma near 4.7 mV
+   The first ten seeds gave about 4.7 mV with one at 11.75 mV. PA1 gain was only
+   about 3, and the follower sinks added mismatch through the kick recovery.
+   PA1 now runs 60 uA into 15 kOhm loads (gain about 5), the sinks are 16 um2
+   and the latch inputs are doubled. Thirty seeds at 0.80 V gave 3.46 mV (hand
+   run); seeds 1 to 8 moved by at most 0.5 mV between inputs at 0.65, 0.80 and
+   0.96 V.
+
+No window for PA2 at slow
+   Fed straight from the PA1 outputs, PA2 either did not conduct at ss,
+   1.08 V, -40 C or the PA1 pair left saturation at the top code. NMOS source
+   followers now lower the PA2 gates by about 0.4 V. No branch stacks two
+   gate-source drops. With the PA1 drains forced to 0.45, 0.55 and 0.65 V at
+   ss, 1.08 V, -40 C in evaluation (operating point, hand run) the PA2 outputs
+   sit at 0.98, 0.99 and 1.01 V, about 0.4 V above the latch NMOS threshold of
+   about 0.56 V (R3 asks for 0.2 V).
+
+Published latch drives both outputs high
+   The latch of the reference lifts both nodes before it regenerates, which
+   would set and reset the SR latch at once. The latch nodes are now set high in
+   reset and leave through inverters, so outp and outn stay low until the
+   decision.
+
+ACR gives little here
+   With this latch the crossed ACR copies shorten the latency by about 30 ps at
+   5 mV and raise the winning node's dip from 0.59 to 0.65 V at 0.2 mV
+   overdrive. Wired on the same side they were within 4 ps. The crossed wiring
+   of the reference is kept.
+
+Slow overload recovery
+   With an 8u/0.5u pair, 30 kOhm loads and 4u/1u followers the PA1 time
+   constant was 0.6 to 0.9 ns, and a fall from 1.0 to 0.785 V (threshold
+   0.80 V) crossing 0.5 ns before evaluation was missed at slow. Doubling the
+   tail current, halving the loads and shrinking the followers made it caught
+   at every corner in a block bench with bare sources (hand run).
+
+Mux and ladder
+--------------
+
+Mux switch sizing
+   At ss, 1.08 V, -40 C a minimum-length channel reached 15 kOhm at 0.54 V, and
+   at ff, 1.32 V, 125 C almost all off leakage came from the NMOS of the output
+   gate (5.1, 15.5, 28 and 36 nA per um at L = 0.13, 0.2, 0.3 and 0.5 um). The
+   chosen channel is 8/0.5 NMOS and 28/0.2 PMOS at the rail side, 2/0.5 NMOS and
+   28/0.2 PMOS at the output side: 1.61 kOhm at 0.65 V at slow and 73 nA of
+   leakage a channel at fast (hand runs, table in the datasheet when written).
+
+Tap error at fast
+   Junction leakage of the tree PMOS (about 0.3 nA a terminal) flows into the
+   string and lifts code 0 by 0.62 mV at fast (hand run). It is inside the tap
+   budget of 2 mV. The bare string is exact to 0.3 uV.
+
+Hold cap and code-change settling
+   A fast droop draws up to about 5 fC from ref through the input pair, so the
+   hold cap is 5 pF (0.9 mV for 5 fC at typical, hand run). The reference then
+   settles from a code 31 to 0 step to within 0.5 mV in 1.77 us at slow (time
+   constant 199 ns). The code-change mask of the logic must therefore be at
+   least 1.77 us (354 cycles) and be taken from the measured settling, not from
+   eight time constants.
+
+Fast droop
+----------
+
+The rule for a trip fault asks the first evaluation starting 0.5 ns or more
+after a droop crosses the threshold by more than 10 mV to catch it. The droop
+bench holds the rail at 1.0 V, then 1.1 V, and drops it in 100 ps to 15 mV
+below the threshold 0.5 ns before an evaluation, then drops it from 1.1 V with
+a 1 ns edge. It is the project's own row fast_droop_faults.
+
+Attempt 1
+   With an early comparator draft (PA1 8u/0.5u pair, 30 kOhm loads) the monitor
+   bench, where these events first ran, missed the 100 ps falls from 1.0 and
+   1.1 V at codes 0, 10 and 21 and the one from 1.1 V at code 31 (signoff sim
+   monitor, typ). A later draft missed the 1 ns fall from 1.1 V on every
+   channel.
+Attempt 2
+   The faster PA1 (60 uA, 15 kOhm) catches the fall from 1.0 V at code 31 but
+   misses it at code 0, and misses both falls from 1.1 V at code 0 and the
+   100 ps one at code 31: 3 and 1 faults (signoff sim droop, typ). The sense
+   node then settles with a tail of about 0.7 ns through the mux (from 1.0 to
+   0.635 V it reaches 0.711 V at the evaluation edge and 0.650 V only 0.8 ns
+   later), so the decision at about 0.4 ns into evaluation reads a healthy rail.
+   The falls from far above the threshold were moved from the monitor bench
+   into their own droop bench so that they stay in as a listed miss while the
+   monitor bench keeps its other events.
+
+The next attempt should lower the capacitance of the mux's middle node and
+output, which sets the tail, before it touches the comparator.
+
+Deck run times
+--------------
+
+Wall time of each ngspice run in the sign-off run on commit 1641c0b, with up
+to eight runs sharing the eight cores of this machine (whole run 10.2 minutes,
+80 CPU-minutes):
+
+========== ================================ ==================
+Bench      Runs                             Seconds a run
+========== ================================ ==================
+latency    2 codes x 3 corners              93 to 102
+kickback   3 codes x 3 corners              18 to 28
+trip       3 codes x 3 corners              179 to 204
+monitor    4 channels x 3 corners           77 to 95
+droop      2 channels x 3 corners           49 to 67
+offset     90 mismatch samples at typical   9 to 13
+supply     1                                34
+mux        1                                1
+offchannel 1                                under 1
+========== ================================ ==================
+
+The trip deck, with five ramps in one run, is just over the 3 minutes that the
+plan allows a deck at one corner.
