@@ -105,6 +105,11 @@ Tap error at fast
    string and lifts code 0 by 0.62 mV at fast (hand run). It is inside the tap
    budget of 2 mV. The bare string is exact to 0.3 uV.
 
+Tree switch resistance
+   At ss, 1.08 V, -40 C and code 0 each tree switch measures 3.83 to
+   4.39 kOhm, 20.5 kOhm for the whole path (hand run), under the 11 kOhm a
+   switch that R7 allows.
+
 Hold cap and code-change settling
    A fast droop draws up to about 5 fC from ref through the input pair, so the
    hold cap is 5 pF (0.9 mV for 5 fC at typical, hand run). The reference then
