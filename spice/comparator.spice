@@ -5,8 +5,8 @@
 * bias mirror
 xbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ; mirror unit, 10 uA at 2.5 uA a square
 xtail tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=6 ; six units, 60 uA keeps PA1 fast out of overload
-xsink1 level1 ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; about 4 uA, long and large for matching
-xsink2 level2 ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; about 4 uA, long and large for matching
+xsink1 level1 ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; 3.7 to 4.6 uA over the corners, long and large for matching
+xsink2 level2 ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; 3.7 to 4.6 uA over the corners, long and large for matching
 
 * first preamplifier, always on
 xin1 drain1 inp tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ; 4.2 um2 for offset, short l lowers the common source
@@ -20,17 +20,20 @@ xshift1 vdd drain1 level1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 1 um2 for matching
 xshift2 vdd drain2 level2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 1 um2 for matching, small gate load on drain2
 
 * second preamplifier, clocked
-xswitch2 common2 clk vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ; weak on purpose, a slow common2 edge kicks the inputs less
+xswitch2 common2 clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; feeds PA2 and the copies without starving either
 xpa1 charge1 level1 common2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 ; above minimum length for a lower threshold and matching
 xpa2 charge2 level2 common2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 ; above minimum length for a lower threshold and matching
 xclear1 charge1 clk vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ; slow clear edge, 2.5 ns is ample
 xclear2 charge2 clk vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ; slow clear edge, 2.5 ns is ample
 
 * current reuse copies
-xcopy1 reuse1 level1 common2 vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ; half of xpa1
-xcopy2 reuse2 level2 common2 vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ; half of xpa2
-xreuse1 node2 clkbnew reuse1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; switch, small drop at the copy current
-xreuse2 node1 clkbnew reuse2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; switch, small drop at the copy current
+* The latch is preset high and regenerates by pulling down, so copied current fed to its
+* nodes would only slow the common fall. Each copy is switched onto the latch input gate of
+* its own side instead, which strengthens the pull-down of the node that must fall first.
+xcopy1 reuse1 level1 common2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 ; equal to xpa1, wider ones load level1 and slow the start
+xcopy2 reuse2 level2 common2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 ; equal to xpa2, wider ones load level2 and slow the start
+xreuse1 charge1 clkbnew reuse1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; narrow, so the clkbnew edge couples little into charge1
+xreuse2 charge2 clkbnew reuse2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; narrow, so the clkbnew edge couples little into charge2
 
 * regenerative latch
 * Its nodes are set high in reset and the output inverters turn them into outp and outn, so both outputs stay low until the decision.
