@@ -4,18 +4,21 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest signoff sim bench lock clean
+.PHONY: all test pytest signoff sim bench lock clean layout layout-png rules netlists crossings-config crossings source-impedance offset-corners settle
 
 all: test
 
 # CI: unit tests, then every sign-off configuration, then the open items
-test: pytest signoff
+test: pytest layout rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn cells are judged from freshly built GDS
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
@@ -35,6 +38,61 @@ bench:
 
 lock:
 	$(SIGNOFF) lock
+
+# comparator and phase_gen GDS in build/layout, from the kit's PCells
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/png.py
+
+# own measurement of LU.b and the wide-metal spacing rules on the drawn core
+rules:
+	$(PYTHON) layout/rules.py build/layout/comparator.gds build/layout/phase_gen.gds
+
+# generated netlists
+netlists:
+	$(PYTHON) spice/ladder.py
+
+# Runs outside CI whose tables are kept in doc/, failures too. Each table is written before
+# the target passes on signoff's exit status.
+JOBS ?= 3
+
+# rerun after every change to the benches or rows of signoff/pepper_trip.toml
+crossings-config:
+	$(PYTHON) crossings/make_config.py
+
+crossings: crossings-config
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) run crossings/pepper_trip_crossings.toml -j $(JOBS) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	cat build/crossings.log; \
+	$(PYTHON) doc/tables.py build/crossings doc/crossings.rst --log build/crossings.log --title "Corner crossings" \
+		--about "Every bench of the sign-off configuration, run once at each crossing of process, supply, temperature and passives that the sign-off corners leave out, and judged by signoff run on crossings/pepper_trip_crossings.toml against the same rows. Rows that the specification sets at one corner are held at every crossing here." || exit $$?; \
+	exit $$status
+
+source-impedance:
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) sim signoff/pepper_trip.toml trip --at code=15 --at rsrc=500,2000 -j $(JOBS) --out build/source_impedance > build/source_impedance.log 2>&1 || status=$$?; \
+	cat build/source_impedance.log; \
+	$(PYTHON) doc/tables.py build/source_impedance doc/source_impedance.rst --log build/source_impedance.log --title "Trip error against source impedance" \
+		--about "The trip bench at code 15 (0.80 V) with the rail source at 500 Ohm and at 2 kOhm in place of 1 kOhm, at the typ, slow and fast corners (signoff sim). The replica path in the ladder matches a 1 kOhm source, so these runs show how much of the common-mode kick it still cancels when the source differs." || exit $$?; \
+	exit $$status
+
+offset-corners:
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) sim signoff/pepper_trip.toml offset --corner slow,fast --samples 20 --at vcm=0.65,0.96 -j $(JOBS) --out build/offset_corners > build/offset_corners.log 2>&1 || status=$$?; \
+	cat build/offset_corners.log; \
+	$(PYTHON) doc/tables.py build/offset_corners doc/offset_corners.rst --log build/offset_corners.log --title "Offset at the slow and fast corners" \
+		--about "The offset bench with 20 fixed-seed mismatch samples at a common mode of 0.65 and of 0.96 V, at the slow and fast corners (signoff sim). The sign-off rows take the offset sigma at typical only." || exit $$?; \
+	exit $$status
+
+settle:
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) sim offline/settle.toml settle --corner typ,slow,fast -j $(JOBS) --out build/settle > build/settle.log 2>&1 || status=$$?; \
+	cat build/settle.log; \
+	$(PYTHON) doc/tables.py build/settle doc/settle.rst --log build/settle.log --title "Reference settling" \
+		--about "The ladder with the clocked comparator on ref (signoff sim on offline/settle.toml): the time until ref, read at each evaluation start, stays within 0.5 mV of its settled value, after power-up with an empty hold cap and after a full-scale code step, at codes 0 and 31. These times set the logic's reset and code-change masks." || exit $$?; \
+	exit $$status
 
 clean:
 	rm -rf build

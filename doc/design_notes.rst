@@ -80,7 +80,55 @@ ACR gives little here
    With this latch the crossed ACR copies shorten the latency by about 30 ps at
    5 mV and raise the winning node's dip from 0.59 to 0.65 V at 0.2 mV
    overdrive. Wired on the same side they were within 4 ps. The crossed wiring
-   of the reference is kept.
+   of the reference was kept at first. A later check (below) showed that it
+   slows the decision.
+
+Current reuse slowed the decision
+   The latch is preset high and regenerates by pulling one node down. The
+   crossed copies fed current into the latch nodes, which opposes the common
+   fall of both nodes, so the comparator was 26 to 39 ps faster with the copies
+   idle. The benches/acr.sp deck now holds two copies of phase_gen, comparator
+   and sr_latch on bare 1 kOhm sources at 5 mV overdrive. One copy has its
+   reuse switches held open by a kit tie cell (sg13g2_tiehi on clkbnew), so the
+   product netlist is the same in both. The own row reuse_gain_ps asks the
+   working copy to be faster at every corner.
+
+   Attempt 1. Each copy is switched onto the latch input gate of its own side
+   (charge1, charge2), so after clkbnew falls it adds to PA2's pull-up of the
+   latch input that must win. Copies of half the PA2 width, PA2 tail switch
+   1u/0.25u: gain 9.8 ps (typ), 37.4 ps (fast), -26.6 ps (slow) at 0.80 V
+   (signoff sim acr, schematic).
+
+   Attempt 2. Copies equal to PA2 (1u/0.3u) and a PA2 tail switch wide enough
+   to feed PA2 and the copies together (4u/0.13u; the weak switch starved PA2
+   as soon as the copies drew from common2): 28.8, 79.3 and -1.3 ps. The
+   stronger tail switch also took the worst latency at 1.2 V from 0.751 to
+   0.645 ns (slow, code 0, signoff sim latency), and kickback at fast, code 0
+   rose from 1.33 to 1.45 mV (signoff sim kickback). Copies of 2u and 4u
+   loaded level1 and level2 and made the held copy slower, which raises the
+   gain figure while the working copy also gets slower, so they were not kept.
+
+   Attempt 3. A narrow reuse switch (0.3u/0.13u) couples less of the clkbnew
+   edge into the charge nodes: 29.5, 82.6 and -0.16 ps at 0.80 V, and 40.4 and
+   21.9 ps (typ), 91.5 and 75.1 ps (fast), -0.32 and -0.18 ps (slow) at 0.65 and
+   0.96 V (signoff sim acr). At slow the clkbnew edge comes 389 ps after the
+   comparator's clk edge (185 ps at fast, 251 ps at typ, hand run of
+   phase_gen), while the latch nodes start to split about 260 ps after it, so
+   the copies arrive once the decision is already made. With the delay forced
+   to 250 ps at slow (a shorter rppd, hand run) the gain was still only
+   5.3 ps, because the latch commits about 0.26 ns after the edge at that
+   corner. No placement of the copied current can act before a switch that
+   closes 0.25 ns after the edge, so at 5 mV overdrive the reuse can neither
+   speed nor slow the slow corner by more than a fraction of a picosecond. The
+   row stays printed as unmet at slow with its best figure, -0.16 ps.
+
+Bias currents
+   The comparator's bias currents were read from a transient (20 ns with the
+   clock running, averaged over 10 ns, hand run), not from an operating point:
+   PA1 tail 61.5, 56.6 and 66.2 uA and each follower sink 4.09, 4.61 and
+   3.68 uA at typ, slow and fast, with 10 uA in the diode. The sinks run above
+   the 2.5 uA that their aspect ratio suggests because the long 4u/4u device
+   has the lower threshold, so the comments now give the measured range.
 
 Slow overload recovery
    With an 8u/0.5u pair, 30 kOhm loads and 4u/1u followers the PA1 time
@@ -144,8 +192,62 @@ Attempt 2
    into their own droop bench so that they stay in as a listed miss while the
    monitor bench keeps its other events.
 
-The next attempt should lower the capacitance of the mux's middle node and
-output, which sets the tail, before it touches the comparator.
+Attempt 3
+   Halving the output-side PMOS of each channel (28u to 14u, and the same in
+   the replica) cut the sense node capacitance from 97 to 69 fF at 0.65 V
+   (AC at 10 GHz, slow, hand run) and brought the sense node 10 mV lower when
+   the decision is made (0.665 against 0.675 V, threshold 0.650 V), which is
+   still a miss. It raised the on-resistance at 0.65 V at slow from 1.61 to
+   2.42 kOhm (signoff sim mux), over the 2 kOhm that the plan budgets, so it was
+   not kept. Tying the rail-side PMOS wells to their rail removes the body
+   effect but moved the sense node by only 5 mV (hand run).
+
+Bound
+   At ss, 1.08 V, -40 C the selected channel is 0.89 kOhm on the rail side and
+   1.07 kOhm on the output side at 0.63 V, and NMOS and PMOS give about
+   32 kOhm um each there (hand run, 10 mV across single devices). The rail
+   node, the middle node and the sense node carry about 22, 41 and 97 fF, the
+   last including the three off channels, 17 fF of comparator input and the
+   wire. The Elmore time constant of the path is then
+   1k (22 + 41 + 97 fF) + 0.89k (41 + 97 fF) + 1.07k (97 fF), about 0.44 ns,
+   which matches the 0.45 to 0.6 ns tail seen in the droop bench. Scaling both
+   switch widths moves only the terms that depend on width, because each
+   switch's resistance times its own capacitance does not change with width.
+   The best widths from that sum (about 40 um rail side, 12 um output side) give
+   about 0.31 ns. A 100 ps fall of 365 mV must come within 15 mV of its end, so
+   it needs 3.2 time constants, about 1.0 ns even at the best widths, before a
+   decision that is taken about 0.3 ns into an evaluation which starts only
+   0.5 ns after the crossing. No sizing of this mux reaches it. Only a switch
+   with more gate drive at 0.65 V at slow (a boosted gate) would, and that is a
+   change of architecture. The row stays printed as unmet with its best
+   figure, 3 faults at code 0 and 1 at code 31.
+
+Second rows
+   The same falls are judged at the first evaluation starting 1.5 ns or more
+   after the rail passes 10 mV below the threshold (own row
+   fast_droop_late_faults, the droop bench's post runs measure.faults twice).
+   At slow, channel 0 it has no fault (signoff sim droop). Falls from 1.1 V to
+   20 mV below the threshold with 3 ns and 10 ns edges run in their own deck
+   (benches/droop_edges.sp, own row droop_edge_faults). At slow, code 0 the
+   3 ns fall is missed (signoff sim droop_edges): the sense node is still
+   65 mV above the rail when the rail passes the threshold, and 28 mV above it
+   when the evaluation starts. It is the same time constant as above, so the
+   case stays in as a listed miss. At typ the same fall is missed too: the
+   sense node lags the rail by 67 mV at the crossing, a time constant of about
+   0.43 ns at that slope. Channel 3 (code 31), the 10 ns edge at code 0 and
+   every case at fast are caught (signoff sim droop_edges). With a linear
+   1 kOhm switch and 100 fF in place of the mux (hand run) the same fall is
+   caught, and with 2 kOhm it is missed.
+
+Slow-edge attempts
+   Each attempt was a hand run of the droop_edges deck at typ, channel 0.
+   (1) Output-side PMOS halved to 14u: the sense node is 7 mV lower at the
+   evaluation start (0.651 against 0.658 V), still missed. (2) The widths that
+   minimise the Elmore sum (40u rail side, 12u output side): 0.653 V, missed.
+   (3) PA1 loads cut to 20 and 14 um of rppd, for a faster first stage: missed,
+   so the comparator is not what holds the decision back. Swapping source and
+   drain of the mux PMOS, so that the smaller junction faces the sense node,
+   moved it by 1 mV. None was kept.
 
 Deck run times
 --------------

@@ -138,3 +138,96 @@ Second reading
        plus any further cycles that sense and PA1 settling need at slow.
      - not covered yet, because the logic is not built; listed in
        signoff/pending.
+
+Review of the built circuit
+---------------------------
+
+The transistor-level monitor was read as a review reads it (netlists, benches
+and the waveforms of the droop, kickback and step runs), together with the
+revised plan for the drawn core, the model and the logic. Nothing was
+simulated in the review itself; the figures quoted in the fixes come from runs
+made afterwards, named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - serious
+     - Nothing masks captures after reset. With en low the sense node floats
+       on four off channels and falls below 0.65 V in about 0.2 us, and at
+       power-up the 5 pF hold cap starts empty.
+     - Leaving reset is a channel change followed by a reference mask, both
+       set from the worst settling measured on transistors plus at least 20%.
+     - ladder settling bench (settle, reported rows at codes 0 and 31, every
+       corner) and power-up bench (own row powerup_faults). The masks and the
+       logic bench cases are not covered yet, because the logic is not built.
+   * - T2
+     - serious
+     - The row fast_droop_faults asks a 365 mV fall to settle within 15 mV
+       about 0.55 ns after the step, and no switch sizing gives the factor of
+       2 in time constant that this needs.
+     - The bound is worked out in the design notes with the third attempt,
+       and the row stays printed as unmet. Second own rows judge the same
+       falls 1.5 ns after the crossing and add falls with 3 and 10 ns edges.
+     - droop bench (fast_droop_faults, fast_droop_late_faults) and
+       droop_edges bench (droop_edge_faults), channels 0 and 3, every corner.
+       The 3 ns fall at code 0 is missed at slow and is listed.
+   * - T3
+     - serious
+     - An offset sigma from a few fixed seeds spans 0.42 to 1.54 times the true
+       sigma with 5 samples, so the trip window can read anywhere from 12 to
+       24 mV for one design.
+     - The model computes the sigma as a deterministic sum of offset
+       sensitivities times the kit's mismatch coefficients and checks it
+       against the 50-sample typical set.
+     - not covered yet, because the model is not built. The 20-sample runs at
+       slow and fast are a make target (offset-corners) with a recorded table.
+   * - T4
+     - serious
+     - Once the comparator and phase_gen are simulated from their layout, a
+       patch to their schematic changes nothing, and only nets labelled in
+       the top cell can be probed.
+     - Circuit faults are planted in blocks that stay schematic, and every
+       net that a bench probes inside the core is labelled in the top cell.
+     - the planted faults (mux shunt polarity on offchannel_error_mv, PA1
+       inputs crossed in the layout script on lvs); kickback bench on the
+       extracted core, reading the PA1 tail and drains.
+   * - T5
+     - moderate
+     - The recorded decks, the model's repeated searches, its fault and the
+       source-impedance runs push CI to about 30 minutes on 8 cores.
+     - Source-impedance and slow and fast mismatch runs are make targets
+       whose results are recorded.
+     - make source-impedance and make offset-corners with their tables; deck
+       and CI times in the design notes.
+   * - T6
+     - serious
+     - A bench can stop on a convergence failure at a crossing that the
+       ranges allow but CI does not run.
+     - The crossings run every bench, and a convergence failure counts as a
+       miss.
+     - make crossings, its generated table in doc/crossings.rst.
+   * - T7
+     - serious
+     - Latency is shown at 1.2 V only, while the logic captures trip on the
+       next rising edge, so 2.2 ns must hold at each corner's own supply.
+     - An own row takes the latency at the corner supply against 2.2 ns.
+     - own row latency_corner_supply_ns (latency bench, codes 0 and 31, every
+       corner).
+   * - T8
+     - serious
+     - The ACR slows the decision: with its switches idle the comparator is
+       26 to 39 ps faster, because copied current fed into latch nodes that
+       are preset high opposes their fall.
+     - Each copy is switched onto the latch input gate of its own side, so it
+       speeds the pull-down of the node that must fall.
+     - acr bench (working against switches held open by a kit tie cell), own
+       row reuse_gain_ps at 0.65 and 0.96 V, every corner. It is met at typ
+       and fast and stays unmet at slow by a fraction of a picosecond, with
+       three attempts in the design notes.

@@ -2,11 +2,12 @@
 
 A decision is captured on each rising clock edge and belongs to the evaluation
 that started on the falling edge before it. It is judged against the rail over
-the last 0.5 ns before that evaluation started: if the rail stayed more than
+the last 0.5 ns (or --lookback) before that evaluation started: if the rail stayed more than
 10 mV below the threshold the decision must be "below" (trip high), if it stayed
 more than 10 mV above it must be "healthy" (trip low), and otherwise either is
 accepted. A trip output that is not within 30% of a rail at the capture edge is
-a fault whenever the decision is judged.
+a fault whenever the decision is judged. With --supply, only the captures after
+the supply has come within --band of --vdd for good are judged (power-up).
 """
 
 import argparse
@@ -21,8 +22,47 @@ LOOKBACK = 0.5e-9
 LEVEL_BAND = 0.3
 
 
-def judge(time, rail, clock, trip, threshold, vdd):
-    """Return (faults, judged, details) for one waveform."""
+def expectation(time, rail, start, threshold, lookback=LOOKBACK):
+    """True if the rail must read below the threshold for the evaluation at start,
+    False if it must read healthy, None if either is accepted or the lookback
+    lies before the record."""
+    window = (time >= start - lookback) & (time <= start)
+    if start - lookback < time[0] or not np.any(window):
+        return None
+    lowest = min(np.min(rail[window]), np.interp(start - lookback, time, rail))
+    highest = max(np.max(rail[window]), np.interp(start - lookback, time, rail))
+    if highest < threshold - MARGIN:
+        return True
+    if lowest > threshold + MARGIN:
+        return False
+    return None
+
+
+def reading(level, vdd):
+    """True for a captured "below", False for "healthy", None for a level
+    too near mid-supply to count as a decision."""
+    half = vdd / 2
+    if abs(level - half) < LEVEL_BAND * vdd:
+        return None
+    return bool(level > half)
+
+
+def settled(time, values, final, band):
+    """First time after which values stay within band (a fraction) of final."""
+    outside = np.nonzero(np.abs(values - final) > band * abs(final))[0]
+    if outside.size == 0:
+        return time[0]
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise MeasureError(f"the supply is not within {band:.1%} of {final:g} V by the end")
+    return time[last + 1]
+
+
+def judge(time, rail, clock, trip, threshold, vdd, start=None, lookback=LOOKBACK):
+    """Return (faults, judged, details) for one waveform.
+
+    With start, only the captures at or after start are judged.
+    """
     half = vdd / 2
     falls = crossings(time, clock, half, "fall")
     rises = crossings(time, clock, half, "rise")
@@ -30,30 +70,20 @@ def judge(time, rail, clock, trip, threshold, vdd):
     judged = 0
     details = []
     for capture in rises:
+        if start is not None and capture < start:
+            continue
         earlier = falls[falls < capture]
         if earlier.size == 0:
             continue
-        start = earlier[-1]
-        window = (time >= start - LOOKBACK) & (time <= start)
-        if start - LOOKBACK < time[0] or not np.any(window):
-            continue
-        lowest = min(np.min(rail[window]), np.interp(start - LOOKBACK, time, rail))
-        highest = max(np.max(rail[window]), np.interp(start - LOOKBACK, time, rail))
-        if highest < threshold - MARGIN:
-            expect_below = True
-        elif lowest > threshold + MARGIN:
-            expect_below = False
-        else:
+        evaluation = earlier[-1]
+        expect_below = expectation(time, rail, evaluation, threshold, lookback)
+        if expect_below is None:
             continue
         judged += 1
         level = np.interp(capture, time, trip)
-        if abs(level - half) < LEVEL_BAND * vdd:
-            ok = False
-        else:
-            ok = (level > half) == expect_below
-        if not ok:
+        if reading(level, vdd) is not expect_below:
             faults += 1
-            details.append((start, capture, expect_below, level))
+            details.append((evaluation, capture, expect_below, level))
     return faults, judged, details
 
 
@@ -68,16 +98,29 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--expect", type=int, required=True,
                         help="least number of judged decisions")
+    parser.add_argument("--supply", help="judge only the captures after this column has "
+                        "settled within --band of --vdd")
+    parser.add_argument("--band", type=float, default=0.01)
+    parser.add_argument("--lookback", type=float, default=LOOKBACK,
+                        help="time in seconds the rail must stay past the margin before an evaluation")
+    parser.add_argument("--prefix", default="", help="put before each figure's name")
     args = parser.parse_args(argv)
+    if not args.lookback > 0:
+        parser.error("--lookback must be positive")
     try:
         names, data = read_table(args.file)
         try:
             threshold = float(args.threshold)
         except ValueError:
             threshold = float(column(names, data, args.threshold)[0])
+        vdd = supply(args.vdd)
+        start = None
+        if args.supply:
+            start = settled(data[:, 0], column(names, data, args.supply), vdd, args.band)
+            print(f"supply_settled_ns = {start * 1e9:.3f}")
         faults, judged, details = judge(
             data[:, 0], column(names, data, args.rail), column(names, data, args.clock),
-            column(names, data, args.trip), threshold, supply(args.vdd))
+            column(names, data, args.trip), threshold, vdd, start, args.lookback)
         if judged < args.expect:
             raise MeasureError(f"{judged} decisions judged, fewer than {args.expect}")
     except MeasureError as error:
@@ -86,8 +129,8 @@ def main(argv=None):
         want = "below" if expect_below else "healthy"
         print(f"fault: evaluation at {start * 1e9:.2f} ns should read {want}, "
               f"trip {level:.3f} V at {capture * 1e9:.2f} ns")
-    print(f"decisions_judged = {judged}")
-    print(f"trip_faults = {faults}")
+    print(f"{args.prefix}decisions_judged = {judged}")
+    print(f"{args.prefix}trip_faults = {faults}")
     return 0
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import faults
+from measure import MeasureError, faults
 
 PERIOD = 5e-9
 VDD = 1.2
@@ -149,3 +149,81 @@ def test_bad_inputs_fail(tmp_path, capsys):
     empty.write_text("")
     assert faults.main([str(empty)] + args) == 1
     assert "trip_faults" not in capsys.readouterr().out
+
+
+# judging after the supply has settled
+
+def supply_ramp(time, rise=100e-9):
+    return VDD * np.clip(time / rise, 0, 1)
+
+
+def test_supply_settles_at_one_percent(time):
+    ramp = supply_ramp(time)
+    assert faults.settled(time, ramp, VDD, 0.01) == pytest.approx(99e-9, abs=20e-12)
+    assert faults.settled(time, ramp, VDD, 0.10) == pytest.approx(90e-9, abs=20e-12)
+    low = 0.98 * ramp
+    with pytest.raises(MeasureError):
+        faults.settled(time, low, VDD, 0.01)
+
+
+def test_captures_before_the_start_are_not_judged(time):
+    levels = [0.85] * 40
+    # Decisions 0 to 18 are wrong, and decision n is captured on the edge at (n + 1) 5 ns.
+    below = [True] * 19 + [False] * 21
+    trip = trip_from_decisions(time, below)
+    rail = rail_steps(time, levels)
+    count, judged, _ = faults.judge(time, rail, clock_wave(time), trip, THRESHOLD, VDD)
+    assert (count, judged) == (19, 39)
+    count, judged, _ = faults.judge(time, rail, clock_wave(time), trip, THRESHOLD, VDD,
+                                    start=99e-9)
+    assert (count, judged) == (0, 20)
+    count, judged, _ = faults.judge(time, rail, clock_wave(time), trip, THRESHOLD, VDD,
+                                    start=81e-9)
+    assert (count, judged) == (3, 23)
+
+
+def test_command_line_with_supply(tmp_path, time, capsys):
+    levels = [0.85] * 40
+    below = [True] * 19 + [False] * 21
+    table = tmp_path / "powerup.txt"
+    write_table(table, time[::10], {
+        "v(stim)": rail_steps(time, levels)[::10],
+        "v(clk)": clock_wave(time)[::10],
+        "v(trip)": trip_from_decisions(time, below)[::10],
+        "v(probe_vth)": np.full(time[::10].shape, THRESHOLD),
+        "v(vdd)": supply_ramp(time)[::10],
+    })
+    args = [str(table), "--rail", "v(stim)", "--clock", "v(clk)", "--trip", "v(trip)",
+            "--threshold", "v(probe_vth)", "--vdd", "1.2", "--expect", "15",
+            "--supply", "v(vdd)"]
+    assert faults.main(args) == 0
+    out = capsys.readouterr().out
+    assert "trip_faults = 0" in out
+    assert "supply_settled_ns = 99." in out
+    assert faults.main(args[:-2]) == 0
+    assert "trip_faults = 19" in capsys.readouterr().out
+    assert faults.main(args[:-1] + ["v(stim)"]) == 1
+
+
+def test_lookback_sets_which_evaluations_are_judged():
+    # The rail drops 1.0 ns before the evaluation of cycle 10 starts: a 0.5 ns lookback
+    # judges that evaluation, a 1.5 ns lookback waits for the next one.
+    time = np.arange(0, 20 * PERIOD, 10e-12)
+    drop = 10 * PERIOD + PERIOD / 2 - 1.0e-9
+    rail = np.where(time >= drop, 0.75, 0.85)
+    missed_first = [False] * 11 + [True] * 9
+    short = faults.judge(time, rail, clock_wave(time), trip_from_decisions(time, missed_first),
+                         THRESHOLD, VDD, lookback=0.5e-9)
+    long = faults.judge(time, rail, clock_wave(time), trip_from_decisions(time, missed_first),
+                        THRESHOLD, VDD, lookback=1.5e-9)
+    assert short[0] == 1
+    assert long[0] == 0
+    assert short[1] == long[1] + 1
+
+
+def test_lookback_must_be_positive(tmp_path):
+    table = tmp_path / "wave.txt"
+    table.write_text("time v(rail) v(clk) v(trip)\n0 0.8 1.2 0\n1e-9 0.8 0 0\n2e-9 0.8 1.2 0\n")
+    with pytest.raises(SystemExit):
+        faults.main([str(table), "--rail", "v(rail)", "--clock", "v(clk)", "--trip", "v(trip)",
+                     "--threshold", "0.8", "--vdd", "1.2", "--expect", "0", "--lookback", "0"])
