@@ -41,6 +41,37 @@ Off-channel error
    now the output against the selected rail itself, with the off rails at vdd,
    at vss and at the selected level, worst of the three.
 
+Settling target taken from the operating point
+   The clocked comparator leaves ref at each evaluation start below its
+   operating point in steady state, by 0.30 mV at code 0 and 0.11 mV at
+   code 31 at slow, because each kick recovers through the replica path.
+   Measured against the operating point, ref never came within 0.5 mV. The
+   settling deck now runs 30 ns settled first and takes its target from those
+   samples.
+
+Settling events swapped
+   The first settling deck set its supplies up for the power-up event and down
+   for the step event, the wrong way round. The parameter now follows the
+   event number.
+
+Settling deck too long for CI
+   Power-up at code 0 needs about 2.4 us of simulated time with the comparator
+   clocked, and a run takes 6.5 to 7 minutes. The settling deck therefore runs
+   in ``make settle`` on a configuration of its own (offline/settle.toml), and
+   its table is kept in doc/settle.rst.
+
+Power-up with the reference present
+   In the power-up bench vref is present while vdd is still at 0 V, so every
+   tree PMOS conducts and the hold cap is at about 0.82 V before vdd is up.
+   The empty-cap case is the settling deck's, which ramps vref with vdd.
+
+Channel change at ss, 125 C, 1.08 V
+   When en falls the sense node jumps from 0.50 to 0.62 V, and when en rises
+   it dips to 0.54 V before it rises to 0.915 V at the first evaluation start,
+   against 0.92 V on the rail. At this crossing the capture on the fourth edge
+   (the first after en rises) is wrong, while PA1 is still leaving overload. The
+   logic masks the second to fourth edges, so no unmasked capture is wrong.
+
 Comparator
 ----------
 
@@ -248,6 +279,69 @@ Slow-edge attempts
    so the comparator is not what holds the decision back. Swapping source and
    drain of the mux PMOS, so that the smaller junction faces the sense node,
    moved it by 1 mV. None was kept.
+
+Layout
+------
+
+Metal1 notches at the tie-ring corners
+   The bridges between tap strips were sized by hand and left M1.b notches.
+   They now take the tap strip's own Metal1 size.
+
+PA1 dummy fingers counted by LVS
+   LVS found 18 NMOS against 16, because each dummy had its gate on vss. LVS
+   drops a dummy only when drain, gate and source are one net, so each dummy
+   gate now ties to the drain it sits on.
+
+SalBlock spacing between load strips
+   The rppd load strips broke Sal.b (0.42 um) at a 1.3 um pitch. The pitch is
+   now 1.4 um.
+
+Small-area and merged-via errors
+   Short lanes broke M2.d and neighbouring vias merged (V1.a), and some pins
+   fell off grid. Short lanes now have a minimum length, vias closer than
+   0.49 um share one via and every coordinate is snapped to 10 nm.
+
+First extracted core never decided
+   node1 and node2 carried 8.5 and 13.9 fF, and charge1 and charge2 5.1 and
+   7.8 fF, because lanes were ordered before the rows were placed and risers
+   were placed in alphabetical order. Risers of each pair are now mirrored,
+   vdd and tail get two mirrored risers, pairs are nested around the other
+   nets, and a pair whose nets stay on their own sides shares one lane cut at
+   the centre. The typ latency on bare sources went from 0.878 to 0.74 ns.
+
+Follower placement and offset
+   With the PA1 followers between the two halves of the input pair the
+   extracted core had 1.8, 1.3 and 2.9 mV of systematic offset at typ, slow
+   and fast (hand runs on the extracted deck, inp ramped 3 mV either side over
+   60 cycles). Mirrored at the ends of the latch NMOS row it had 0.5, 0.3 and
+   0.8 mV, for about 20 ps more latency, so the followers sit there. Moving
+   lanes alone moved the offset between about -2.2 and +3 mV, and one order
+   never decided at fast, because one femtofarad more on node1 or charge1 than
+   on its partner is enough.
+
+Wiring and latency
+   The extracted core is slower than the schematic: core_latency_ns 0.964,
+   0.758 and 0.598 ns at slow, typ and fast against 0.729, 0.568 and 0.456 ns
+   on the schematic (signoff run signoff/core.toml). With every wiring
+   capacitance removed from an earlier extraction the slow figure was 0.61 ns
+   against 1.01 ns with it, so the comparator wiring costs about 0.31 ns and
+   phase_gen's about 0.075 ns there (hand runs).
+
+Own rule script
+   Our LU.b measurement first built the reach of the ties as a Minkowski sum
+   with a 512-sided disk, and one test took 27 s. The reach is now the ties
+   themselves, a band either side of every edge and a disk on every vertex
+   (0.15 s). A separation check between the wide parts and the whole layer
+   found nothing when called in one order and the notch when called in the
+   other, so the script runs one space check on the whole layer and classifies
+   each pair against the wide edges. Note that our LU.b is stricter than the
+   kit's deck: the deck flags an N+ shape only when no tie lies within reach at
+   all, while ours flags any part farther than 20 um.
+
+KLayout exit status
+   KLayout exits with status 0 on SystemExit, so the layout scripts raise
+   RuntimeError to fail a build. They also stop on a PCell that draws a finger
+   without contacts (seen for a 0.255u/0.13u NMOS).
 
 Deck run times
 --------------

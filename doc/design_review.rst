@@ -39,7 +39,8 @@ First review
        always-on mux channel) sits between the hold cap and inn.
      - trip bench at codes 0, 15 and 31 at every corner, printing ref at the
        decision instant (ref_error_mv); monitor bench with a clock stop and
-       restart. The run with the source at 0.5 and 2 kOhm is not made yet.
+       restart; make source-impedance, trip bench at code 15 with the source
+       at 0.5 and 2 kOhm (doc/source_impedance.rst).
    * - R3
      - serious
      - A PMOS diode for the ACR mirror in series with the PA2 input stacks two
@@ -64,7 +65,9 @@ First review
        and moving sel on the edge that drops en can turn two channels on.
      - A channel change takes en low, moves sel on the next edge and raises en
        on the third; the long mask is for code changes only.
-     - not covered yet, because the control logic is not built.
+     - channel bench on transistors with en and sel driven in the logic's
+       sequence from bench sources, every corner. The logic itself is not
+       built yet, so the logic bench case is not covered.
    * - R6
      - serious
      - Whole-monitor decks of about 600 cycles take about 10 minutes each per
@@ -136,8 +139,10 @@ Second reading
        captures on the three edges or decisions in the three cycles.
      - The masked captures are those on the second, third and fourth edges,
        plus any further cycles that sense and PA1 settling need at slow.
-     - not covered yet, because the logic is not built; listed in
-       signoff/pending.
+     - channel bench (reported rows channel_change_wrong_captures, every
+       corner): no wrong capture after the third edge at typ, slow and fast,
+       one on the fourth edge at ss, 125 C, 1.08 V. The mask in the logic is
+       not covered yet, because the logic is not built.
 
 Review of the built circuit
 ---------------------------
@@ -164,9 +169,10 @@ made afterwards, named in the design notes.
        power-up the 5 pF hold cap starts empty.
      - Leaving reset is a channel change followed by a reference mask, both
        set from the worst settling measured on transistors plus at least 20%.
-     - ladder settling bench (settle, reported rows at codes 0 and 31, every
-       corner) and power-up bench (own row powerup_faults). The masks and the
-       logic bench cases are not covered yet, because the logic is not built.
+     - ladder settling runs at codes 0 and 31, every corner (make settle,
+       table in doc/settle.rst) and the power-up bench (own row
+       powerup_faults). The masks and the logic bench cases are not covered
+       yet, because the logic is not built.
    * - T2
      - serious
      - The row fast_droop_faults asks a 365 mV fall to settle within 15 mV
@@ -212,7 +218,8 @@ made afterwards, named in the design notes.
        ranges allow but CI does not run.
      - The crossings run every bench, and a convergence failure counts as a
        miss.
-     - make crossings, its generated table in doc/crossings.rst.
+     - make crossings, its generated table in doc/crossings.rst, run once
+       on the schematic.
    * - T7
      - serious
      - Latency is shown at 1.2 V only, while the logic captures trip on the
