@@ -343,6 +343,25 @@ KLayout exit status
    RuntimeError to fail a build. They also stop on a PCell that draws a finger
    without contacts (seen for a 0.255u/0.13u NMOS).
 
+Crossings
+---------
+
+``make crossings`` ran every bench of the sign-off configuration once at
+ss 125 C 1.08 V, ff -40 C 1.32 V, ff 125 C 1.08 V, ss -40 C 1.32 V, ss -40 C
+1.08 V with bcs passives and ff 125 C 1.32 V with wcs passives, on the
+schematic (table in doc/crossings.rst, commit 0ff3b18, 28 minutes of spec
+check at five runs at a time). No run stopped on a convergence failure. Every
+row that holds at the sign-off corners held there too, with two exceptions
+that are already listed. fast_droop_faults reaches 2 faults at code 31 at ff,
+-40 C, 1.32 V and 3 at ff, 125 C, 1.32 V with wcs passives, against 1 at the
+sign-off corners. droop_edge_faults misses the 3 ns fall at code 0 at four
+crossings (ss 125 C 1.08 V, ff 125 C 1.08 V, ss -40 C 1.32 V and ss -40 C
+1.08 V with bcs passives). The channel change has one wrong capture, on the
+fourth edge, at ss 125 C 1.08 V. The current reuse gains at every crossing,
+0.36 ps at least (ss -40 C 1.32 V, 0.96 V) and 14.6 ps at ss -40 C 1.08 V with
+bcs passives, where the lower rppd and MIM values bring clkbnew earlier. That
+agrees with the analysis of the slow corner above.
+
 Deck run times
 --------------
 
