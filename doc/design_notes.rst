@@ -66,7 +66,11 @@ Power-up with the reference present
    The empty-cap case is the settling deck's, which ramps vref with vdd.
 
 Channel change at ss, 125 C, 1.08 V
-   When en falls the sense node jumps from 0.50 to 0.62 V, and when en rises
+   The channel bench drives en low on one rising edge, sel on the next and en
+   high on the third, from a channel at 0.50 V to one at 0.92 V and back with
+   the threshold at 0.90 V. At typ, slow and fast no capture after the third
+   edge is wrong (signoff sim channel, schematic; deck time 43 to 47 s). When
+   en falls the sense node jumps from 0.50 to 0.62 V, and when en rises
    it dips to 0.54 V before it rises to 0.915 V at the first evaluation start,
    against 0.92 V on the rail. At this crossing the capture on the fourth edge
    (the first after en rises) is wrong, while PA1 is still leaving overload. The
@@ -327,6 +331,21 @@ Wiring and latency
    against 1.01 ns with it, so the comparator wiring costs about 0.31 ns and
    phase_gen's about 0.075 ns there (hand runs).
 
+Extracted core in the monitor
+   With the extracted comparator and phase_gen the worst latency at 1.2 V went
+   from 0.645 to 0.867 ns (slow, code 0), so the 0.8 ns stretch row is missed,
+   and at the corner supply from 0.729 to 1.037 ns (slow, code 0), against
+   2.2 ns. Kickback fell from 1.45 to 0.95 mV (fast, code 0) and the trip error
+   rose from 1.13 to 1.88 mV (fast, code 0), the 0.3 to 0.8 mV of systematic
+   offset left by the layout. The slower decision also loses the 10 ns fall at
+   code 0 at typ and slow in droop_edges, which the schematic caught. The
+   extracted nets with the most wiring are node1 and node2 (8.2 fF each), the
+   PA1 drains (6.4 and 7.0 fF), level1 and level2 (6.9 fF) and charge1 and
+   charge2 (5.3 fF) (signoff extract, comparator). Resizing the sr_latch alone
+   gained at most 20 ps at slow (hand runs), so shorter latch and PA1 wiring is
+   the next step for the stretch row. Figures from the CI run on commit 27833e9
+   against the schematic runs named above.
+
 Own rule script
    Our LU.b measurement first built the reach of the ties as a Minkowski sum
    with a 512-sided disk, and one test took 27 s. The reach is now the ties
@@ -365,23 +384,31 @@ agrees with the analysis of the slow corner above.
 Deck run times
 --------------
 
-Wall time of each ngspice run in the sign-off run on commit 1641c0b, with up
-to eight runs sharing the eight cores of this machine (whole run 10.2 minutes,
-80 CPU-minutes):
+Wall time of each ngspice run in the clean-clone CI run (``.ci/run`` with an
+empty HOME) on commit 27833e9, with the comparator and phase_gen extracted
+and up to eight runs sharing the eight cores of this machine. The whole CI run
+took 11.5 minutes: pytest, the layout, our rule script, ``signoff run`` on
+signoff/core.toml (about 20 s with its fault) and on signoff/pepper_trip.toml
+(spec check 657 s, then the mux shunt fault).
 
-========== ================================ ==================
-Bench      Runs                             Seconds a run
-========== ================================ ==================
-latency    2 codes x 3 corners              93 to 102
-kickback   3 codes x 3 corners              18 to 28
-trip       3 codes x 3 corners              179 to 204
-monitor    4 channels x 3 corners           77 to 95
-droop      2 channels x 3 corners           49 to 67
-offset     90 mismatch samples at typical   9 to 13
-supply     1                                34
-mux        1                                1
-offchannel 1                                under 1
-========== ================================ ==================
+=========== ================================ ==================
+Bench       Runs                             Seconds a run
+=========== ================================ ==================
+latency     2 codes x 2 supplies x 3 corners 68 to 90
+kickback    3 codes x 3 corners              16 to 22
+trip        3 codes x 3 corners              133 to 142
+monitor     4 channels x 3 corners           71 to 77
+droop       2 channels x 3 corners           48 to 55
+droop_edges 2 channels x 3 corners           28 to 31
+acr         2 common modes x 3 corners       7 to 9
+channel     3 corners                        43 to 45
+powerup     3 corners                        53 to 56
+offset      90 mismatch samples at typical   10 to 12
+supply      1                                29
+mux         1                                1
+offchannel  1                                under 1
+=========== ================================ ==================
 
-The trip deck, with five ramps in one run, is just over the 3 minutes that the
-plan allows a deck at one corner.
+The settling deck takes 6.5 to 7 minutes a run and runs in ``make settle``
+instead (design note above). The core configuration's own latency bench runs in
+about 6 s a corner.
