@@ -7,7 +7,7 @@ CORNER ?= typ
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest signoff sim bench lock clean layout layout-png rules netlists crossings-config crossings source-impedance offset-corners settle
+.PHONY: all test pytest signoff sim bench lock clean layout layout-png rules netlists crossings-config crossings source-impedance offset-corners settle logic flow curves stack energy mux-table
 
 all: test
 
@@ -49,6 +49,45 @@ layout-png: layout
 # own measurement of LU.b and the wide-metal spacing rules on the drawn core
 rules:
 	$(PYTHON) layout/rules.py build/layout/comparator.gds build/layout/phase_gen.gds
+
+# logic bench and reset test in Icarus
+logic:
+	$(PYTHON) benches/logic.py
+
+# the logic through the stock OpenROAD flow at the slow and fast corners: make flow NUM_CORES=2
+flow:
+	$(PYTHON) flow/run.py
+
+# trip-probability tables of every code and channel in build/curves, and the datasheet's plots
+curves:
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) sim signoff/pepper_trip.toml model -j $(JOBS) --out build/curves_runs > build/curves.log 2>&1 || status=$$?; \
+	cat build/curves.log; \
+	$(PYTHON) -m model.curves build/curves_runs/spec/model/*/model.json --tables build/curves --plots doc || exit $$?; \
+	exit $$status
+
+# Datasheet tables from offline/datasheet.toml, two runs at a time. The stack and mux tables
+# use the schematics for their device names, the energy table the drawn core.
+stack:
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) sim offline/datasheet.toml stack --corner slow,fast --schematic -j 2 --out build/stack > build/stack.log 2>&1 || status=$$?; \
+	head -c 2000 build/stack.log; echo; \
+	$(PYTHON) doc/datasheet.py stack build/stack doc/stack.rst --log build/stack.log || exit $$?; \
+	exit $$status
+
+energy: layout
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) sim offline/datasheet.toml energy --corner typ,slow,fast -j 2 --out build/energy > build/energy.log 2>&1 || status=$$?; \
+	cat build/energy.log; \
+	$(PYTHON) doc/datasheet.py energy build/energy doc/energy.rst --log build/energy.log || exit $$?; \
+	exit $$status
+
+mux-table:
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) sim offline/datasheet.toml mux_table --corner slow,fast --schematic -j 2 --out build/mux_table > build/mux_table.log 2>&1 || status=$$?; \
+	cat build/mux_table.log; \
+	$(PYTHON) doc/datasheet.py mux build/mux_table doc/mux_sizing.rst --log build/mux_table.log || exit $$?; \
+	exit $$status
 
 # generated netlists
 netlists:

@@ -19,8 +19,8 @@ CROSSINGS = [
     ("ff_125c_1v32_wcs", "ff", 1.32, 125, "wcs"),
 ]
 
-# Rows whose figures come from no transistor bench of this configuration
-NO_BENCH = "the model, logic and flow rows have no transistor bench"
+# Benches that no corner bears on are left out, with their rows.
+NO_BENCH = "the logic and flow benches and their rows, which have no corner"
 
 
 def literal(value):
@@ -68,6 +68,7 @@ def crossing_rows(rows, benches):
 def text():
     config = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
+    config["bench"] = [bench for bench in config["bench"] if "no_corners" not in bench]
     benches = {bench["name"] for bench in config["bench"]}
     rows = crossing_rows(limits["spec"] + config.get("spec", []), benches)
     lines = [

@@ -74,7 +74,7 @@ Channel change at ss, 125 C, 1.08 V
    it dips to 0.54 V before it rises to 0.915 V at the first evaluation start,
    against 0.92 V on the rail. At this crossing the capture on the fourth edge
    (the first after en rises) is wrong, while PA1 is still leaving overload. The
-   logic masks the second to fourth edges, so no unmasked capture is wrong.
+   logic masks the second to fifth edges, so no unmasked capture is wrong.
 
 Comparator
 ----------
@@ -361,6 +361,116 @@ KLayout exit status
    KLayout exits with status 0 on SystemExit, so the layout scripts raise
    RuntimeError to fail a build. They also stop on a PCell that draws a finger
    without contacts (seen for a 0.255u/0.13u NMOS).
+
+Model
+-----
+
+Latency taken after a large step
+   The first latency run of the model stepped the rail from 30 mV above the
+   trip point to 2, 5 and 20 mV below it. The 2 mV step was decided one
+   evaluation late at typ (signoff sim model), because the PA1 outputs and
+   the follower nodes still carried the 30 mV of the cycle before. The model
+   now takes the latency as the latency bench does, with the rail alternating
+   by the overdrive either side of the trip point every cycle, and reads the
+   last decision of each overdrive: 0.828, 0.787 and 0.737 ns at 2, 5 and
+   20 mV at typ, code 15 (hand run of the model's latency block).
+
+Offset as a sum of device sensitivities
+   The model reads the offset from the latch node difference at one instant
+   early in regeneration, where it is linear in the input. Two nominal runs at
+   plus and minus 1 mV give the slope, and one run a device with half a sigma
+   of threshold or current-factor mismatch gives that device's share. At typ
+   and 0.80 V the sum is 3.53 mV against 3.60 mV from the 50-sample offset row
+   of the CI run on commit 27833e9, and each PA1 input finger gives 0.94 mV
+   for one sigma (signoff sim model, typ). A first deck asked ngspice's meas
+   for v(a,b), which it does not accept, so each node is measured on its own.
+
+Logic
+-----
+
+XSPICE cuts trtol
+   Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole
+   circuit. The first cosim hand run at typ took 1288 accepted points in
+   30 ns, against 699 with the usual step control, so the deck sets xtrtol=7
+   and keeps the step control of the other benches.
+
+Request on a clock edge
+   In a first digital-only run, a channel request that moved at a rising clock
+   edge was registered one cycle early. The cosim requests now move 0.6 ns
+   after a falling edge.
+
+Cosim run time
+   The real masks need 6.3 us of simulated time (1260 cycles). With the
+   project's reltol of 1e-4 the typ run took 29.7 minutes (signoff sim). At
+   reltol 1e-3 a corner took 13.3 to 14.6 minutes with other runs sharing the
+   machine and 11.7 minutes at slow with fewer, and the count of wrong
+   captures was the same (0 of 99 at typ). KLU and a 2.5 ns print step gave no
+   gain, because device evaluation takes 87% of the analysis time. The deck
+   runs at reltol 1e-3, since every rail stays 15 mV or more from the
+   threshold in force. The 10-minute aim is not met.
+
+Missing logic passes silently
+   If the compiled logic is missing, ngspice only warns about mismatched port
+   counts and runs with every logic output low. measure.cosim therefore fails
+   unless at least 90 captures are judged and exactly the expected droops are
+   found.
+
+Cosim rails too far from the threshold
+   The first cosim deck kept every rail 40 to 60 mV from the threshold and
+   stepped the code from 15 to 5, so a code mask of about 50 cycles would
+   have passed. Its channel change now goes from a rail 20 mV below 0.96 V to
+   one 20 mV above, and the code steps from 31 to 0 with the rail 15 mV above
+   the new threshold while ref falls through it (0 wrong captures at slow,
+   signoff sim cosim, 11.7 minutes).
+
+Trip path of the logic
+   The flow script first constrained trip 2.2 ns after the rising edge, and
+   setup was met with 1.6 ns to spare. A decision starts on the falling edge,
+   so trip can arrive 4.7 ns after the rising edge, and timed that way the
+   routed logic missed setup by 0.885 ns at slow, and by 0.637 ns after the
+   flow repaired against the right constraint, because trip passed through
+   about 1.2 ns of logic (NOR4, NAND4, XOR2) into the count register. Forming
+   both next states from registers and picking with trip last still missed by
+   0.62 ns, because synthesis restructured the logic. Now trip passes one gate
+   into the droop flip-flop, and the flag and the count follow droop on the
+   next edge: setup slack 0.260 ns at slow and 0.289 ns at fast (flow/run.py,
+   hand run). A clear now wins over the capture that droop shows in the same
+   cycle.
+
+Unknown trip at every evaluation
+   In the first run of the logic bench every case failed, because the monitor
+   model gave an unknown decision at every evaluation. Icarus 13 returns 1 for
+   $isunknown of a concatenation of module ports even when every bit is known.
+   The model and the bench now test for unknown bits with a reduction XOR.
+
+Reset in the break-before-make check
+   The check that sel moves only while en is low flagged every reset asserted
+   while en was high, because the reset values drop en and move sel in the
+   same instant. The check now leaves out a cycle in which reset was asserted.
+   Whether the mux sees a short overlap at an asynchronous reset has not been
+   simulated.
+
+Edge count in the late channel change
+   The case of a channel change late in a code mask first expected the droop
+   one edge early. The bench counted from the wrong edge. The logic was right
+   (first counted capture on edge 516).
+
+ABC delay target
+   The flow reads ABC's delay target from the SDC's literal ``set clk_period``
+   value. The first SDC named the variable clock_period, so ABC ran with a
+   target of 0. The SDC now uses clk_period, and the target is 5000 ps.
+
+Untimed slack
+   OpenSTA reports a slack of 1e30 when no path is timed, which would pass a
+   row. The flow script rejects any slack of 1000 ns or more, and its timing
+   session stops unless check_setup is clean. The clock tree's dummy load
+   drives no net and is reported as unannotated after the SPEF is read, so
+   the session allows that only for drivers with no load.
+
+Routing tracks
+   The closing notes' tracks (0.48 by 0.42 um on Metal1 to Metal5) with a
+   0.3 layer adjustment cut global routing from 27 to 5 s but made detailed
+   routing take 115 s against 42 s, so the platform's tracks are kept.
 
 Crossings
 ---------

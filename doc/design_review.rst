@@ -66,8 +66,12 @@ First review
      - A channel change takes en low, moves sel on the next edge and raises en
        on the third; the long mask is for code changes only.
      - channel bench on transistors with en and sel driven in the logic's
-       sequence from bench sources, every corner. The logic itself is not
-       built yet, so the logic bench case is not covered.
+       sequence from bench sources, every corner; logic bench (row
+       logic_failures), whose scoreboard checks every cycle that sel moves
+       only while en is low, with a droop 3 cycles after a channel change
+       caught on the 6th edge; cosim bench (row cosim_wrong_captures), the
+       transistor monitor under the logic in d_cosim through a channel change
+       from a rail 20 mV below 0.96 V to one 20 mV above, every corner.
    * - R6
      - serious
      - Whole-monitor decks of about 600 cycles take about 10 minutes each per
@@ -80,14 +84,19 @@ First review
      - With 1 um tree switches the reference path at slow code 0 is about
        180 kOhm and 14 mV of a code step is left when the mask lifts.
      - Tree switches at or under 11 kOhm each at slow code 0.
-     - ladder step from code 31 to 0 at slow (figures in the design notes).
-       The mask itself belongs to the logic, which is not built yet.
+     - ladder step from code 31 to 0 at slow (make settle, 1.77 us);
+       CODE_MASK of 512 cycles in the logic, checked by the logic bench (the
+       monitor model is unknown for 1.2 times the measured settling) and by
+       the cosim bench through a full-scale code step.
    * - R8
      - minor
      - The window used 7 mV of systematic error while the systematic budget
        summed to 7.5 mV.
      - The window takes its systematic term from the systematic row.
-     - not covered yet, because the model is not built.
+     - model bench (rows trip_window_mv and model_match_mv, every corner),
+       which prints the window's terms: systematic error, offset, tap and
+       noise sigmas and the undecided band. Its systematic error is the
+       model's own, checked against the transistor trip point at midscale.
 
 Second reading
 --------------
@@ -120,8 +129,9 @@ Second reading
      - PA1's pair is short (0.35 um) so the common source stays low and the pair
        stays saturated at 0.96 V at slow. The offset bench takes its common
        mode as a parameter.
-     - own row offset_sigma_ends_mv (20 samples at 0.65 and 0.96 V, typical).
-       The model's use of offset against threshold is not built yet.
+     - own row offset_sigma_ends_mv (20 samples at 0.65 and 0.96 V, typical);
+       the model takes its offset sum at 0.65, 0.80 and 0.96 V at every
+       corner and follows it along the thresholds.
    * - S3
      - serious
      - A fast fall from 1.1 V turns on the inn device of PA1, which draws about
@@ -130,8 +140,8 @@ Second reading
      - The hold cap is 5 pF, so 5 fC moves ref by about 1 mV. The code-change
        mask grows with it (1.77 us to settle within 0.5 mV at slow).
      - trip bench, third ramp straight after a fast fall from 1.1 V, printing
-       trip_error_mv and ref_error_mv at codes 0, 15 and 31, every corner. The
-       longer mask belongs to the logic, which is not built yet.
+       trip_error_mv and ref_error_mv at codes 0, 15 and 31, every corner;
+       CODE_MASK in the logic (logic and cosim benches).
    * - S4
      - serious
      - After a channel change the first decision can come before the sense
@@ -141,8 +151,9 @@ Second reading
        plus any further cycles that sense and PA1 settling need at slow.
      - channel bench (reported rows channel_change_wrong_captures, every
        corner): no wrong capture after the third edge at typ, slow and fast,
-       one on the fourth edge at ss, 125 C, 1.08 V. The mask in the logic is
-       not covered yet, because the logic is not built.
+       one on the fourth edge at ss, 125 C, 1.08 V. The logic masks the second
+       to fifth edges (CHANNEL_SETTLE of 2 after en rises), checked by the
+       logic bench and the cosim bench.
 
 Review of the built circuit
 ---------------------------
@@ -170,9 +181,10 @@ made afterwards, named in the design notes.
      - Leaving reset is a channel change followed by a reference mask, both
        set from the worst settling measured on transistors plus at least 20%.
      - ladder settling runs at codes 0 and 31, every corner (make settle,
-       table in doc/settle.rst) and the power-up bench (own row
-       powerup_faults). The masks and the logic bench cases are not covered
-       yet, because the logic is not built.
+       table in doc/settle.rst), the power-up bench (own row
+       powerup_faults), the logic bench cases for reset exit with and without
+       a channel request (first counted capture on edge 641) and the Icarus
+       reset test (row logic_reset_unknowns).
    * - T2
      - serious
      - The row fast_droop_faults asks a 365 mV fall to settle within 15 mV
@@ -192,8 +204,11 @@ made afterwards, named in the design notes.
      - The model computes the sigma as a deterministic sum of offset
        sensitivities times the kit's mismatch coefficients and checks it
        against the 50-sample typical set.
-     - not covered yet, because the model is not built. The 20-sample runs at
-       slow and fast are a make target (offset-corners) with a recorded table.
+     - model bench: offset_sum_sigma at 0.65, 0.80 and 0.96 V at every corner,
+       and at the typical process the sigma of 50 of the kit's own mismatch
+       draws beside it (the bench fails when they differ by more than 30%).
+       The 20-sample runs at slow and fast are a make target (offset-corners)
+       with a recorded table.
    * - T4
      - serious
      - Once the comparator and phase_gen are simulated from their layout, a
@@ -210,8 +225,9 @@ made afterwards, named in the design notes.
        source-impedance runs push CI to about 30 minutes on 8 cores.
      - Source-impedance and slow and fast mismatch runs are make targets
        whose results are recorded.
-     - make source-impedance and make offset-corners with their tables; deck
-       and CI times in the design notes.
+     - make source-impedance and make offset-corners with their tables; the
+       model makes one trip search in one direction; deck and CI times in the
+       design notes.
    * - T6
      - serious
      - A bench can stop on a convergence failure at a crossing that the
@@ -238,3 +254,90 @@ made afterwards, named in the design notes.
        row reuse_gain_ps at 0.65 and 0.96 V, every corner. It is met at typ
        and fast and stays unmet at slow by a fraction of a picosecond, with
        three attempts in the design notes.
+
+Review of the model and the logic
+---------------------------------
+
+The model, the control logic, its benches and the flow script were read by
+one reviewer who had no part in them, with the specification, the plan and
+the earlier findings. Nothing was simulated in the review; the reviewer worked
+from the code, the committed tables and the outputs of earlier runs. The trip
+path of the logic was found before the review, by the first timed flow run
+(design notes, trip path of the logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - U1
+     - moderate
+     - The model counted the mux's steady drop twice, once as the channel
+       term and once inside the kick term, so at fast its midscale trip point
+       sat 0.31 mV above the transistors' (model_match_mv 0.32 mV).
+     - The kick term takes the sense node against its own value just before
+       each evaluation, and ref against the tap.
+     - model bench at every corner (model_match_mv); tests of the kick term in
+       tests/test_model.py.
+   * - U2
+     - moderate
+     - code, sel and en were timed against the rising edge, so an output 1.5 ns
+       late would pass while the monitor's next decision had already started.
+     - They are timed to arrive 0.5 ns before the falling edge, with 20 fF on
+       en and sel.
+     - flow bench (flow_setup_slack_ns).
+   * - U3
+     - moderate
+     - The monitor model of the logic bench turned unknown for the bare
+       measured settling, so a mask shorter than settling plus 20% passed, and
+       the planted short mask was caught only by the scoreboard's constant.
+     - The model stays unknown for 1.2 times each measured settling (2847 ns
+       after reset, 2127 ns after a code change, 8.7 ns after en rises), so a
+       short mask puts an unknown on droop.
+     - logic bench, and the planted fault logic_mask_short, which now puts an
+       unknown on droop.
+   * - U4
+     - moderate
+     - The cosim rails sat 40 to 60 mV from the threshold and its code step
+       was 15 to 5, so about 50 cycles of code mask would have passed.
+     - The cosim bench changes channel from 20 mV below 0.96 V to 20 mV
+       above, and steps the code from 31 to 0 with the rail 15 mV above the
+       new threshold while ref falls through it.
+     - cosim bench, every corner (row cosim_wrong_captures).
+   * - U5
+     - minor
+     - The channel mask rests on one channel change with 20 mV of overdrive.
+     - none yet; the cosim bench adds a second change at the top code.
+     - cosim bench; the change at both ends with 11 mV of overdrive has not
+       been run.
+   * - U6
+     - minor
+     - After a clear during a continuing droop the flag was set and the count
+       stayed at zero.
+     - A droop still present after a clear counts as a new onset.
+     - logic bench case clear_with_capture.
+   * - U7
+     - minor
+     - The kick term's window was taken from the clock pin, about 0.1 ns ahead
+       of the comparator's own clock.
+     - The window opens after the clock path's delay, measured in the offset
+       run.
+     - tests/test_model.py (window follows the clock delay); model bench.
+   * - U8
+     - minor
+     - The open items and the design notes said that the second to fourth
+       edges are masked after a channel change, while the logic masks the
+       second to fifth.
+     - Both now say second to fifth.
+     - reading.
+   * - U9
+     - minor
+     - The offset sum was compared with sampled offsets once, by hand.
+     - The model bench draws 50 mismatch samples at the typical process and
+       fails when the sum and their sigma differ by more than 30%.
+     - model bench at typ (offset_sum_sigma_080_mv beside
+       offset_sampled_sigma_080_mv).

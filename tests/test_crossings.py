@@ -37,13 +37,14 @@ def test_six_crossings():
 
 
 def test_same_benches_and_cells():
-    assert CROSSINGS["bench"] == SIGNOFF["bench"]
+    with_corners = [bench for bench in SIGNOFF["bench"] if "no_corners" not in bench]
+    assert CROSSINGS["bench"] == with_corners
     assert CROSSINGS["library"] == SIGNOFF["library"]
     assert CROSSINGS["spice"] == SIGNOFF["spice"]
 
 
 def test_every_row_on_a_bench_is_kept_with_its_bounds():
-    benches = {bench["name"] for bench in SIGNOFF["bench"]}
+    benches = {bench["name"] for bench in SIGNOFF["bench"] if "no_corners" not in bench}
     kept = {(row["figure"], str(row.get("at")), row.get("min"), row.get("max"),
              row.get("stretch", False)) for row in CROSSINGS["spec"]}
     for row in LIMITS["spec"] + SIGNOFF["spec"]:

@@ -1,0 +1,473 @@
+Pepper-trip datasheet
+=====================
+
+Pepper-trip watches one of four sense points on a processor core rail and
+tells, once per 200 MHz cycle, whether the rail is below a programmed
+threshold between 0.650 and 0.960 V. It is built on IHP SG13G2 from sg13_lv
+MOS, rppd resistors and MIM capacitors, runs from 1.08 to 1.32 V at -40 to
+125 C and has no trim, so every error below is untrimmed.
+
+Design
+------
+
+The sense point is picked by a transmission-gate mux (mux4). Each channel is
+a T-switch, two transmission gates in series whose middle node is grounded
+while the channel is off, so the three off rails leak little into the sense
+node. The threshold comes from a string of 100 equal rppd units of about
+1 kOhm fed from the 1.0 V reference (65 units below tap 0, one unit a 10 mV
+step, four above tap 31) through a five-level switch tree. The tree output
+charges a 5 pF MIM hold cap, and a replica of the sense path (one rppd unit
+and an always-on copy of a mux channel) leads from the hold cap to the
+comparator's inn, so both comparator inputs see about the same impedance and
+common kicks cancel.
+
+The comparator is the two-preamplifier design with adaptive current reuse
+(ACR) of "An Energy-efficient and High-speed Dynamic Comparator for Low-noise
+Applications" (Satapathy and Kaur, 2023, section 2), ported from 65 nm:
+
+* PA1, an NMOS pair on a 60 uA tail mirrored from the 10 uA ibias pin into
+  15 kOhm rppd loads (gain about 5). Unlike the published PA1 it is biased
+  continuously, so its input pair keeps one operating point in both clock
+  phases and moves almost no gate charge into the 1 kOhm source.
+* NMOS source followers that lower the PA1 outputs by about 0.4 V into the
+  PA2 gates.
+* PA2, a clocked PMOS pair whose outputs (charge1, charge2) are cleared to
+  ground while the clock is high and charge at rates set by PA1 once it falls.
+* A regenerative latch whose nodes are preset high and pulled down by NMOS
+  input devices on charge1 and charge2, read through inverters so that both
+  outputs stay low until a decision.
+* The ACR: PMOS copies of the PA2 devices, switched by clkbnew 0.25 ns
+  (typical) after the falling edge onto the latch input gate of their own
+  side.
+
+The clock-phase generator (phase_gen) makes clk and clkb with matched edges
+and the delayed clkbnew from the bench clock, with an rppd and MIM stage
+setting most of the delay. An SR latch (sr_latch) holds each decision on
+trip and tripb for the logic. A clock high is the reset phase, and each
+falling edge starts an evaluation whose result is captured by the logic on
+the next rising edge.
+
+The control logic (rtl/droop_ctrl.sv) registers the code and channel
+requests and drives code, sel and en. A channel change drops en on one
+rising edge, moves sel on the next and raises en on the third, so two
+channels are never on together. Captures of trip are thrown away while en
+was low, for two more cycles after en rises, for 512 cycles after a code
+change and for 640 cycles after reset. The captures that count drive a
+registered droop output, a sticky flag and an 8-bit saturating count of droop
+onsets.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - rail0 to rail3
+     - input
+     - 0.5 to 1.1 V
+     - sense points, each seen through about 1 kOhm
+   * - sel1, sel0
+     - input
+     - CMOS
+     - channel select
+   * - en
+     - input
+     - CMOS
+     - mux enable, low opens every channel
+   * - code4 to code0
+     - input
+     - CMOS
+     - threshold 0.650 V + 10 mV x code
+   * - vref
+     - input
+     - 1.0 V
+     - reference for the string, which draws about 10 uA from it
+   * - ibias
+     - input
+     - 10 uA
+     - bias current, sunk by the comparator's NMOS diode
+   * - clk
+     - input
+     - CMOS
+     - 200 MHz clock, high is reset, the falling edge starts a decision
+   * - trip, tripb
+     - output
+     - CMOS
+     - trip is high while the last decision found the rail below the threshold
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     -
+
+The control block droop_ctrl sits beside the monitor in the digital domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - the monitor's 200 MHz clock
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, active low
+   * - code_req, channel_req
+     - input
+     - 5, 2
+     - requested threshold code and channel, registered on each rising edge
+   * - clear
+     - input
+     - 1
+     - clears flag and count on the next rising edge
+   * - trip
+     - input
+     - 1
+     - the monitor's trip pin
+   * - code, sel, en
+     - output
+     - 5, 2, 1
+     - to the monitor's pins, moving just after a rising edge
+   * - valid
+     - output
+     - 1
+     - the capture on the next rising edge counts
+   * - droop
+     - output
+     - 1
+     - registered capture of trip, forced low while captures are masked
+   * - flag
+     - output
+     - 1
+     - sticky, set by droop, cleared by clear
+   * - count
+     - output
+     - 8
+     - droop onsets, saturating at 255, cleared by clear
+
+
+Results
+-------
+
+RESULTS_TABLE
+
+Main curves
+-----------
+
+The curves come from the model bench (``make curves``, which runs it at the
+three corners and writes the trip-probability tables of all 32 codes and
+4 channels into build/curves).
+
+.. image:: latency_overdrive.png
+
+Latency from the falling clock edge to trip against overdrive, whole monitor
+at code 15, with the fit t = t0 - tau ln(v) that the model uses.
+
+.. image:: kickback_impedance.png
+
+Peak kickback at the mux output against the rail source impedance, whole
+monitor at code 15, rail 1 mV above the threshold.
+
+.. image:: trip_probability.png
+
+Probability that a capture finds the rail below the threshold, against the
+rail minus the programmed threshold, for codes 0, 15 and 31 on channel 0 at
+each corner. The width is the offset, tap mismatch and noise of the model, and
+the shift from zero is its systematic error.
+
+.. image:: layout_comparator.png
+
+.. image:: layout_phase_gen.png
+
+The drawn comparator (1969 um2) and phase_gen (1293 um2), from layout/core.py
+with the kit's PCells (``make layout-png``).
+
+Port from 65 nm
+---------------
+
+The published comparator uses 2u/60n input pairs and 1u/60n elsewhere, a
+dynamic PA1 whose outputs are precharged to vdd, and a latch whose nodes reset
+to ground. None of those sizes was copied. The port keeps the topology of two
+preamplifiers of opposite type, a latch fed by the second and current copied
+from the second into the latch, and changes the rest as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - 65 nm
+     - Here (W/L, um)
+     - Reason
+   * - PA1 pair
+     - 2/0.06, clocked tail
+     - 12/0.35 in 4 fingers, continuous
+     - 4.2 um2 a device gives about 1.9 mV of threshold sigma (kit
+       coefficient 3.9 mV um), and a continuous PA1 moves under 1 fC of gate
+       charge an edge where a dynamic one moved 10 to 30 fC
+   * - PA1 tail
+     - 1/0.06, switched
+     - 24/1 (six 4/1 units), 60 uA
+     - mirrored from ibias; the current sets how fast PA1 leaves overload
+       after a fast droop
+   * - PA1 loads
+     - PMOS precharge
+     - rppd 0.5/28, 15 kOhm
+     - never switched; the 0.45 V drop leaves the pair saturated at 0.96 V
+   * - Level shift
+     - none
+     - NMOS followers 2/0.5 with 4/4 sinks
+     - lowers the PA2 gates by about 0.4 V, so PA2 conducts at slow and cold
+       while PA1 keeps its headroom
+   * - PA2 pair
+     - 2/0.06
+     - 1/0.3
+     - longer for a lower threshold and better matching, small gate load on
+       the level nodes
+   * - PA2 tail switch
+     - 1/0.06
+     - 4/0.13
+     - feeds PA2 and the copies together without starving PA2
+   * - PA2 clear
+     - 1/0.06
+     - 0.3/0.5
+     - a slow clear edge kicks less, and 2.5 ns is ample
+   * - Latch inputs
+     - 1/0.06
+     - 2/0.13
+     - twice the latch devices, for less offset behind two stages
+   * - Latch pair
+     - 1/0.06, nodes reset to ground
+     - 1/0.13, nodes preset high through 0.5/0.13 PMOS
+     - the published latch lifts both nodes before it regenerates, which
+       would set and reset the SR latch at once
+   * - ACR copies
+     - 1/0.06 mirrors into the latch PMOS drains
+     - 1/0.3 copies of PA2, switched onto the latch input gates
+     - a latch preset high regenerates by pulling down, and copied current
+       into its nodes only slowed it (design review, T8)
+   * - ACR switches
+     - 1/0.06
+     - 0.3/0.13
+     - narrow, so the clkbnew edge couples little into charge1 and charge2
+
+Preamplifier swings. PA1 is a linear stage here: its outputs sit near
+0.76 V at typical with the inputs at 0.80 V, it gains about 5, and between
+clock phases its common source moves by at most 4.1 mV and each drain by at
+most 25.5 mV (kickback bench, extracted core, CI run named below). The
+published PA1 instead swings its outputs from vdd down to the PA2 threshold
+in every evaluation. PA2 is clocked as published: its outputs start at 0 V
+and rise towards the latch input threshold (0.52 V at slow, stack table)
+within the first few hundred picoseconds of an evaluation, at rates set by
+PA1's difference.
+
+ACR delay over the corners. clkbnew falls 251, 389 and 185 ps after the
+comparator's clk edge at typ, slow and fast (hand run of phase_gen, design
+notes), against the 0.25 ns of the published timing. The rppd and MIM stage
+sets most of the delay, so the spread follows the passives more than the
+gates.
+
+What the ACR buys. ACR_FIGURES
+
+Input range. The published comparator is shown with its inputs near 0.80 V
+at a single supply. Here every row holds with the threshold anywhere from
+0.650 to 0.960 V at every corner and supply, and the rails may go from 0.5 to
+1.1 V. The followers make this possible: without them PA2 does not conduct at
+slow and cold, or the PA1 pair leaves saturation at the top code. At 0.96 V
+and slow the PA1 pair keeps 39 mV between vds and vdsat.
+
+Stack table
+-----------
+
+doc/stack.rst (``make stack``) lists the operating point of every comparator
+device at slow and fast, in reset and in evaluation, with the inputs at
+0.65 and 0.96 V. The tightest margins between vds and vdsat of the devices
+that must stay saturated are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Case
+     - vds - vdsat
+   * - PA1 pair (xin1, xin2)
+     - 0.96 V, slow
+     - 39 mV
+   * - PA1 pair
+     - 0.96 V, fast
+     - 63 mV
+   * - follower sinks (xsink1, xsink2)
+     - 0.96 V, slow
+     - 20 mV
+   * - PA1 tail (xtail)
+     - 0.65 V, slow
+     - 71 mV
+   * - bias diode (xbias)
+     - fast
+     - 67 mV
+
+The current-reuse copies sit in triode in evaluation at slow (-148 and
+-203 mV at 0.65 and 0.96 V), where the PA2 tail node is lowest, so there the
+copied current is smaller than PA2's own. That agrees with the reuse gaining
+nothing at slow (see the unmet rows below). With the PA2 outputs held at
+0.3 V the latch input devices are still below threshold at slow (vgs 0.30 V
+against vth 0.52 V), which is how it should be early in an evaluation. No
+branch stacks two gate-source drops between the rails.
+
+Energy a decision
+-----------------
+
+The whole monitor at 200 MHz with the output toggling every cycle, each block
+fed from its own supply source (doc/energy.rst, ``make energy``, comparator and
+phase_gen extracted). Energy a decision is vdd times the mean current times the
+5 ns period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - typ (fJ)
+     - slow (fJ)
+     - fast (fJ)
+   * - comparator
+     - 524
+     - 436
+     - 636
+   * - phase_gen
+     - 237
+     - 192
+     - 310
+   * - sr_latch
+     - 37
+     - 30
+     - 50
+   * - ibias pin (10 uA)
+     - 60
+     - 54
+     - 66
+   * - mux4 and ladder
+     - under 0.01
+     - under 0.01
+     - 2.8
+   * - total from vdd
+     - 858 (143 uA)
+     - 711 (132 uA)
+     - 1064 (161 uA)
+   * - string, from vref
+     - 50
+     - 46
+     - 54
+
+Most of the comparator's share is PA1's 60 uA tail, which runs in both
+phases. It buys the continuous PA1 that keeps the kickback under 1 mV and
+lets PA1 leave overload quickly after a fast droop. The published comparator
+spends 67 fJ a decision at 500 MHz in 65 nm with a fully dynamic PA1.
+
+Mux sizing
+----------
+
+Every channel is a T-switch of two transmission gates: 8/0.5 NMOS and 28/0.2
+PMOS (4 fingers) on the rail side, 2/0.5 NMOS and 28/0.2 PMOS on the output
+side, and a 0.5/0.13 NMOS that grounds the middle node while the channel is
+off. The lengths above minimum lower the slow-corner resistance at 0.65 V,
+where the NMOS hardly conducts, and the narrow output-side NMOS keeps the
+leakage into the sense node down at fast and hot (doc/mux_sizing.rst,
+``make mux-table``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Selected rail
+     - On-resistance at slow (kOhm)
+     - Off channel into the output at fast (nA)
+   * - 0.54 V
+     - 4.45 (1.14 + 3.31)
+     -
+   * - 0.65 V
+     - 1.61 (0.78 + 0.83)
+     - -65.7 (off input at vss), -64.1 (at vdd)
+   * - 0.96 V
+     - 0.33 (0.17 + 0.17)
+     - -81.0 (at vss), -79.2 (at vdd)
+
+The on-resistance adds to the 1 kOhm rail source in the kickback, trip and
+model runs, which all simulate the mux. Three off channels of about 80 nA into
+the 1 kOhm source and the channel give the off-channel error of the results
+table.
+
+Masks of the control logic
+--------------------------
+
+The masks are parameters of rtl/droop_ctrl.sv, each set from the worst
+settling measured on transistors plus at least 20%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Masked captures
+     - Basis
+   * - (channel change)
+     - fixed
+     - 2nd and 3rd edge
+     - en is low in the cycles before them
+   * - CHANNEL_SETTLE
+     - 2 cycles
+     - 4th and 5th edge
+     - channel bench: no wrong capture after en rises at typ, slow and fast,
+       one on the 4th edge at ss, 125 C, 1.08 V, and the 5th edge's
+       evaluation starts 7.5 ns after en rises; 9 ns with 20% needs the 5th
+       masked too
+   * - CODE_MASK
+     - 512 cycles (2.56 us)
+     - 512 after code moves
+     - code 31 to 0 settles within 0.5 mV in 1.77 us at slow (make settle),
+       2.12 us with 20%
+   * - RESET_MASK
+     - 640 cycles (3.2 us)
+     - 640 after reset
+     - the hold cap charges from empty to code 0 within 0.5 mV in 2.37 us at
+       slow (make settle), 2.84 us with 20%
+
+A channel change during a code mask, or a code change during a channel
+change, keeps the longer mask. Leaving reset runs a channel change to the
+requested channel with en already low, followed by the reset mask.
+
+Logic timing and the whole circuit
+----------------------------------
+
+The logic captures trip on the rising edge that ends each evaluation. A
+decision that takes the full 2.2 ns latency budget reaches trip 0.3 ns before
+that edge, so trip passes only one gate into the droop flip-flop, and the flag
+and the count follow droop one edge later. A clear while droop shows a
+capture wins over it, and a droop still present after a clear counts again.
+code, sel and en move just after a rising edge and must reach the monitor
+0.5 ns before the falling edge that starts the next decision.
+
+The flow script (``make flow``) takes droop_ctrl through the kit's stock
+OpenROAD flow for ihp-sg13g2 (145 cells after synthesis, 39 flip-flops, a
+99 um square core) and times the routed design at the slow and fast corners
+with a 5% derate. FLOW_FIGURES
+
+The logic bench runs eight cases against a behavioural model of the monitor
+that stays unknown for 1.2 times each settling measured on transistors, so a
+mask shorter than that puts an unknown on droop. The cosim bench runs the
+transistor monitor (comparator and phase_gen extracted) under the logic,
+compiled by Icarus inside ngspice's d_cosim, for 6.3 us at each corner:
+reset with its 640-cycle mask, a channel change from a rail 20 mV below
+0.96 V to one 20 mV above, a droop, a full-scale code change from 31 to 0
+with the rail 15 mV above the new threshold while ref falls through it, and
+a droop after the 512-cycle code mask. COSIM_FIGURES
+
+Unmet and listed rows
+---------------------
+
+UNMET_TEXT

@@ -88,6 +88,7 @@ whose very regular netlist is typed out by `spice/ladder.py`.
 | comparator | `spice/comparator.spice`, drawn by `layout/core.py` | continuous NMOS preamplifier (PA1), clocked PMOS preamplifier (PA2), latch, current-reuse copies |
 | phase_gen | `spice/phase_gen.spice`, drawn by `layout/core.py` | clk and clkb with matched edges, clkbnew 0.25 ns late on the falling edge (typ) |
 | sr_latch | `spice/sr_latch.spice` | NOR latch with output buffers |
+| droop_ctrl | `rtl/droop_ctrl.sv` | control logic: code and channel registers, break-before-make channel change, capture masks, droop output, sticky flag and event count |
 
 The comparator and phase_gen are drawn with klayout.db and the kit's PCells.
 `make layout` writes their GDS into `build/layout/`, and every bench of
@@ -107,6 +108,25 @@ There is no feedback amplifier and no self-biased block: every bias is
 mirrored from the ibias pin. Stability and start-up rows therefore do not
 apply.
 
+The control logic is synthesisable SystemVerilog. Its self-checking bench
+(`tb/`, Icarus Verilog) drives it against a behavioural model of the monitor
+and a reference model of the expected outputs, and a reset test fails on any
+unknown output. `flow/run.py` takes it through the kit's stock OpenROAD flow
+(ihp-sg13g2) and times it at the slow and fast corners with a 5% derate. The
+`cosim` bench runs the transistor monitor under the logic, compiled by Icarus
+inside ngspice's d_cosim, through reset, a channel change and a full-scale
+code change with the real masks.
+
+The error model (`model/`, numpy and scipy) simulates its own blocks at the
+corner being judged through the netlists that `signoff` hands it: the 32 tap
+voltages, the mux's steady error per channel, the comparator offset as a sum
+of each device's offset sensitivity times the kit's mismatch coefficient at
+0.65, 0.80 and 0.96 V, a noise estimate from `.noise` of the preamplifiers,
+kickback against source impedance, latency against overdrive and one trip
+search of the whole monitor. From these it gives trip-probability curves for
+every code and channel, the trip window and its midscale trip point against
+the transistors'. The datasheet is `doc/datasheet.rst`.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -124,8 +144,10 @@ apply.
 ## Running it
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`),
-ngspice 45, KLayout with the kit's PCell library, Python 3 with numpy, scipy,
-matplotlib, pytest and klayout, GNU make, and the sign-off tool `signoff`,
+ngspice 45 with its Icarus link for d_cosim, Icarus Verilog, Yosys (with
+read_slang), OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` (default
+`/opt/orfs/flow`), KLayout with the kit's PCell library, Python 3 with numpy,
+scipy, matplotlib, pytest and klayout, GNU make, and the sign-off tool `signoff`,
 which runs the benches at every corner, checks DRC, LVS and extraction of
 the drawn cells, and judges each figure against the specification. On a
 fresh machine:
@@ -153,8 +175,15 @@ Longer runs are make targets outside CI. Each writes a generated table into
 | `make settle` | `doc/settle.rst` | reference settling from an empty hold cap and after a full-scale code step |
 | `make layout-png` | `doc/layout_*.png` | pictures of the drawn cells |
 | `make netlists` | `spice/ladder.spice` | the generated ladder netlist |
+| `make curves` | `doc/*.png` and tables in `build/curves` | the model at the three corners: trip-probability tables of all 32 codes and 4 channels, and the datasheet's plots |
+| `make stack` | `doc/stack.rst` | operating point of every comparator device at slow and fast, in reset and in evaluation |
+| `make energy` | `doc/energy.rst` | energy a decision by block, with each block on its own supply |
+| `make mux-table` | `doc/mux_sizing.rst` | mux on-resistance at slow and off-channel leakage at fast |
+| `make logic` | | the logic bench and the reset test in Icarus |
+| `make flow` | | the logic through the stock OpenROAD flow, timed at slow and fast |
 
 ## Documents
 
+- `doc/datasheet.rst`: the design, pins, results over corners and crossings, main curves, the port from 65 nm, stack, energy and mux tables, masks and every unmet row.
 - `doc/design_review.rst`: faults found in the plan and in the built circuit, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures with cause and fix, attempts at missed limits, and deck times.
