@@ -220,7 +220,8 @@ from the second into the latch, and changes the rest as below.
    * - PA1 loads
      - PMOS precharge
      - rppd 0.5/28, 15 kOhm
-     - never switched; the 0.45 V drop leaves the pair saturated at 0.96 V
+     - never switched; the 0.45 V drop leaves the pair saturated at 0.96 V at
+       the sign-off corners
    * - Level shift
      - none
      - NMOS followers 2/0.5 with 4/4 sinks
@@ -278,10 +279,12 @@ What the ACR buys. ACR_FIGURES
 
 Input range. The published comparator is shown with its inputs near 0.80 V
 at a single supply. Here every row holds with the threshold anywhere from
-0.650 to 0.960 V at every corner and supply, and the rails may go from 0.5 to
-1.1 V. The followers make this possible: without them PA2 does not conduct at
-slow and cold, or the PA1 pair leaves saturation at the top code. At 0.96 V
-and slow the PA1 pair keeps 39 mV between vds and vdsat.
+0.650 to 0.960 V at the three sign-off corners, and the rails may go from 0.5
+to 1.1 V. The followers make this possible: without them PA2 does not conduct
+at slow and cold, or the PA1 pair leaves saturation at the top code. At
+0.96 V the PA1 pair keeps 39 mV between vds and vdsat at slow and 63 mV at
+fast. Hot and at 1.08 V it does not, and the trip window at the top code
+misses there (unmet rows below).
 
 Stack table
 -----------
@@ -314,8 +317,8 @@ that must stay saturated are:
      - 67 mV
 
 The current-reuse copies sit in triode in evaluation at slow (-148 and
--203 mV at 0.65 and 0.96 V), where the PA2 tail node is lowest, so there the
-copied current is smaller than PA2's own. That agrees with the reuse gaining
+-203 mV at 0.65 and 0.96 V), so there each copy carries less than its PA2
+device. That agrees with the reuse gaining
 nothing at slow (see the unmet rows below). With the PA2 outputs held at
 0.3 V the latch input devices are still below threshold at slow (vgs 0.30 V
 against vth 0.52 V), which is how it should be early in an evaluation. No
@@ -470,4 +473,49 @@ a droop after the 512-cycle code mask. COSIM_FIGURES
 Unmet and listed rows
 ---------------------
 
-UNMET_TEXT
+Every row that is not met stays printed in each sign-off run and is listed,
+with its reason, in signoff/pending.
+
+fast_droop_faults (own row, 0 faults)
+  A 100 ps fall from 1.0 or 1.1 V, or a 1 ns fall from 1.1 V, to 15 or 20 mV
+  below the threshold is missed by the first evaluation starting 0.5 ns
+  after it, at code 0 at every corner and at code 31 at some. The sense path
+  through the mux has a time constant of 0.31 ns even at the best switch
+  widths, and such a fall needs 3.2 of them. Three attempts and the bound are
+  in the design notes. The same falls are caught 1.5 ns after the crossing
+  (fast_droop_late_faults, met).
+
+droop_edge_faults (own row, 0 faults)
+  A fall from 1.1 V to 20 mV below 0.65 V with a 3 ns or a 10 ns edge is missed
+  at typ and slow by the first evaluation starting 0.5 ns after the crossing:
+  the sense node lags the rail by about 65 mV at that slope, the same time
+  constant. Three attempts are in the design notes.
+
+reuse_gain_ps (own row, at least 0 ps)
+  The current reuse shortens the latency at typ and fast but not at slow,
+  where clkbnew closes the reuse switches 0.39 ns after the comparator's
+  clock edge, after the latch has committed, and where the copies sit in
+  triode (stack table). Three attempts are in the design notes.
+
+latency_stretch_ns (stretch, 0.8 ns)
+  Missed on the extracted core at slow and code 0; the wiring on the latch
+  nodes and the PA1 drains costs about 0.2 ns there (design notes).
+
+Trip window at hot, low-supply crossings
+  The model's window exceeds 25 mV at two crossings that the sign-off corners
+  leave out, 57.7 mV at ff, 125 C, 1.08 V and 37.2 mV at ss, 125 C, 1.08 V, both at code 31 (doc/crossings_model.rst). At 0.96 V, 125 C and 1.08 V the PA1 pair leaves
+  saturation (at ff its vds is 53 mV against a vdsat of about 195 mV), PA1
+  gains 0.6 instead of about 5, and the offset of PA2, the followers and the
+  latch reaches the input. Lower PA1 loads would restore the headroom there
+  (10 kOhm gives a gain of 2.6 at ff, 125 C, 1.08 V and 0.96 V, hand run) but
+  lower the gain, and so raise the offset, everywhere else. It is not mended
+  and is listed.
+
+Cosim run time
+  The whole circuit under its logic takes 12 to 15 minutes a corner, against
+  the 10 minutes aimed at (design notes).
+
+Channel mask at 11 mV of overdrive
+  The channel mask rests on changes with 20 mV of overdrive (channel and
+  cosim benches). A change into a rail 11 mV past the threshold at both ends
+  of the range has not been run.

@@ -491,6 +491,23 @@ fourth edge, at ss 125 C 1.08 V. The current reuse gains at every crossing,
 bcs passives, where the lower rppd and MIM values bring clkbnew earlier. That
 agrees with the analysis of the slow corner above.
 
+Hot, low supply, top code
+   The model at the crossings (doc/crossings_model.rst) found the trip window
+   at 57.7 mV at ff, 125 C, 1.08 V and 37.2 mV at ss, 125 C, 1.08 V, both at
+   code 31, against 10 to 15 mV at the other crossings. At 0.96 V the offset
+   sum is 19.0 and 12.3 mV there, and PA2, the followers and the latch inputs
+   give most of it. Operating points of the schematic comparator in
+   evaluation with both inputs at 0.96 V (hand runs) show why: hot, the pair's
+   threshold falls to 0.26 V (ff) and 0.35 V (ss), its source rises with the
+   input, and the 0.45 V across each 15 kOhm load leaves the drains at 0.63
+   and 0.57 V, so the pair sits in triode (vds 53 and 66 mV) and PA1's
+   differential gain falls to 0.57 and 0.89. With 12 kOhm loads (rppd 22.4u)
+   the gain is 1.84 and 2.83, with 10 kOhm (18.7u) 2.55 and 3.15, and the pair
+   is back in saturation only at ss. Lower loads lower PA1's gain at every
+   other corner too, which raises the offset of the later stages referred to
+   the input, and the offset rows at 0.96 V already reach 4.1 mV against
+   5 mV. The case is listed in signoff/pending and not mended.
+
 Deck run times
 --------------
 
