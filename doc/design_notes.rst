@@ -391,8 +391,11 @@ Logic
 XSPICE cuts trtol
    Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole
    circuit. The first cosim hand run at typ took 1288 accepted points in
-   30 ns, against 699 with the usual step control, so the deck sets xtrtol=7
-   and keeps the step control of the other benches.
+   30 ns, against 699 with the usual step control. At xtrtol=7, the other
+   benches' value, the slow and fast runs passed but the typ run stopped on a
+   timestep too small at 4.05 us, where ref falls through a rail after the
+   code change; at 3 the typ run passed (18 minutes, 0 wrong captures of 99,
+   signoff sim cosim, typ). The deck sets xtrtol=3.
 
 Request on a clock edge
    In a first digital-only run, a channel request that moved at a rising clock
@@ -407,7 +410,10 @@ Cosim run time
    captures was the same (0 of 99 at typ). KLU and a 2.5 ns print step gave no
    gain, because device evaluation takes 87% of the analysis time. The deck
    runs at reltol 1e-3, since every rail stays 15 mV or more from the
-   threshold in force. The 10-minute aim is not met.
+   threshold in force. A fourth attempt, Gear integration with xtrtol=7,
+   stopped at typ on a timestep too small at 4.05 us as well (signoff sim
+   cosim, typ, 9 minutes to the stop). The 10-minute aim is not met; the row
+   cosim_run_time in signoff/pending holds the figures.
 
 Missing logic passes silently
    If the compiled logic is missing, ngspice only warns about mismatched port
