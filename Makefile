@@ -7,7 +7,7 @@ CORNER ?= typ
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest signoff sim bench lock clean layout layout-png rules netlists crossings-config crossings source-impedance offset-corners settle logic flow curves stack energy mux-table
+.PHONY: all test pytest signoff sim bench lock clean layout layout-png rules netlists crossings-config crossings source-impedance offset-corners settle logic flow curves stack energy mux-table results
 
 all: test
 
@@ -132,6 +132,14 @@ settle:
 	$(PYTHON) doc/tables.py build/settle doc/settle.rst --log build/settle.log --title "Reference settling" \
 		--about "The ladder with the clocked comparator on ref (signoff sim on offline/settle.toml): the time until ref, read at each evaluation start, stays within 0.5 mV of its settled value, after power-up with an empty hold cap and after a full-scale code step, at codes 0 and 31. These times set the logic's reset and code-change masks." || exit $$?; \
 	exit $$status
+
+# doc/results.rst from the last signoff run on signoff/pepper_trip.toml, with what that run
+# printed: make results RESULTS_LOG=FILE RESULTS_RUN="the clean-clone CI run on commit X"
+RESULTS_RUN ?= the last signoff run in this checkout
+results:
+	@test -n "$(RESULTS_LOG)" || { echo "make results: set RESULTS_LOG to what signoff run printed" >&2; exit 1; }
+	$(PYTHON) doc/tables.py build/signoff/pepper_trip doc/results.rst --log $(RESULTS_LOG) --title "Sign-off results" \
+		--about "Every row of signoff run on signoff/pepper_trip.toml in $(RESULTS_RUN), as the run summed it up, and every value it judged, with the comparator and phase_gen extracted from the drawn layout and mux4, ladder and sr_latch as schematics. The rows still open are listed with their reasons in signoff/pending."
 
 clean:
 	rm -rf build

@@ -157,7 +157,251 @@ The control block droop_ctrl sits beside the monitor in the digital domain.
 Results
 -------
 
-RESULTS_TABLE
+Every figure below is from the clean-clone CI run (``.ci/run`` with an empty
+HOME) on commit 135a6fc, signoff run on signoff/pepper_trip.toml. "Extracted
+core" means that the comparator and phase_gen were simulated from their
+extracted layouts, with mux4, ladder and sr_latch as schematics (only the core
+is drawn); signoff's own table labels such runs "schematic" because three
+cells are not extracted. Every value of every run is in Sign-off results.
+The verdict of that run is SIGNOFF OPEN: every row that fails is on the
+pending list. The planted faults were all caught: the tap of the wrong length
+in the ladder raises the trip window to 40.6 mV at fast, the mask one cycle
+short fails 14 checks of the logic bench, the mux shunts of the wrong polarity
+give -265.8 mV of off-channel error, and the PA1 inputs crossed in the layout
+script fail LVS of the core (signoff run on signoff/core.toml, same CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+     - Status
+   * - Latency, 5 mV overdrive, 1.2 V
+     - 1.5 ns (stretch 0.8 ns)
+     - 0.867 ns
+     - slow, code 0
+     - extracted core
+     - met, stretch missed
+   * - Latency at the corner's own supply (own row)
+     - 2.2 ns
+     - 1.037 ns
+     - slow, code 0
+     - extracted core
+     - met
+   * - Kickback at the mux output
+     - 10 mV (stretch 5 mV)
+     - 0.95 mV
+     - fast, code 0
+     - extracted core
+     - met, stretch met
+   * - Offset sigma, 50 samples
+     - 5 mV
+     - 3.60 mV
+     - typ, 0.80 V
+     - extracted core
+     - met
+   * - Offset sigma at 0.65 and 0.96 V, 20 samples (own row)
+     - 5 mV
+     - 4.10 mV
+     - typ, 0.96 V
+     - extracted core
+     - met
+   * - Systematic trip error
+     - +/-10 mV
+     - +1.88 mV
+     - fast, code 0
+     - extracted core
+     - met
+   * - Off-channel error
+     - +/-1 mV
+     - -0.31 mV
+     - fast, 125 C
+     - extracted core
+     - met
+   * - Supply current, string excluded
+     - 0.3 mA
+     - 0.143 mA
+     - typ
+     - extracted core
+     - met
+   * - Trip window (systematic plus three sigma)
+     - 25 mV
+     - 14.01 mV (typ 11.35, slow 10.18)
+     - fast
+     - model
+     - met
+   * - Model minus transistors at midscale
+     - +/-3 mV
+     - -0.072 mV
+     - typ
+     - model and extracted core
+     - met
+   * - Trip faults of the whole monitor
+     - 0
+     - 0
+     - every corner and channel
+     - extracted core
+     - met
+   * - Logic bench failures
+     - 0
+     - 0 (8 cases)
+     - no corner
+     - logic, Icarus
+     - met
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     - no corner
+     - logic, Icarus
+     - met
+   * - Setup slack, 5% derate
+     - at least 0
+     - 0.2531 ns
+     - slow
+     - flow, routed
+     - met
+   * - Hold slack, 5% derate
+     - at least 0
+     - 0.1252 ns
+     - fast
+     - flow, routed
+     - met
+   * - Route violations
+     - 0
+     - 0
+     -  
+     - flow, routed
+     - met
+   * - Wrong captures under the logic (own row)
+     - 0
+     - 0 of 99
+     - typ, slow, fast
+     - extracted core with the logic in d_cosim
+     - met
+   * - Power-up, wrong captures after vdd settles (own row)
+     - 0
+     - 0
+     - every corner
+     - extracted core
+     - met
+   * - First decision after a fast droop (own row)
+     - 0
+     - 3
+     - code 0, every corner
+     - extracted core
+     - missed, out of reach, listed
+   * - The same falls 1.5 ns after the crossing (own row)
+     - 0
+     - 0
+     - every corner
+     - extracted core
+     - met
+   * - Falls with 3 and 10 ns edges (own row)
+     - 0
+     - 2
+     - code 0, typ and slow
+     - extracted core
+     - missed, listed
+   * - Latency gained by the current reuse (own row)
+     - at least 0
+     - -0.32 ps
+     - slow, 0.65 V
+     - extracted core
+     - missed at slow, listed
+   * - Channel change, wrong captures after the third edge (reported)
+     -  
+     - 0
+     - typ, slow, fast
+     - extracted core
+     - reported
+   * - Mux on-resistance at mid-rail (reported)
+     -  
+     - 1.61 kOhm
+     - slow
+     - schematic mux
+     - reported
+
+Crossings. The sign-off corners leave out six crossings of process, supply,
+temperature and passives (ss and ff at -40 and 125 C with the other supply
+end, and ff, 125 C, 1.32 V with wcs passives). Every bench was run once at
+each of them, on the schematic core, and judged against the same rows
+(``make crossings``, run on commit 5013c52, table in Corner crossings), and
+the model bench alone on commit 5711802 (Error model at the crossings):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst over the crossings
+     - Where
+     - Status
+   * - Latency, 5 mV overdrive, 1.2 V
+     - 1.5 ns
+     - 0.708 ns
+     - ss, 125 C, 1.08 V, code 0
+     - met
+   * - Latency at the crossing's own supply
+     - 2.2 ns
+     - 0.868 ns
+     - ss, 125 C, 1.08 V, code 31
+     - met
+   * - Kickback
+     - 10 mV
+     - 1.68 mV
+     - ff, 125 C, 1.32 V, wcs
+     - met
+   * - Systematic trip error
+     - +/-10 mV
+     - +1.13 mV
+     - ff, 125 C, 1.32 V, wcs
+     - met
+   * - Off-channel error
+     - +/-1 mV
+     - -0.32 mV
+     - ff, 125 C, 1.08 V
+     - met
+   * - Supply current
+     - 0.3 mA
+     - 0.144 mA
+     - ff, 125 C, 1.32 V, wcs
+     - met
+   * - Trip faults of the whole monitor, power-up
+     - 0
+     - 0
+     - every crossing
+     - met
+   * - Trip window (model)
+     - 25 mV
+     - 57.7 mV
+     - ff, 125 C, 1.08 V, code 31
+     - missed at two crossings, listed
+   * - Model minus transistors at midscale
+     - +/-3 mV
+     - +0.060 mV
+     - ss, 125 C, 1.08 V
+     - met
+   * - Latency gained by the current reuse
+     - at least 0
+     - 0.36 ps
+     - ss, -40 C, 1.32 V
+     - met
+   * - First decision after a fast droop
+     - 0
+     - 3
+     - ss, 125 C, 1.08 V, code 0
+     - missed, as at the corners
+   * - Falls with 3 and 10 ns edges
+     - 0
+     - 1
+     - ss, 125 C, 1.08 V, code 0
+     - missed, as at the corners
+
+No circuit netlist in spice/ has changed since those runs; they were not
+repeated with the extracted core.
 
 Main curves
 -----------
@@ -262,7 +506,7 @@ from the second into the latch, and changes the rest as below.
 Preamplifier swings. PA1 is a linear stage here: its outputs sit near
 0.76 V at typical with the inputs at 0.80 V, it gains about 5, and between
 clock phases its common source moves by at most 4.1 mV and each drain by at
-most 25.5 mV (kickback bench, extracted core, CI run named below). The
+most 25.5 mV (kickback bench, extracted core, CI run on commit 135a6fc). The
 published PA1 instead swings its outputs from vdd down to the PA2 threshold
 in every evaluation. PA2 is clocked as published: its outputs start at 0 V
 and rise towards the latch input threshold (0.52 V at slow, stack table)
@@ -275,7 +519,47 @@ notes), against the 0.25 ns of the published timing. The rppd and MIM stage
 sets most of the delay, so the spread follows the passives more than the
 gates.
 
-What the ACR buys. ACR_FIGURES
+What the ACR buys. The acr bench runs two copies of the extracted
+comparator and phase_gen side by side from the same clock, one with the
+current reuse working and one with the reuse switches held open by a kit tie
+cell, at 5 mV of overdrive that flips every decision (CI run on commit
+135a6fc, signoff run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, inputs
+     - Latency with reuse (ns)
+     - Latency held off (ns)
+     - Gain (ps)
+   * - typ, 0.65 V
+     - 0.785
+     - 0.837
+     - 52.4
+   * - typ, 0.96 V
+     - 0.751
+     - 0.774
+     - 23.0
+   * - slow, 0.65 V
+     - 1.019
+     - 1.018
+     - -0.3
+   * - slow, 0.96 V
+     - 0.941
+     - 0.942
+     - 1.2
+   * - fast, 0.65 V
+     - 0.612
+     - 0.729
+     - 117.2
+   * - fast, 0.96 V
+     - 0.594
+     - 0.683
+     - 88.8
+
+The reuse buys 23 to 117 ps where clkbnew arrives before the latch commits,
+and nothing at slow, where it arrives 0.39 ns after the clock edge and the
+copies sit in triode (listed below).
 
 Input range. The published comparator is shown with its inputs near 0.80 V
 at a single supply. Here every row holds with the threshold anywhere from
@@ -458,7 +742,14 @@ code, sel and en move just after a rising edge and must reach the monitor
 The flow script (``make flow``) takes droop_ctrl through the kit's stock
 OpenROAD flow for ihp-sg13g2 (145 cells after synthesis, 39 flip-flops, a
 99 um square core) and times the routed design at the slow and fast corners
-with a 5% derate. FLOW_FIGURES
+with a 5% derate. With trip arriving 2.2 ns after the falling edge, 20% of the 5 ns
+period for the other ports and 0.5 ns before the falling edge for code, sel
+and en, the routed design has 0.2531 ns of setup slack at slow, 0.1252 ns of
+hold slack at fast and no routing violation (flow bench, CI run on commit
+135a6fc). The worst setup path is trip's (sta report of the slow corner): an
+input buffer and one AND gate into the droop flip-flop, 0.42 ns, against the
+0.3 ns left of the cycle plus 0.36 ns of clock-tree latency less the
+flip-flop's 0.19 ns setup.
 
 The logic bench runs eight cases against a behavioural model of the monitor
 that stays unknown for 1.2 times each settling measured on transistors, so a
@@ -468,7 +759,10 @@ compiled by Icarus inside ngspice's d_cosim, for 6.3 us at each corner:
 reset with its 640-cycle mask, a channel change from a rail 20 mV below
 0.96 V to one 20 mV above, a droop, a full-scale code change from 31 to 0
 with the rail 15 mV above the new threshold while ref falls through it, and
-a droop after the 512-cycle code mask. COSIM_FIGURES
+a droop after the 512-cycle code mask. At each of typ, slow and fast, 99 captures were
+judged, none was wrong and none of the four droops was missed (cosim bench,
+CI run on commit 135a6fc). A run took 12.7, 12.9 and 14.1 minutes at typ,
+slow and fast there, with up to eight runs sharing the machine's eight cores.
 
 Unmet and listed rows
 ---------------------
@@ -512,8 +806,16 @@ Trip window at hot, low-supply crossings
   and is listed.
 
 Cosim run time
-  The whole circuit under its logic takes 12 to 15 minutes a corner, against
-  the 10 minutes aimed at (design notes).
+  The whole circuit under its logic takes 12.7 to 14.1 minutes a corner in
+  the CI run, against the 10 minutes aimed at. Five attempts are in the
+  design notes.
+
+CI run time
+  The clean-clone CI run on commit 135a6fc took 30.1 minutes on the eight
+  cores, against the 30 minutes aimed at: signoff starts the three cosim
+  runs 10.5 minutes into the specification check, after the runs of the
+  rows before them, and the planted tap fault then reruns the model at three
+  corners for 4.5 minutes (design notes, deck run times).
 
 Channel mask at 11 mV of overdrive
   The channel mask rests on changes with 20 mV of overdrive (channel and

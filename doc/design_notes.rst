@@ -412,7 +412,12 @@ Cosim run time
    runs at reltol 1e-3, since every rail stays 15 mV or more from the
    threshold in force. A fourth attempt, Gear integration with xtrtol=7,
    stopped at typ on a timestep too small at 4.05 us as well (signoff sim
-   cosim, typ, 9 minutes to the stop). The 10-minute aim is not met; the row
+   cosim, typ, 9 minutes to the stop). A fifth, xtrtol=5, passed at every
+   corner with 0 wrong captures in 12.7, 11.1 and 12.4 minutes at typ, slow
+   and fast with only those three runs on the machine (signoff sim cosim,
+   hand runs), no clear gain over xtrtol=3, which took 12.7, 12.9 and 14.1
+   minutes with up to eight runs sharing the cores (CI run on commit
+   135a6fc), so the deck keeps 3. The 10-minute aim is not met; the row
    cosim_run_time in signoff/pending holds the figures.
 
 Missing logic passes silently
@@ -517,29 +522,42 @@ Hot, low supply, top code
 Deck run times
 --------------
 
-Wall time of each ngspice run in the clean-clone CI run (``.ci/run`` with an
-empty HOME) on commit 27833e9, with the comparator and phase_gen extracted
-and up to eight runs sharing the eight cores of this machine. The whole CI run
-took 11.5 minutes: pytest, the layout, our rule script, ``signoff run`` on
-signoff/core.toml (about 20 s with its fault) and on signoff/pepper_trip.toml
-(spec check 657 s, then the mux shunt fault).
+Wall time of each run in the clean-clone CI run (``.ci/run`` with an empty
+HOME) on commit 135a6fc, with the comparator and phase_gen extracted and up
+to eight runs sharing the eight cores of this machine, read from the times
+at which signoff wrote each deck and its log. The whole CI run took 30.1
+minutes: 38 s for set-up, pytest, the layout, our rule script and
+``signoff run`` on signoff/core.toml with its fault, then on
+signoff/pepper_trip.toml the specification check (1499 s) and the three
+planted faults (270 s, nearly all of it the tap fault, which reruns the
+model at three corners). The 30 minutes aimed at are missed by 5 s; the row
+ci_run_time in signoff/pending holds the figures.
+
+signoff starts the runs in the order of the rows, so the three cosim runs,
+the first of the project's own rows, start 10.5 minutes into the check, once
+the runs of the locked rows have taken their turns, and end 14.1 minutes
+later; they set the length of the check.
 
 =========== ================================ ==================
 Bench       Runs                             Seconds a run
 =========== ================================ ==================
-latency     2 codes x 2 supplies x 3 corners 68 to 90
-kickback    3 codes x 3 corners              16 to 22
-trip        3 codes x 3 corners              133 to 142
-monitor     4 channels x 3 corners           71 to 77
-droop       2 channels x 3 corners           48 to 55
-droop_edges 2 channels x 3 corners           28 to 31
-acr         2 common modes x 3 corners       7 to 9
-channel     3 corners                        43 to 45
-powerup     3 corners                        53 to 56
-offset      90 mismatch samples at typical   10 to 12
-supply      1                                29
+cosim       3 corners                        762 to 844
+model       3 corners, 3 ngspice at a time   209 to 270
+trip        3 codes x 3 corners              160 to 259
+monitor     4 channels x 3 corners           82 to 154
+flow        1 (slow and fast timed)          100
+latency     2 codes x 2 supplies x 3 corners 76 to 88
+powerup     3 corners                        64 to 71
+supply      1                                62
+droop       2 channels x 3 corners           50 to 59
+channel     3 corners                        52 to 55
+droop_edges 2 channels x 3 corners           28 to 32
+kickback    3 codes x 3 corners              17 to 22
+offset      90 mismatch samples at typical   10 to 19
+acr         2 common modes x 3 corners       8 to 10
 mux         1                                1
 offchannel  1                                under 1
+logic       1 (Icarus, both tests)           under 1
 =========== ================================ ==================
 
 The settling deck takes 6.5 to 7 minutes a run and runs in ``make settle``

@@ -24,55 +24,55 @@ An SR latch holds each decision for the logic. The IP runs from 1.08 to
 ## Results
 
 Every figure below comes from the clean-clone CI run (`.ci/run`, which calls
-`make test`) on commit 27833e9, at the three locked corners: typ (tt, 1.20 V,
+`make test`) on commit 135a6fc, at the three locked corners: typ (tt, 1.20 V,
 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C,
 bcs passives). Each shows the worst value over its corners and codes or
 channels. "Extracted" means that the comparator and phase_gen were simulated
 from their extracted layouts, with mux4, ladder and sr_latch as schematics
-(only the core is drawn). The schematic column shows what the layout
-changed: latency, kickback, the droop rows and the reuse gain come from
-`signoff sim` runs of the same schematic (design notes), while the offset,
-trip error, off-channel error, supply current and faults of the monitor come
-from the sign-off run on commit 1641c0b, before the current reuse and the PA2
-tail switch were changed.
+(only the core is drawn). The verdict of `signoff run signoff/pepper_trip.toml`
+was SIGNOFF OPEN: every row that fails is on the open list. Every value of
+the run is in `doc/results.rst` (`make results`).
 
-| Row | Limit | Extracted | Where | Schematic | Status |
+| Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Latency, 5 mV overdrive, 1.2 V | 1.5 ns (stretch 0.8 ns) | 0.867 ns | slow, code 0 | 0.645 ns | met, stretch missed |
-| Latency at the corner supply (own row) | 2.2 ns | 1.037 ns | slow, code 0 | 0.729 ns (code 31) | met |
-| Kickback at the mux output | 10 mV (stretch 5 mV) | 0.95 mV | fast, code 0 | 1.45 mV | met, stretch met |
-| Offset sigma, 50 samples | 5 mV | 3.60 mV | typ, 0.80 V | 3.71 mV | met |
-| Offset sigma at 0.65 and 0.96 V, 20 samples (own row) | 5 mV | 4.10 mV | typ, 0.96 V | 3.39 mV | met |
-| Systematic trip error | +/-10 mV | +1.88 mV | fast, code 0 | +1.13 mV | met |
-| Off-channel error | +/-1 mV | -0.31 mV | fast | -0.31 mV | met |
-| Supply current, string excluded | 0.3 mA | 0.143 mA | typ | 0.127 mA | met |
-| Trip faults of the whole monitor | 0 | 0 | every corner and channel | 0 | met |
-| Power-up, wrong captures after vdd settles (own row) | 0 | 0 | every corner | 0 | met |
-| First decision after a fast droop (own row) | 0 | 3 | code 0, every corner | 3 | missed, out of reach, listed |
-| The same falls 1.5 ns after the crossing (own row) | 0 | 0 | every corner | 0 | met |
-| Falls with 3 and 10 ns edges (own row) | 0 | 2 | code 0, typ and slow | 1 | missed, listed |
-| Latency gained by the current reuse (own row) | at least 0 | -0.32 ps | slow, 0.65 V | -0.16 ps | missed at slow, listed |
-| Channel change, wrong captures after the third edge (reported) | | 0 | typ, slow, fast | 0 | reported |
-| Mux on-resistance at mid-rail (reported) | | 1.61 kOhm at 0.65 V | slow | 1.61 kOhm | reported |
-| Trip window | 25 mV | | | | model not built |
-| Model against transistors at midscale | +/-3 mV | | | | model not built |
-| Logic bench, reset test, flow slack and routing | 0 | | | | logic not built |
+| Latency, 5 mV overdrive, 1.2 V | 1.5 ns (stretch 0.8 ns) | 0.867 ns | slow, code 0 | extracted | met, stretch missed |
+| Latency at the corner supply (own row) | 2.2 ns | 1.037 ns | slow, code 0 | extracted | met |
+| Kickback at the mux output | 10 mV (stretch 5 mV) | 0.95 mV | fast, code 0 | extracted | met, stretch met |
+| Offset sigma, 50 samples | 5 mV | 3.60 mV | typ, 0.80 V | extracted | met |
+| Offset sigma at 0.65 and 0.96 V, 20 samples (own row) | 5 mV | 4.10 mV | typ, 0.96 V | extracted | met |
+| Systematic trip error | +/-10 mV | +1.88 mV | fast, code 0 | extracted | met |
+| Off-channel error | +/-1 mV | -0.31 mV | fast | extracted | met |
+| Supply current, string excluded | 0.3 mA | 0.143 mA | typ | extracted | met |
+| Trip window | 25 mV | 14.01 mV | fast | model | met |
+| Model against transistors at midscale | +/-3 mV | -0.072 mV | typ | model, extracted | met |
+| Trip faults of the whole monitor | 0 | 0 | every corner and channel | extracted | met |
+| Logic bench failures, unknowns after reset | 0 | 0 and 0 | no corner | Icarus | met |
+| Setup and hold slack, 5% derate | at least 0 | 0.2531 ns, 0.1252 ns | slow, fast | OpenROAD flow | met |
+| Route violations | 0 | 0 | | OpenROAD flow | met |
+| Wrong captures under the logic (own row) | 0 | 0 of 99 | every corner | extracted, d_cosim | met |
+| Power-up, wrong captures after vdd settles (own row) | 0 | 0 | every corner | extracted | met |
+| First decision after a fast droop (own row) | 0 | 3 | code 0, every corner | extracted | missed, out of reach, listed |
+| The same falls 1.5 ns after the crossing (own row) | 0 | 0 | every corner | extracted | met |
+| Falls with 3 and 10 ns edges (own row) | 0 | 2 | code 0, typ and slow | extracted | missed, listed |
+| Latency gained by the current reuse (own row) | at least 0 | -0.32 ps | slow, 0.65 V | extracted | missed at slow, listed |
 
 The drawn core alone (`signoff run signoff/core.toml`, same CI run) has no
-DRC error, matches its schematic in LVS, and decides in 0.964 ns at slow on
-bare 1 kOhm sources (own row, at most 1.5 ns; 0.729 ns on the schematic).
-The comparator is 1969 um2 and phase_gen 1293 um2. Both planted faults are
-caught: the mux shunts gated by the wrong polarity fail the off-channel row,
-and the PA1 inputs crossed in the layout script fail LVS.
+DRC error, matches its schematic in LVS, and passes its own latency row
+(SIGNOFF PASS). The comparator is 1969 um2 and phase_gen 1293 um2. All four
+planted faults are caught: the tap of the wrong length in the ladder raises
+the trip window to 40.6 mV, the capture mask one cycle short fails 14 checks
+of the logic bench, the mux shunts gated by the wrong polarity fail the
+off-channel row, and the PA1 inputs crossed in the layout script fail LVS.
 
 The current reuse shortens the latency by 23 to 52 ps at typ and 89 to
 117 ps at fast, and by nothing at slow, where clkbnew arrives after the latch
-has committed. The PA1 common source moves by at most 4.1 mV and each PA1 drain
-by at most 25.5 mV between phases (kickback bench, extracted), inside the
-30 mV and 0.3 V that keep the gate charge under 1 fC an edge. The open items, with the reason for each, are listed in
-`signoff/pending`. The crossings of the corners (`make crossings`, schematic)
-hold every row that the corners hold, except the two droop rows already
-listed (`doc/crossings.rst`).
+has committed. The open items, with the reason for each, are listed in
+`signoff/pending`; besides the three rows above they hold the model's trip
+window at two hot, low-supply crossings, the cosim run time (12.7 to 14.1
+minutes a corner against 10) and the CI run time (30.1 minutes against 30).
+The crossings of the corners (`make crossings`, schematic) hold every row
+that the corners hold, except the two droop rows already listed
+(`doc/crossings.rst`).
 
 ## Blocks
 
@@ -181,9 +181,11 @@ Longer runs are make targets outside CI. Each writes a generated table into
 | `make mux-table` | `doc/mux_sizing.rst` | mux on-resistance at slow and off-channel leakage at fast |
 | `make logic` | | the logic bench and the reset test in Icarus |
 | `make flow` | | the logic through the stock OpenROAD flow, timed at slow and fast |
+| `make results` | `doc/results.rst` | no run: every row and value of the last `signoff run` on `signoff/pepper_trip.toml` |
 
 ## Documents
 
+- `doc/results.rst`: every row and value of the CI run that the results above come from.
 - `doc/datasheet.rst`: the design, pins, results over corners and crossings, main curves, the port from 65 nm, stack, energy and mux tables, masks and every unmet row.
 - `doc/design_review.rst`: faults found in the plan and in the built circuit, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures with cause and fix, attempts at missed limits, and deck times.
