@@ -18,22 +18,22 @@ def case(name):
 # slack from one corner's session
 
 def test_slacks_read_from_session_log():
-    assert flow.read_slacks(case("sta_slow.log")) == (1.6148, 0.3132)
-    assert flow.read_slacks(case("sta_fast.log")) == (2.3132, 0.1319)
+    assert flow.read_slacks(case("sta_slow.txt")) == (1.6148, 0.3132)
+    assert flow.read_slacks(case("sta_fast.txt")) == (2.3132, 0.1319)
 
 
 def test_negative_slacks_are_read():
-    assert flow.read_slacks(case("sta_negative.log")) == (-0.8852, -0.0213)
+    assert flow.read_slacks(case("sta_negative.txt")) == (-0.8852, -0.0213)
 
 
-@pytest.mark.parametrize("name", ["sta_no_hold.log", "sta_garbled.log", "sta_untimed.log"])
+@pytest.mark.parametrize("name", ["sta_no_hold.txt", "sta_garbled.txt", "sta_untimed.txt"])
 def test_bad_session_log_fails(name):
     with pytest.raises(flow.FlowError):
         flow.read_slacks(case(name))
 
 
 def test_repeated_figure_fails():
-    text = case("sta_slow.log") + case("sta_fast.log")
+    text = case("sta_slow.txt") + case("sta_fast.txt")
     with pytest.raises(flow.FlowError):
         flow.read_slacks(text)
 
@@ -41,8 +41,8 @@ def test_repeated_figure_fails():
 # worst over corners
 
 def test_worst_slack_in_both_orders():
-    slow = flow.read_slacks(case("sta_slow.log"))
-    fast = flow.read_slacks(case("sta_fast.log"))
+    slow = flow.read_slacks(case("sta_slow.txt"))
+    fast = flow.read_slacks(case("sta_fast.txt"))
     for first, second in ((slow, fast), (fast, slow)):
         assert flow.worst([first[0], second[0]]) == 1.6148
         assert flow.worst([first[1], second[1]]) == 0.1319
@@ -77,7 +77,7 @@ def test_bad_route_reports_fail(metrics, report):
 # Liberty lists from the flow's print targets
 
 def test_liberty_lists_read():
-    text = case("libs.log")
+    text = case("libs.txt")
     assert flow.read_make_list(text, "SLOW_LIB_FILES")[0].endswith("sg13g2_stdcell_slow_1p08V_125C.lib")
     assert len(flow.read_make_list(text, "FAST_LIB_FILES")) == 1
 
@@ -86,7 +86,7 @@ def test_missing_liberty_list_fails():
     with pytest.raises(flow.FlowError):
         flow.read_make_list("SLOW_LIB_FILES: \n", "SLOW_LIB_FILES")
     with pytest.raises(flow.FlowError):
-        flow.read_make_list(case("libs.log"), "TYP_LIB_FILES")
+        flow.read_make_list(case("libs.txt"), "TYP_LIB_FILES")
 
 
 def test_missing_report_fails(tmp_path):
