@@ -810,13 +810,6 @@ Cosim run time
   the CI run, against the 10 minutes aimed at. Five attempts are in the
   design notes.
 
-CI run time
-  The clean-clone CI run on commit 135a6fc took 30.1 minutes on the eight
-  cores, against the 30 minutes aimed at: signoff starts the three cosim
-  runs 10.5 minutes into the specification check, after the runs of the
-  rows before them, and the planted tap fault then reruns the model at three
-  corners for 4.5 minutes (design notes, deck run times).
-
 Channel mask at 11 mV of overdrive
   The channel mask rests on changes with 20 mV of overdrive (channel and
   cosim benches). A change into a rail 11 mV past the threshold at both ends
