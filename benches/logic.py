@@ -14,7 +14,7 @@ RTL = ["rtl/droop_ctrl.sv"]
 BENCH = ("droop_ctrl_tb", ["tb/monitor_model.sv", "tb/droop_ctrl_tb.sv"])
 RESET_TEST = ("reset_test", ["tb/reset_test.sv"])
 
-CASES = 8
+CASES = 9
 
 # Both simulations take well under a second of wall time. Their length is fixed in clock
 # cycles by the benches themselves, and this only stops a hung tool.

@@ -113,17 +113,25 @@ module droop_ctrl #(
     // trip reaches the block late in the cycle, so it only passes one gate into the droop
     // flip-flop. The flag and the count follow droop on the next edge, and a clear while
     // droop shows a capture wins over it. A droop still present after a clear counts again.
+    // The onset detector keeps the last capture that counted through a mask, so a code or
+    // channel change inside one droop does not count it twice.
     logic droop_before;
+    logic droop_valid;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             droop        <= 1'b0;
+            droop_valid  <= 1'b0;
             droop_before <= 1'b0;
             flag         <= 1'b0;
             count        <= '0;
         end else begin
-            droop        <= trip && valid;
-            droop_before <= clear ? 1'b0 : droop;
+            droop       <= trip && valid;
+            droop_valid <= valid;
+            if (clear)
+                droop_before <= 1'b0;
+            else if (droop_valid)
+                droop_before <= droop;
             if (clear) begin
                 flag  <= 1'b0;
                 count <= '0;

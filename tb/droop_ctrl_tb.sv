@@ -87,6 +87,7 @@ module droop_ctrl_tb;
     logic       ref_valid;
     logic       ref_droop;
     logic       ref_droop_before;
+    logic       ref_droop_valid;
     logic       ref_flag;
     logic [7:0] ref_count;
     int         edges;
@@ -109,6 +110,7 @@ module droop_ctrl_tb;
         ref_valid       = 1'b0;
         ref_droop       = 1'b0;
         ref_droop_before = 1'b0;
+        ref_droop_valid = 1'b0;
         ref_flag        = 1'b0;
         ref_count       = '0;
         edges           = 0;
@@ -124,6 +126,7 @@ module droop_ctrl_tb;
 
         // capture of the evaluation that ended on this edge
         // flag and count follow the capture that droop showed since the last edge
+        // An onset is judged against the last capture that counted, masked ones skipped.
         captured = ref_valid ? trip : 1'b0;
         if (clear) begin
             ref_flag  = 1'b0;
@@ -133,8 +136,12 @@ module droop_ctrl_tb;
             if (ref_droop_before !== 1'b1 && ref_count != 8'd255)
                 ref_count = ref_count + 8'd1;
         end
-        ref_droop_before = clear ? 1'b0 : ref_droop;
-        ref_droop        = captured;
+        if (clear)
+            ref_droop_before = 1'b0;
+        else if (ref_droop_valid)
+            ref_droop_before = ref_droop;
+        ref_droop       = captured;
+        ref_droop_valid = ref_valid;
 
         // break-before-make channel sequence
         if (edges == move_edge) begin
@@ -422,6 +429,41 @@ module droop_ctrl_tb;
         expect_value("flag with second clear", flag, 0);
         expect_value("count with second clear", count, 0);
         rail0 = HEALTHY;
+        step(3);
+        end_case();
+
+        // A code change and a channel change inside one droop count it once. A droop that
+        // ends inside a mask, followed by healthy captures, lets the next one count again.
+        begin_case("change_inside_one_droop");
+        settle(15, 0);
+        rail0 = threshold(10) - 0.020;
+        step(3);
+        expect_value("count at the onset", count, 1);
+        code_req = 10;
+        step(CODE_MASK + 10);
+        expect_value("droop after the code mask", droop, 1);
+        expect_value("count after the code mask", count, 1);
+        rail1 = threshold(10) - 0.020;
+        channel_req = 1;
+        step(20);
+        expect_value("sel after the channel change", sel, 1);
+        expect_value("droop after the channel change", droop, 1);
+        expect_value("count after the channel change", count, 1);
+        rail1 = HEALTHY;
+        step(5);
+        rail1 = threshold(10) - 0.020;
+        step(3);
+        expect_value("count after a new onset", count, 2);
+        code_req = 12;
+        step(5);
+        rail1 = HEALTHY;
+        step(CODE_MASK + 10);
+        expect_value("droop after a droop ended in the mask", droop, 0);
+        rail1 = threshold(12) - 0.020;
+        step(3);
+        expect_value("count after the onset past the mask", count, 3);
+        expect_value("flag", flag, 1);
+        healthy_rails();
         step(3);
         end_case();
 

@@ -16,6 +16,7 @@ CASE_NAMES = [
     "reset_exit_with_channel_request",
     "reset_exit_without_channel_request",
     "clear_with_capture",
+    "change_inside_one_droop",
     "count_saturation",
     "clock_stop",
 ]
