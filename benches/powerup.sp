@@ -3,17 +3,22 @@
 .include $ROOT/spice/droop_monitor.spice
 .include $ROOT/benches/fixture_monitor.inc
 
-.param code=15
+* The run lasts the logic's whole reset mask, and the rail stays 15 mV from the threshold,
+* so ngspice's default reltol serves, as in the cosim deck. At 1e-4 a run took twice as long.
+.option reltol=1e-3
+
+* case 0: vref rises with vdd, so the hold cap starts empty
+* case 1: vref is up 1 us before vdd rises, and feeds the tree's n-wells through the tap junctions
+.param code=15 case=0
 .param tper={1/fclk}
 .param trise=100n
+.param tvdd={case*1u}
 
 * supplies and bias
-* The IP, the bench's drivers and the bias current rise together from 0 V in 100 ns. The
-* reference and the rails come from elsewhere on the die, so they are present from the start.
-vsup vdd 0 pwl(0 0 {trise} {vdd})
-vbench vdd_bench 0 pwl(0 0 {trise} {vdd})
-vsrc_ref vref 0 {vref}
-isrc_bias vdd ibias pwl(0 0 {trise} {ibias})
+vsup vdd 0 pwl(0 0 {tvdd+1p} 0 {tvdd+trise} {vdd})
+vbench vdd_bench 0 pwl(0 0 {tvdd+1p} 0 {tvdd+trise} {vdd})
+vsrc_ref vref 0 pwl(0 0 {trise} {vref})
+isrc_bias vdd ibias pwl(0 0 {tvdd+1p} 0 {tvdd+trise} {ibias})
 
 vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
 
@@ -27,17 +32,25 @@ xtie_sel0 sel0 vdd_bench 0 sg13g2_tielo
 xtie_sel1 sel1 vdd_bench 0 sg13g2_tielo
 xtie_en en vdd_bench 0 sg13g2_tiehi
 
-* the watched rail healthy at 1.0 V, the others at 0.9 V
-vrail0 railsrc0 0 1.0
+* rails
+* The rails come from elsewhere on the die, so they are up from the start. The watched one is
+* healthy by only 15 mV, the others sit at 0.9 V.
+vrail0 railsrc0 0 {0.65+0.01*code+0.015}
 vrail1 railsrc1 0 0.9
 vrail2 railsrc2 0 0.9
 vrail3 railsrc3 0 0.9
 
+vprobe_lead probe_lead 0 {tvdd}
+
+* The post script judges from the first capture after the logic's reset mask, which it reads
+* from the RTL (640 cycles today), so the run covers 672 cycles after vdd's rise.
+.tran 1n {tvdd+trise+672*tper}
+
 .control
-save v(vdd) v(clk) v(trip) v(railsrc0) v(probe_vth) v(xdut.ref)
-tran 100p 300n
+save v(vdd) v(vref) i(vsrc_ref) v(clk) v(trip) v(railsrc0) v(probe_vth) v(probe_lead) v(xdut.ref)
+run
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.txt v(vdd) v(clk) v(trip) v(railsrc0) v(probe_vth) v(xdut.ref)
+wrdata powerup.txt v(vdd) v(vref) i(vsrc_ref) v(clk) v(trip) v(railsrc0) v(probe_vth) v(probe_lead) v(xdut.ref)
 .endc
 .end

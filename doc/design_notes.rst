@@ -60,10 +60,42 @@ Settling deck too long for CI
    in ``make settle`` on a configuration of its own (offline/settle.toml), and
    its table is kept in doc/settle.rst.
 
-Power-up with the reference present
-   In the power-up bench vref is present while vdd is still at 0 V, so every
-   tree PMOS conducts and the hold cap is at about 0.82 V before vdd is up.
-   The empty-cap case is the settling deck's, which ramps vref with vdd.
+Power-up bench that could not fail
+   The first power-up bench kept the watched rail 200 mV above the threshold
+   and vref up from the start, so the hold cap was at about 0.82 V before vdd
+   rose and nothing it judged could go wrong. The rail now sits 15 mV above
+   the threshold (0.815 V at code 15), and the row powerup_faults runs two
+   cases. In case 0 vref rises with vdd, so the hold cap starts empty. In
+   case 1 vref is up 1 us before vdd.
+
+   Such a small margin right after power-up is only fair where the logic uses
+   the captures. From an empty hold cap ref rises from below, so the healthy
+   rail reads right all the way (0 wrong of 672 captures from the instant vdd
+   is within 1% of its final value, every corner). In case 1 the tap
+   junctions charge the hold cap to about 0.71 V while vdd is at 0 V, and the
+   rising vdd kicks ref to 0.850 V at typ and 0.815 V at fast. The monitor
+   then reads a droop in 35 and 3 captures, the last 171 and 16 ns after vdd
+   has settled, and none at slow and hot_low (the same runs, judged by hand
+   from the instant vdd settles). The logic throws away the captures of its
+   reset mask, so the bench now judges from the first capture after
+   RESET_MASK cycles, counted from the instant vdd is within 1%, which stands
+   in for the release of reset. measure.faults reads the mask from the RTL,
+   so the bench follows any change to it. Both cases give 0 wrong of 32
+   judged captures at typ, slow, fast and hot_low (signoff sim powerup,
+   extracted core). A run now simulates 3.4 or 4.4 us and took about
+   5 minutes with two runs sharing the machine, against about 70 s before.
+
+Reference current into the n-wells
+   With vref up and vdd at 0 V, the tap junctions of the tree pass current
+   from vref into the n-wells. Over the last 100 ns before vdd rises vref
+   supplies 36.8 uA more than once vdd is up at typ, 19.2 uA at slow,
+   77.8 uA at fast and 66.6 uA at hot_low, against 10.0, 9.2, 10.9 and 9.0 uA
+   with vdd up (stretch row powerup_vref_well_current_ua, signoff sim
+   powerup, case 1). The reference must therefore come up no earlier than vdd,
+   or be able to supply about eight times its normal current until vdd is up.
+   These runs at the four corners had the mask on a probe source of the deck,
+   since replaced by the mask read from the RTL. A rerun at typ after the
+   change gave the same counts and 36.79 against 36.78 uA.
 
 Channel change at ss, 125 C, 1.08 V
    The channel bench drives en low on one rising edge, sel on the next and en

@@ -7,10 +7,13 @@ the last 0.5 ns (or --lookback) before that evaluation started: if the rail stay
 more than 10 mV above it must be "healthy" (trip low), and otherwise either is
 accepted. A trip output that is not within 30% of a rail at the capture edge is
 a fault whenever the decision is judged. With --supply, only the captures after
-the supply has come within --band of --vdd for good are judged (power-up).
+the supply has come within --band of --vdd for good are judged (power-up), and
+--mask leaves out as many captures after that as the logic throws away after reset.
 """
 
 import argparse
+import pathlib
+import re
 import sys
 
 import numpy as np
@@ -58,6 +61,43 @@ def settled(time, values, final, band):
     return time[last + 1]
 
 
+def rtl_parameter(path, name):
+    """Value of the integer parameter name in a SystemVerilog file."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    found = re.findall(rf"\bparameter\s+int\s+{re.escape(name)}\s*=\s*(\d+)\s*[,)\n]", text)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} integer parameters {name} in {path}, expected one")
+    return int(found[0])
+
+
+def mask_count(value, names, data):
+    """A mask given as a count, as FILE:PARAMETER of the RTL, or as a column."""
+    try:
+        return float(value)
+    except ValueError:
+        pass
+    if ":" in value:
+        path, name = value.rsplit(":", 1)
+        return rtl_parameter(path, name)
+    return float(column(names, data, value)[0])
+
+
+def unmasked(time, clock, vdd, settle, count):
+    """Time of the first capture after settle that the logic keeps, when it throws
+    away the first count rising clock edges at or after settle."""
+    if not np.isfinite(count) or count < 0 or count != int(count):
+        raise MeasureError(f"a mask of {count:g} captures is not a count")
+    rises = crossings(time, clock, vdd / 2, "rise")
+    rises = rises[rises >= settle]
+    if rises.size <= count:
+        raise MeasureError(f"{rises.size} captures after the supply settled, "
+                           f"none left after a mask of {int(count)}")
+    return rises[int(count)]
+
+
 def judge(time, rail, clock, trip, threshold, vdd, start=None, lookback=LOOKBACK):
     """Return (faults, judged, details) for one waveform.
 
@@ -101,6 +141,8 @@ def main(argv=None):
     parser.add_argument("--supply", help="judge only the captures after this column has "
                         "settled within --band of --vdd")
     parser.add_argument("--band", type=float, default=0.01)
+    parser.add_argument("--mask", help="captures after the supply has settled that are not "
+                        "judged: a count, FILE:PARAMETER of the RTL, or the name of a column")
     parser.add_argument("--lookback", type=float, default=LOOKBACK,
                         help="time in seconds the rail must stay past the margin before an evaluation")
     parser.add_argument("--prefix", default="", help="put before each figure's name")
@@ -118,6 +160,12 @@ def main(argv=None):
         if args.supply:
             start = settled(data[:, 0], column(names, data, args.supply), vdd, args.band)
             print(f"supply_settled_ns = {start * 1e9:.3f}")
+            if args.mask is not None:
+                mask = mask_count(args.mask, names, data)
+                start = unmasked(data[:, 0], column(names, data, args.clock), vdd, start, mask)
+                print(f"first_judged_ns = {start * 1e9:.3f}")
+        elif args.mask is not None:
+            raise MeasureError("--mask counts from the settled supply, so it needs --supply")
         faults, judged, details = judge(
             data[:, 0], column(names, data, args.rail), column(names, data, args.clock),
             column(names, data, args.trip), threshold, vdd, start, args.lookback)

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -227,3 +229,59 @@ def test_lookback_must_be_positive(tmp_path):
     with pytest.raises(SystemExit):
         faults.main([str(table), "--rail", "v(rail)", "--clock", "v(clk)", "--trip", "v(trip)",
                      "--threshold", "0.8", "--vdd", "1.2", "--expect", "0", "--lookback", "0"])
+
+
+# the logic's reset mask after the supply has settled
+
+def test_mask_skips_that_many_captures(time):
+    settle = faults.settled(time, supply_ramp(time), VDD, 0.01)
+    # edges at n 5 ns, so the first at or after 99 ns is at 100 ns
+    assert faults.unmasked(time, clock_wave(time), VDD, settle, 0) == pytest.approx(100e-9, abs=20e-12)
+    assert faults.unmasked(time, clock_wave(time), VDD, settle, 3) == pytest.approx(115e-9, abs=20e-12)
+    with pytest.raises(MeasureError):
+        faults.unmasked(time, clock_wave(time), VDD, settle, 60)
+    with pytest.raises(MeasureError):
+        faults.unmasked(time, clock_wave(time), VDD, settle, 2.5)
+
+
+def test_mask_read_from_the_rtl(tmp_path):
+    rtl = tmp_path / "block.sv"
+    rtl.write_text("module block #(\n    parameter int SHORT = 2,\n    parameter int RESET_MASK     = 640\n) ();\n")
+    assert faults.rtl_parameter(rtl, "RESET_MASK") == 640
+    assert faults.rtl_parameter(rtl, "SHORT") == 2
+    assert faults.mask_count(f"{rtl}:RESET_MASK", [], None) == 640
+    for name in ("MASK", "LONG"):
+        with pytest.raises(MeasureError):
+            faults.rtl_parameter(rtl, name)
+    with pytest.raises(MeasureError):
+        faults.rtl_parameter(tmp_path / "absent.sv", "RESET_MASK")
+
+
+def test_mask_of_the_project_rtl_is_found():
+    root = pathlib.Path(__file__).resolve().parent.parent
+    assert faults.rtl_parameter(root / "rtl" / "droop_ctrl.sv", "RESET_MASK") > 0
+
+
+def test_command_line_with_mask(tmp_path, time, capsys):
+    # Decisions 0 to 21 are wrong, captured on edges up to 110 ns: a mask of 3 captures
+    # after the supply settles at 99 ns skips exactly those after it.
+    levels = [0.85] * 40
+    below = [True] * 22 + [False] * 18
+    table = tmp_path / "powerup.txt"
+    write_table(table, time[::10], {
+        "v(stim)": rail_steps(time, levels)[::10],
+        "v(clk)": clock_wave(time)[::10],
+        "v(trip)": trip_from_decisions(time, below)[::10],
+        "v(vdd)": supply_ramp(time)[::10],
+    })
+    args = [str(table), "--rail", "v(stim)", "--clock", "v(clk)", "--trip", "v(trip)",
+            "--threshold", "0.8", "--vdd", "1.2", "--expect", "10", "--supply", "v(vdd)"]
+    assert faults.main(args + ["--mask", "3"]) == 0
+    out = capsys.readouterr().out
+    assert "first_judged_ns = 115.0" in out
+    assert "trip_faults = 0" in out
+    assert faults.main(args + ["--mask", "2"]) == 0
+    assert "trip_faults = 1" in capsys.readouterr().out
+    assert faults.main(args + ["--mask", "100"]) == 1
+    no_supply = args[:-2] + ["--mask", "3"]
+    assert faults.main(no_supply) == 1
