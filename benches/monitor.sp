@@ -18,10 +18,13 @@ bclk clk_src 0 v = max(v(clk_free), v(clk_stop))
 * 40 ns: slow droop 30 mV deep; 130 ns: droop 20 mV deep with 1 ns edges; 270 ns: droop
 * while the clock is stopped; 330 ns: rail 15 mV either side of the threshold. Falls from
 * far above the threshold run in the droop bench.
-vstim stim 0 pwl(0 {vth+0.05} 40n {vth+0.05} 70n {vth-0.03} 90n {vth-0.03} 110n {vth+0.05}
-+ 131n {vth+0.05} 132n {vth-0.02} 160n {vth-0.02} 161n {vth+0.05}
-+ 270n {vth+0.05} 270.1n {vth-0.03} 320n {vth-0.03} 320.1n {vth+0.05}
-+ 330n {vth+0.05} 330.1n {vth+0.015} 350n {vth+0.015} 350.1n {vth-0.015} 370n {vth-0.015}
+* At code 31 the healthy level is the top of the pin range, 1.1 V, which lies above vdd at
+* 1.08 V, so every event there starts from it.
+.param vhealthy={channel==3 ? 1.1 : vth+0.05}
+vstim stim 0 pwl(0 {vhealthy} 40n {vhealthy} 70n {vth-0.03} 90n {vth-0.03} 110n {vhealthy}
++ 131n {vhealthy} 132n {vth-0.02} 160n {vth-0.02} 161n {vhealthy}
++ 270n {vhealthy} 270.1n {vth-0.03} 320n {vth-0.03} 320.1n {vhealthy}
++ 330n {vhealthy} 330.1n {vth+0.015} 350n {vth+0.015} 350.1n {vth-0.015} 370n {vth-0.015}
 + 370.1n {vth+0.015} 390n {vth+0.015})
 
 * the three other rails are busy, 0.5 to 1.1 V

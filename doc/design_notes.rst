@@ -41,6 +41,20 @@ Off-channel error
    now the output against the selected rail itself, with the off rails at vdd,
    at vss and at the selected level, worst of the three.
 
+Monitor events from the top of the pin range
+   The monitor bench started every event 50 mV above the threshold, so no
+   rail above vdd was ever shown, although the rails may sit anywhere from
+   0.5 to 1.1 V while vdd is 1.08 V. At code 31 (channel 3) the healthy level
+   is now 1.1 V and every event there starts from it. The other channels keep
+   their events. Channel 3 has 67 judged decisions (65 before) and the
+   post script still asks for at least 65, the count of the other channels.
+   At slow it has no fault (signoff sim monitor, channel 3, extracted core).
+   At hot_low it has 9 faults of 67, each a false trip with the rail 12 to
+   15 mV above the threshold, and none while the rail sits at 1.1 V. The old
+   stimulus gave 10 of 65 there, so these are the starved first preamplifier
+   at the top code (design notes, hot, low supply, top code), not the higher
+   rail.
+
 Settling target taken from the operating point
    The clocked comparator leaves ref at each evaluation start below its
    operating point in steady state, by 0.30 mV at code 0 and 0.11 mV at
