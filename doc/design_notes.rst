@@ -507,6 +507,23 @@ Reset in the break-before-make check
    Whether the mux sees a short overlap at an asynchronous reset has not been
    simulated.
 
+One droop counted twice
+   The onset detector of the event count compared droop with its value one
+   cycle before, and droop is low through a mask, so a code or channel change
+   inside one droop counted it again when the mask ended. The detector now
+   keeps the last capture that counted and holds it through masked captures.
+   The logic bench case change_inside_one_droop (a code change and then a
+   channel change inside one droop, then a droop that ends inside a code
+   mask and a new one after it) gave counts of 2 to 5 where 1 to 3 are right
+   on the old logic (4 mismatches) and passes on the new. With the new logic
+   every case passes (9 cases, 0 failures, 0 unknowns in the reset test,
+   make logic), the planted short channel mask still applies and fails
+   17 checks, and the routed logic has 0.2522 ns of setup slack at slow,
+   0.1284 ns of hold slack at fast and no route violation (make flow,
+   NUM_CORES=2). Note that a droop that ends inside a mask and a new one
+   that starts before the mask ends count once, because masked captures
+   carry no decision.
+
 Edge count in the late channel change
    The case of a channel change late in a code mask first expected the droop
    one edge early. The bench counted from the wrong edge. The logic was right
