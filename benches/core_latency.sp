@@ -31,10 +31,10 @@ xload trip_load trip vdd_bench 0 sg13g2_inv_1
 xloadb tripb_load tripb vdd_bench 0 sg13g2_inv_1
 
 .control
-save v(clk_in) v(trip)
+save v(clk_in) v(trip) v(srcp)
 tran 50p 55n
 set wr_singlescale
 set wr_vecnames
-wrdata core_latency.txt v(clk_in) v(trip)
+wrdata core_latency.txt v(clk_in) v(trip) v(srcp)
 .endc
 .end

@@ -59,6 +59,6 @@ reset
 tran 50p 75n
 set wr_singlescale
 set wr_vecnames
-wrdata latency.txt v(clk) v(trip)
+wrdata latency.txt v(clk) v(trip) v(railsrc0)
 .endc
 .end

@@ -34,6 +34,24 @@ Run time
    run to about 2 minutes. The coarse ramp now covers 40 mV at 2 mV a cycle and
    the fine ramp 6 mV at 0.25 mV a cycle.
 
+Latency passed with decisions missing
+   measure.latency took a latency only from the cycles in which the output
+   changed and asked for 8 of the 11 evaluations, so up to three missing or
+   wrong decisions at 5 mV passed unseen. It now judges every evaluation after
+   the start against the stimulus (trip high while the rail is below the
+   midpoint of its two levels): by the next falling edge the output must sit
+   within 30% of the right rail, and one missing, wrong or undecided decision
+   fails the run. It prints the decisions found and expected, and the latency
+   is the last crossing of half supply after each edge. The latency bench now
+   writes the rail and the core's bench its inp source for this. At code 0 the
+   latency bench finds 11 of 11 at typ and slow at 1.2 V and at the corner
+   supply, with 0.797 ns (typ) and 0.867 ns (slow) at 1.2 V and 1.037 ns at
+   slow, 1.08 V (signoff sim latency, extracted core), as in the CI run on
+   commit 135a6fc. The core's own bench finds 8 of 8 with 0.758 and 0.964 ns at
+   typ and slow (signoff sim on signoff/core.toml, core_latency, extracted).
+   measure.acr still takes its latencies from cycles with a change, and
+   judges no decision.
+
 Off-channel error
    The first offchannel deck took the error against the output with the off
    rails at the selected rail's level, which cancels the leakage of the off

@@ -7,7 +7,7 @@ import pytest
 
 from measure import MeasureError, crossings, read_table
 from measure.kickback import label, measure, peak_kickback, swing
-from measure.latency import latencies, worst_latency
+from measure.latency import judged_decisions, latencies, worst_latency
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -77,10 +77,13 @@ def test_latency_picks_the_largest_in_any_order(tmp_path, delays):
     clock, output = clock_wave(time, vdd, cycles), output_wave(time, vdd, toggles)
     assert latencies(time, clock, output, vdd, 0) == pytest.approx(delays, abs=1e-13)
 
-    path = write_table(tmp_path / "three.txt", ["time", "v(clk_in)", "v(trip)"], [time, clock, output])
-    worst, count = worst_latency(path, "clk_in", "trip", vdd, 0, 3)
+    # healthy in even cycles, below in odd ones, as the toggles decide
+    rail = np.where(np.floor(time / PERIOD) % 2 == 1, 0.79, 0.81)
+    path = write_table(tmp_path / "three.txt", ["time", "v(clk_in)", "v(trip)", "v(rail)"],
+                       [time, clock, output, rail])
+    worst, count, expected = worst_latency(path, "clk_in", "trip", "rail", vdd, PERIOD, 3)
     assert worst == pytest.approx(max(delays), abs=1e-12)
-    assert count == 3
+    assert (count, expected) == (3, 3)
 
 
 def test_latency_counts_falling_clock_edges_only():
@@ -130,28 +133,111 @@ def test_latency_ignores_edges_before_start():
 
 
 def test_latency_needs_the_expected_decisions(tmp_path):
+    # Two evaluations after the start, healthy and then below; a third is asked for.
     vdd, cycles = 1.2, 3
     time = np.arange(0, cycles * PERIOD, STEP)
-    toggles = [falling_edges(cycles)[1] + 0.5e-9]
-    path = write_table(tmp_path / "one.txt", ["time", "v(clk_in)", "v(trip)"],
-                       [time, clock_wave(time, vdd, cycles), output_wave(time, vdd, toggles)])
-    assert worst_latency(path, "clk_in", "trip", vdd, 0, 1)[1] == 1
+    toggles = [falling_edges(cycles)[2] + 0.5e-9]
+    rail = np.where(time < 2 * PERIOD, 0.82, 0.78)
+    path = write_table(tmp_path / "two.txt", ["time", "v(clk_in)", "v(trip)", "v(rail)"],
+                       [time, clock_wave(time, vdd, cycles), output_wave(time, vdd, toggles), rail])
+    assert worst_latency(path, "clk_in", "trip", "rail", vdd, PERIOD, 2)[1:] == (2, 2)
     with pytest.raises(MeasureError):
-        worst_latency(path, "clk_in", "trip", vdd, 0, 2)
+        worst_latency(path, "clk_in", "trip", "rail", vdd, PERIOD, 3)
+
+
+def alternating(cycles, vdd, delay=0.7e-9, skip=(), wrong=()):
+    """Rail 10 mV either side of 0.8 V, below in odd cycles, and an output that
+    follows it after delay, except that the decisions in skip make no change and
+    the decisions in wrong go the wrong way while the rail stays where it was."""
+    time = np.arange(0, cycles * PERIOD, STEP)
+    edges = falling_edges(cycles)
+    below = [bool(cycle % 2) for cycle in range(cycles)]
+    for cycle in wrong:
+        below[cycle] = below[cycle - 1]
+    rail = np.full_like(time, 0.81)
+    for cycle in range(cycles):
+        if below[cycle]:
+            rail[(time >= cycle * PERIOD) & (time < (cycle + 1) * PERIOD)] = 0.79
+    toggles = []
+    state = False
+    for cycle in range(cycles):
+        decision = below[cycle] if cycle not in wrong else not below[cycle]
+        if cycle in skip:
+            continue
+        if decision != state:
+            toggles.append(edges[cycle] + delay - EDGE / 2)
+            state = decision
+    return time, clock_wave(time, vdd, cycles), output_wave(time, vdd, toggles), rail
+
+
+def test_latency_judges_every_decision():
+    vdd = 1.2
+    time, clock, output, rail = alternating(11, vdd)
+    found, evaluations, missing, wrong = judged_decisions(time, clock, output, rail, vdd, PERIOD)
+    assert (evaluations, missing, wrong) == (10, 0, 0)
+    assert found == pytest.approx([0.7e-9] * 10, abs=1e-13)
+
+
+def test_latency_fails_on_one_missing_decision(tmp_path):
+    vdd = 1.2
+    time, clock, output, rail = alternating(11, vdd, skip=(6,))
+    found, evaluations, missing, wrong = judged_decisions(time, clock, output, rail, vdd, PERIOD)
+    assert (evaluations, missing, wrong) == (10, 1, 0)
+    path = write_table(tmp_path / "missing.txt", ["time", "v(clk)", "v(trip)", "v(railsrc0)"],
+                       [time, clock, output, rail])
+    done = run_module("measure.latency", path, "--clock", "v(clk)", "--output", "v(trip)",
+                      "--rail", "v(railsrc0)", "--vdd", vdd, "--start", PERIOD, "--expect", 10)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "9 of 10 decisions found: 1 missing, 0 wrong" in done.stderr
+
+
+def test_latency_fails_on_one_wrong_decision(tmp_path):
+    vdd = 1.2
+    time, clock, output, rail = alternating(11, vdd, wrong=(6,))
+    found, evaluations, missing, wrong = judged_decisions(time, clock, output, rail, vdd, PERIOD)
+    assert (evaluations, missing, wrong) == (10, 0, 1)
+    path = write_table(tmp_path / "wrong.txt", ["time", "v(clk)", "v(trip)", "v(railsrc0)"],
+                       [time, clock, output, rail])
+    done = run_module("measure.latency", path, "--clock", "v(clk)", "--output", "v(trip)",
+                      "--rail", "v(railsrc0)", "--vdd", vdd, "--start", PERIOD, "--expect", 10)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "9 of 10 decisions found: 0 missing, 1 wrong" in done.stderr
+
+
+def test_latency_undecided_output_is_wrong():
+    vdd = 1.2
+    time, clock, output, rail = alternating(5, vdd)
+    # the last decision stops at mid-supply
+    last = time >= falling_edges(5)[4] + 0.7e-9
+    output[last] = 0.45 * vdd
+    _, evaluations, missing, wrong = judged_decisions(time, clock, output, rail, vdd, PERIOD)
+    assert (evaluations, missing, wrong) == (4, 0, 1)
+
+
+def test_latency_needs_a_rail_that_moves():
+    vdd = 1.2
+    time, clock, output, _ = alternating(5, vdd)
+    with pytest.raises(MeasureError):
+        judged_decisions(time, clock, output, np.full_like(time, 0.8), vdd, PERIOD)
 
 
 def test_latency_command_line():
     done = run_module("measure.latency", CASES / "latency_two_decisions.txt", "--clock", "clk_in",
-                      "--output", "trip", "--vdd", 1.2, "--start", 0, "--expect", 2)
+                      "--output", "trip", "--rail", "rail", "--vdd", 1.2, "--start", 0,
+                      "--expect", 2)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.split("\n")
     assert float(lines[0].removeprefix("latency_ns = ")) == pytest.approx(0.85, abs=1e-6)
     assert lines[1] == "decisions = 2"
+    assert lines[2] == "decisions_expected = 2"
 
 
 def test_latency_command_line_fails_short_of_decisions():
     done = run_module("measure.latency", CASES / "latency_two_decisions.txt", "--clock", "clk_in",
-                      "--output", "trip", "--vdd", 1.2, "--start", 0, "--expect", 3)
+                      "--output", "trip", "--rail", "rail", "--vdd", 1.2, "--start", 0,
+                      "--expect", 3)
     assert done.returncode != 0
     assert done.stdout == ""
 
@@ -241,7 +327,7 @@ def test_bad_table_fails(tmp_path, case):
     path.write_bytes(BAD[case].encode("latin-1"))
     with pytest.raises(MeasureError):
         read_table(path)
-    latency = run_module("measure.latency", path, "--clock", "a", "--output", "b",
+    latency = run_module("measure.latency", path, "--clock", "a", "--output", "b", "--rail", "a",
                          "--vdd", 1, "--start", 0, "--expect", 1)
     kickback = run_module("measure.kickback", path, "--sense", "a", "--reference", "b", "--start", 0)
     for done in (latency, kickback):
@@ -253,7 +339,7 @@ def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_table(tmp_path / "absent.txt")
     done = run_module("measure.latency", tmp_path / "absent.txt", "--clock", "a", "--output", "b",
-                      "--vdd", 1, "--start", 0, "--expect", 1)
+                      "--rail", "a", "--vdd", 1, "--start", 0, "--expect", 1)
     assert done.returncode != 0
     assert done.stdout == ""
     done = run_module("measure.kickback", tmp_path / "absent.txt", "--sense", "a", "--reference", "b", "--start", 0)
@@ -261,10 +347,13 @@ def test_missing_file_fails(tmp_path):
     assert done.stdout == ""
 
 
-@pytest.mark.parametrize("clock, output", [("clk_in", "absent"), ("absent", "trip")])
-def test_missing_latency_column_fails(clock, output):
+@pytest.mark.parametrize("clock, output, rail", [("clk_in", "absent", "rail"),
+                                                ("absent", "trip", "rail"),
+                                                ("clk_in", "trip", "absent")])
+def test_missing_latency_column_fails(clock, output, rail):
     done = run_module("measure.latency", CASES / "latency_two_decisions.txt", "--clock", clock,
-                      "--output", output, "--vdd", 1.2, "--start", 0, "--expect", 1)
+                      "--output", output, "--rail", rail, "--vdd", 1.2, "--start", 0,
+                      "--expect", 1)
     assert done.returncode != 0
     assert done.stdout == ""
 
@@ -279,9 +368,9 @@ def test_start_after_the_data_fails():
     with pytest.raises(MeasureError):
         measure(CASES / "kickback_small.txt", "mux_out", "rail", 1e-6, [])
     with pytest.raises(MeasureError):
-        worst_latency(CASES / "latency_two_decisions.txt", "clk_in", "trip", 1.2, 1e-6, 1)
+        worst_latency(CASES / "latency_two_decisions.txt", "clk_in", "trip", "rail", 1.2, 1e-6, 1)
 
 
 def test_unusable_supply_fails():
     with pytest.raises(MeasureError):
-        worst_latency(CASES / "latency_two_decisions.txt", "clk_in", "trip", 0, 0, 1)
+        worst_latency(CASES / "latency_two_decisions.txt", "clk_in", "trip", "rail", 0, 0, 1)
