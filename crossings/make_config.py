@@ -85,6 +85,9 @@ def text():
     lines += table("[models]", limits["models"])
     lines += table("[spice]", config["spice"])
     lines += table("[library]", config["library"])
+    # the drawn cells keep their layout keys, so the crossings run the extracted core
+    for cell in config.get("cell", []):
+        lines += table("[[cell]]", cell)
     for name, process, vdd, temp, passives in CROSSINGS:
         corner = {"name": name, "process": process, "vdd": vdd, "temp": temp}
         corner.update(res=passives, cap=passives, hbt=passives, params=PARAMS)

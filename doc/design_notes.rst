@@ -600,6 +600,21 @@ Hot, low supply, top code
    the input, and the offset rows at 0.96 V already reach 4.1 mV against
    5 mV. The case is listed in signoff/pending and not mended.
 
+Crossings on the schematic
+   crossings/make_config.py copied the library of the sign-off configuration
+   but not its [[cell]] entries, which carry the layout keys of the
+   comparator and phase_gen, so make crossings simulated both from their
+   schematics, and the hot, low-supply failure above was missed there at
+   first. The script now copies every [[cell]] entry, and make crossings
+   builds the layout first. The kickback bench at ff_125c_1v08 on the
+   regenerated configuration ran with "phase_gen, extracted by Magic" and
+   "comparator, extracted by Magic" in its cells and only the kit cells,
+   mux4, ladder and sr_latch listed as schematics: 0.78, 0.77 and 1.02 mV at
+   codes 0, 15 and 31 (signoff sim kickback on
+   crossings/pepper_trip_crossings.toml, extracted core). make crossings
+   itself has not been rerun, so doc/crossings.rst is still the schematic
+   run.
+
 Deck run times
 --------------
 

@@ -40,6 +40,9 @@ def test_same_benches_and_cells():
     with_corners = [bench for bench in SIGNOFF["bench"] if "no_corners" not in bench]
     assert CROSSINGS["bench"] == with_corners
     assert CROSSINGS["library"] == SIGNOFF["library"]
+    assert CROSSINGS["cell"] == SIGNOFF["cell"]
+    assert {cell["name"] for cell in CROSSINGS["cell"] if "layout" in cell} == {"comparator",
+                                                                                 "phase_gen"}
     assert CROSSINGS["spice"] == SIGNOFF["spice"]
 
 
