@@ -28,12 +28,12 @@ signoff: layout
 	cat signoff/pending; \
 	exit $$status
 
-# whole monitor at one corner, all four channels
-sim:
+# whole monitor at one corner, all four channels, on the extracted core
+sim: layout
 	$(SIGNOFF) sim signoff/pepper_trip.toml monitor --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=latency CORNER=slow
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/pepper_trip.toml $(BENCH) --corner $(CORNER)
 
 lock:
@@ -59,7 +59,7 @@ flow:
 	$(PYTHON) flow/run.py
 
 # trip-probability tables of every code and channel in build/curves, and the datasheet's plots
-curves:
+curves: layout
 	@mkdir -p build; status=0; \
 	$(SIGNOFF) sim signoff/pepper_trip.toml model -j $(JOBS) --out build/curves_runs > build/curves.log 2>&1 || status=$$?; \
 	cat build/curves.log; \
@@ -101,15 +101,15 @@ JOBS ?= 3
 crossings-config:
 	$(PYTHON) crossings/make_config.py
 
-crossings: crossings-config
+crossings: crossings-config layout
 	@mkdir -p build; status=0; \
 	$(SIGNOFF) run crossings/pepper_trip_crossings.toml -j $(JOBS) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; \
 	$(PYTHON) doc/tables.py build/crossings doc/crossings.rst --log build/crossings.log --title "Corner crossings" \
-		--about "Every bench of the sign-off configuration, run once at each crossing of process, supply, temperature and passives that the sign-off corners leave out, and judged by signoff run on crossings/pepper_trip_crossings.toml against the same rows. Rows that the specification sets at one corner are held at every crossing here." || exit $$?; \
+		--about "Every bench of the sign-off configuration, run once at each crossing of process, supply, temperature and passives that the sign-off corners leave out, with the comparator and phase_gen extracted from the drawn layout, and judged by signoff run on crossings/pepper_trip_crossings.toml against the same rows. Rows that the specification sets at one corner are held at every crossing here." || exit $$?; \
 	exit $$status
 
-source-impedance:
+source-impedance: layout
 	@mkdir -p build; status=0; \
 	$(SIGNOFF) sim signoff/pepper_trip.toml trip --at code=15 --at rsrc=500,2000 -j $(JOBS) --out build/source_impedance > build/source_impedance.log 2>&1 || status=$$?; \
 	cat build/source_impedance.log; \
@@ -117,7 +117,7 @@ source-impedance:
 		--about "The trip bench at code 15 (0.80 V) with the rail source at 500 Ohm and at 2 kOhm in place of 1 kOhm, at the typ, slow and fast corners (signoff sim). The replica path in the ladder matches a 1 kOhm source, so these runs show how much of the common-mode kick it still cancels when the source differs." || exit $$?; \
 	exit $$status
 
-offset-corners:
+offset-corners: layout
 	@mkdir -p build; status=0; \
 	$(SIGNOFF) sim signoff/pepper_trip.toml offset --corner slow,fast --samples 20 --at vcm=0.65,0.96 -j $(JOBS) --out build/offset_corners > build/offset_corners.log 2>&1 || status=$$?; \
 	cat build/offset_corners.log; \

@@ -600,12 +600,21 @@ Hot, low supply, top code
    the input, and the offset rows at 0.96 V already reach 4.1 mV against
    5 mV. The case is listed in signoff/pending and not mended.
 
+make sim on a fresh clone
+   The sim and bench targets run signoff/pepper_trip.toml, which names the
+   GDS of the comparator and phase_gen, but did not build it, so on a fresh
+   clone make sim stopped at once (layout of phase_gen: there is no file
+   build/layout/phase_gen.gds). Both now depend on the layout target, as do
+   crossings, curves, source-impedance and offset-corners. On a fresh clone
+   make bench BENCH=mux CORNER=typ failed that way before and built the
+   layout and ran after (0.895 kOhm at 0.65 V). make sim itself was only
+   checked with make -n, which builds the layout first.
+
 Crossings on the schematic
    crossings/make_config.py copied the library of the sign-off configuration
    but not its [[cell]] entries, which carry the layout keys of the
    comparator and phase_gen, so make crossings simulated both from their
-   schematics, and the hot, low-supply failure above was missed there at
-   first. The script now copies every [[cell]] entry, and make crossings
+   schematics and never showed the drawn core. The script now copies every [[cell]] entry, and make crossings
    builds the layout first. The kickback bench at ff_125c_1v08 on the
    regenerated configuration ran with "phase_gen, extracted by Magic" and
    "comparator, extracted by Magic" in its cells and only the kit cells,
