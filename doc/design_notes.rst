@@ -603,11 +603,11 @@ Hot, low supply, top code
 make sim on a fresh clone
    The sim and bench targets run signoff/pepper_trip.toml, which names the
    GDS of the comparator and phase_gen, but did not build it, so on a fresh
-   clone make sim stopped at once (layout of phase_gen: there is no file
-   build/layout/phase_gen.gds). Both now depend on the layout target, as do
+   clone they stopped at once. Both now depend on the layout target, as do
    crossings, curves, source-impedance and offset-corners. On a fresh clone
-   make bench BENCH=mux CORNER=typ failed that way before and built the
-   layout and ran after (0.895 kOhm at 0.65 V). make sim itself was only
+   make bench BENCH=mux CORNER=typ stopped before the change (layout of
+   comparator: there is no file build/layout/comparator.gds) and built the
+   layout and ran after it (0.895 kOhm at 0.65 V). make sim itself was only
    checked with make -n, which builds the layout first.
 
 Crossings on the schematic
