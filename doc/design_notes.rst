@@ -114,8 +114,11 @@ Power-up bench that could not fail
    in for the release of reset. measure.faults reads the mask from the RTL,
    so the bench follows any change to it. Both cases give 0 wrong of 32
    judged captures at typ, slow, fast and hot_low (signoff sim powerup,
-   extracted core). A run now simulates 3.4 or 4.4 us and took about
-   5 minutes with two runs sharing the machine, against about 70 s before.
+   extracted core). A run now simulates 3.4 or 4.4 us and took 265 to 334 s
+   with other runs sharing the machine, against 64 to 71 s before, so the
+   eight runs of the four corners cost CI about 40 CPU-minutes. The deck
+   runs 672 cycles after vdd rises, so a shorter reset mask can take the
+   run down to the mask plus 32 cycles.
 
 Reference current into the n-wells
    With vref up and vdd at 0 V, the tap junctions of the tree pass current
