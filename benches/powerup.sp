@@ -4,7 +4,7 @@
 .include $ROOT/benches/fixture_monitor.inc
 
 * The run lasts the logic's whole reset mask, and the rail stays 15 mV from the threshold,
-* so ngspice's default reltol serves, as in the cosim deck. At 1e-4 a run took twice as long.
+* so the deck takes ngspice's default reltol, as the cosim deck does.
 .option reltol=1e-3
 
 * case 0: vref rises with vdd, so the hold cap starts empty
