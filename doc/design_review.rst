@@ -274,7 +274,7 @@ path of the logic was found before the review, by the first timed flow run
      - Failing case
      - Fix
      - Test or run
-   * - U1
+   * - M1
      - moderate
      - The model counted the mux's steady drop twice, once as the channel
        term and once inside the kick term, so at fast its midscale trip point
@@ -283,14 +283,14 @@ path of the logic was found before the review, by the first timed flow run
        each evaluation, and ref against the tap.
      - model bench at every corner (model_match_mv); tests of the kick term in
        tests/test_model.py.
-   * - U2
+   * - M2
      - moderate
      - code, sel and en were timed against the rising edge, so an output 1.5 ns
        late would pass while the monitor's next decision had already started.
      - They are timed to arrive 0.5 ns before the falling edge, with 20 fF on
        en and sel.
      - flow bench (flow_setup_slack_ns).
-   * - U3
+   * - M3
      - moderate
      - The monitor model of the logic bench turned unknown for the bare
        measured settling, so a mask shorter than settling plus 20% passed, and
@@ -300,7 +300,7 @@ path of the logic was found before the review, by the first timed flow run
        short mask puts an unknown on droop.
      - logic bench, and the planted fault logic_mask_short, which now puts an
        unknown on droop.
-   * - U4
+   * - M4
      - moderate
      - The cosim rails sat 40 to 60 mV from the threshold and its code step
        was 15 to 5, so about 50 cycles of code mask would have passed.
@@ -308,33 +308,33 @@ path of the logic was found before the review, by the first timed flow run
        above, and steps the code from 31 to 0 with the rail 15 mV above the
        new threshold while ref falls through it.
      - cosim bench, every corner (row cosim_wrong_captures).
-   * - U5
+   * - M5
      - minor
      - The channel mask rests on one channel change with 20 mV of overdrive.
      - none yet; the cosim bench adds a second change at the top code.
      - cosim bench; the change at both ends with 11 mV of overdrive has not
        been run.
-   * - U6
+   * - M6
      - minor
      - After a clear during a continuing droop the flag was set and the count
        stayed at zero.
      - A droop still present after a clear counts as a new onset.
      - logic bench case clear_with_capture.
-   * - U7
+   * - M7
      - minor
      - The kick term's window was taken from the clock pin, about 0.1 ns ahead
        of the comparator's own clock.
      - The window opens after the clock path's delay, measured in the offset
        run.
      - tests/test_model.py (window follows the clock delay); model bench.
-   * - U8
+   * - M8
      - minor
      - The open items and the design notes said that the second to fourth
        edges are masked after a channel change, while the logic masks the
        second to fifth.
      - Both now say second to fifth.
      - reading.
-   * - U9
+   * - M9
      - minor
      - The offset sum was compared with sampled offsets once, by hand.
      - The model bench draws 50 mismatch samples at the typical process and
