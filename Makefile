@@ -127,10 +127,10 @@ offset-corners:
 
 settle:
 	@mkdir -p build; status=0; \
-	$(SIGNOFF) sim offline/settle.toml settle --corner typ,slow,fast -j $(JOBS) --out build/settle > build/settle.log 2>&1 || status=$$?; \
+	$(SIGNOFF) sim offline/settle.toml settle -j $(JOBS) --out build/settle > build/settle.log 2>&1 || status=$$?; \
 	cat build/settle.log; \
 	$(PYTHON) doc/tables.py build/settle doc/settle.rst --log build/settle.log --title "Reference settling" \
-		--about "The ladder with the clocked comparator on ref (signoff sim on offline/settle.toml): the time until ref, read at each evaluation start, stays within 0.5 mV of its settled value, after power-up with an empty hold cap and after a full-scale code step, at codes 0 and 31. These times set the logic's reset and code-change masks." || exit $$?; \
+		--about "The ladder with the clocked comparator on ref (signoff sim on offline/settle.toml): the time until ref, read at each evaluation start, stays within 0.5 mV of its settled value, after power-up with an empty hold cap and after a full-scale code step, at codes 0 and 31, at the four sign-off corners and six crossings. These times set the logic's reset and code-change masks." || exit $$?; \
 	exit $$status
 
 # doc/results.rst from the last signoff run on signoff/pepper_trip.toml, with what that run

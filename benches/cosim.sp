@@ -21,10 +21,12 @@ isrc_bias vdd ibias {ibias}
 vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
 
 * requests to the logic
-* Requests move 0.6 ns after a falling edge, well clear of the rising edge that registers them.
-* Reset is released before edge 5, channel 3 is asked for before edge 681 and code 0
-* before edge 701, so the code mask runs from edge 702 to 1213.
-.param t_release={4.62*tper} t_channel={680.62*tper} t_code={700.62*tper}
+* The masks are the RTL's reset and code-change parameters, in cycles; the events below are
+* placed from them. Requests move 0.6 ns after a falling edge, well clear of the rising edge
+* that registers them. Reset is released before edge 5, channel 3 is asked for 36 edges after
+* the reset mask ends and code 0 20 edges later, so the code mask starts two edges after that.
+.param reset_mask=128 code_mask=96
+.param t_release={4.62*tper} t_channel={(reset_mask+40.62)*tper} t_code={(reset_mask+60.62)*tper}
 vrst_n rst_n_req 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
 vclear clear_req 0 0
 vchannel1 channel1_req 0 pwl(0 0 {t_channel} 0 {t_channel+50p} {vdd})
@@ -47,8 +49,9 @@ vcode0_req code0_req 0 pwl(0 {vdd*bit0_now} {t_code} {vdd*bit0_now} {t_code+50p}
 * code change. As the code moves to 0 (0.65 V) channel 3 steps to 15 mV above the new
 * threshold, so every capture while ref falls through it would be wrong, and it droops 15 mV
 * below after the code mask. The code step is full scale, the slowest to settle.
-.param t_droop0={652*tper} t_low0={670*tper} t_droop3={692*tper} t_step3={702*tper+1n}
-.param t_late3={1224*tper}
+.param t_droop0={(reset_mask+12)*tper} t_low0={(reset_mask+30)*tper}
+.param t_droop3={(reset_mask+52)*tper} t_step3={(reset_mask+62)*tper+1n}
+.param t_late3={(reset_mask+code_mask+72)*tper}
 vrail0 railsrc0 0 pwl(0 0.98 {t_droop0} 0.98 {t_droop0+1n} 0.94 {t_droop0+40n} 0.94
 + {t_droop0+41n} 0.98 {t_low0} 0.98 {t_low0+1n} 0.94)
 vrail1 railsrc1 0 1.0
@@ -100,7 +103,8 @@ set xtrtol=3
 shell rm -f cosim_ctrl.vvp
 shell iverilog -g2012 -s cosim_ctrl -o cosim_ctrl.vvp $ROOT/benches/cosim_ctrl.sv $ROOT/rtl/droop_ctrl.sv
 save v(clk) v(trip) v(en) v(sel0) v(sel1) v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(droop) v(railsrc0) v(railsrc1) v(railsrc2) v(railsrc3)
-tran 1n 6300n
+* 36 cycles after t_late3
+tran 1n 1660n
 set wr_singlescale
 set wr_vecnames
 wrdata cosim.txt v(clk) v(trip) v(en) v(sel0) v(sel1) v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(droop) v(railsrc0) v(railsrc1) v(railsrc2) v(railsrc3)

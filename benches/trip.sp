@@ -59,22 +59,11 @@ let ref_error_mv = (reffall - $vth)*1000
 echo "trip_error_mv = $&trip_error_mv"
 echo "ref_error_mv = $&ref_error_mv"
 set vfall = $&vfall
-let vbegin = $vth - 20m
-let vend = $vth + 20m
-let tramp = 20*$tper
-alterparam vpre = $&vbegin
-alterparam vbegin = $&vbegin
-alterparam vend = $&vend
-alterparam tramp = $&tramp
-reset
 
-* rising, coarse ramp
-tran 100p 130n
-meas tran ttrip when v(trip)=$half fall=1 from=$tfrom
-let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
-meas tran vcoarse find v(railsrc0) at=$&tedge
-let vbegin = vcoarse - 3m
-let vend = vcoarse + 3m
+* The rising trip point lies within a fraction of a millivolt of the falling one, so the
+* rising fine ramp starts from vfall and needs no coarse ramp of its own.
+let vbegin = $vfall - 3m
+let vend = $vfall + 3m
 let tramp = 24*$tper
 alterparam vpre = $&vbegin
 alterparam vbegin = $&vbegin

@@ -7,6 +7,8 @@ import sys
 UNIT = "rppd w=1u l=3.62u b=0"
 SWITCH_N = "sg13_lv_nmos w=1u l=0.5u ng=1"
 SWITCH_P = "sg13_lv_pmos w=4u l=0.2u ng=1"
+# Levels 2 to 5 sit in series behind level 1, so their PMOS is twice as wide.
+SWITCH_P_WIDE = "sg13_lv_pmos w=8u l=0.2u ng=1"
 BELOW = 65
 TAPS = 32
 ABOVE = 4
@@ -64,15 +66,16 @@ def string():
 
 def tree_level(level, inputs, outputs):
     pin = f"code{level - 1}"
+    switch_p = SWITCH_P if level == 1 else SWITCH_P_WIDE
     lines = []
     for index, output in enumerate(outputs):
         low, high = inputs[2 * index], inputs[2 * index + 1]
         name = f"xt{level}_{index}"
         lines += [
             f"{name}lo_n {low} {pin}_b {output} vss {SWITCH_N}",
-            f"{name}lo_p {low} {pin}_t {output} vdd {SWITCH_P}",
+            f"{name}lo_p {low} {pin}_t {output} vdd {switch_p}",
             f"{name}hi_n {high} {pin}_t {output} vss {SWITCH_N}",
-            f"{name}hi_p {high} {pin}_b {output} vdd {SWITCH_P}",
+            f"{name}hi_p {high} {pin}_b {output} vdd {switch_p}",
         ]
     return lines
 
@@ -96,6 +99,9 @@ def tree():
                 "* switch resistance and the NMOS only helps at typical and fast.",
             ]
         else:
+            if level == 2:
+                body[1] += (" $ twice level 1, which shortens the settling; its junction leakage"
+                            " lifts code 0 by 0.8 mV at fast")
             lines.append(f"* tree level {level}, code{level - 1}")
         lines += body + [""]
         inputs = outputs
@@ -105,8 +111,8 @@ def tree():
 def hold_and_replica():
     return [
         "* hold cap",
-        "xhold held vss cap_cmim w=57.7u l=57.7u $ 5 pF, so the 5 fC a fast droop draws moves"
-        " ref by 1 mV at most",
+        "xhold held vss cap_cmim w=25.8u l=25.8u $ 1 pF, small for fast settling; the charge"
+        " a fast droop draws moves ref by about 1 mV",
         "",
         "* replica of the sense path",
         "* A unit resistor and an always-on copy of a mux channel give inn the impedance that inp",

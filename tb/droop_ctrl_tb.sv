@@ -6,8 +6,8 @@ module droop_ctrl_tb;
 
     // figures of the specification, kept apart from the RTL parameters on purpose
     localparam int CHANNEL_SETTLE = 2;
-    localparam int CODE_MASK      = 512;
-    localparam int RESET_MASK     = 640;
+    localparam int CODE_MASK      = 96;
+    localparam int RESET_MASK     = 128;
 
     // The bench ends by $finish well before this, so hitting it means a hung case.
     localparam int WATCHDOG_CYCLES = 20000;
@@ -330,7 +330,7 @@ module droop_ctrl_tb;
         end_case();
 
         // code request on edge 1 of a channel change: code moves on edge 2, so its mask
-        // covers captures 3 to 514 and outlasts the channel's
+        // covers captures 3 to CODE_MASK + 2 and outlasts the channel's
         begin_case("code_change_during_channel_change");
         settle(15, 1);
         rail3 = threshold(20) - 0.020;
@@ -339,7 +339,7 @@ module droop_ctrl_tb;
         step(1);
         code_req = 20;
         edges_to_droop(600, found);
-        expect_value("first droop edge", found, 515);
+        expect_value("first droop edge", found, CODE_MASK + 3);
         end_case();
 
         // channel change during a code mask: early it ends inside the mask, late it outlasts it
@@ -348,18 +348,19 @@ module droop_ctrl_tb;
         rail1 = threshold(20) - 0.020;
         step(5);
         code_req = 20;
-        step(101);
+        step(21);
         channel_req = 1;
         edges_to_droop(600, found);
-        expect_value("first droop edge, early change", found < 0 ? found : 100 + found, 514);
+        expect_value("first droop edge, early change", found < 0 ? found : 20 + found, CODE_MASK + 2);
         rail1 = HEALTHY;
         rail2 = threshold(25) - 0.020;
         step(5);
         code_req = 25;
-        step(510);
+        step(CODE_MASK - 2);
         channel_req = 2;
         edges_to_droop(20, found);
-        expect_value("first droop edge, late change", found < 0 ? found : 509 + found, 516);
+        expect_value("first droop edge, late change", found < 0 ? found : CODE_MASK - 3 + found,
+                     CODE_MASK + 4);
         end_case();
 
         // reset exit with a channel request: sel moves on edge 2, en rises on edge 3

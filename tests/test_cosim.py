@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -202,3 +203,15 @@ def test_rails_must_match_select_pins(time):
     waves["rails"] = waves["rails"][:3]
     with pytest.raises(MeasureError):
         cosim.judge(time, vdd=VDD, **waves)
+
+
+def test_deck_follows_the_logic_masks():
+    root = Path(__file__).parent.parent
+    logic = (root / "rtl" / "droop_ctrl.sv").read_text()
+    deck = (root / "benches" / "cosim.sp").read_text()
+    reset_mask = int(re.search(r"RESET_MASK\s*=\s*(\d+)", logic).group(1))
+    code_mask = int(re.search(r"CODE_MASK\s*=\s*(\d+)", logic).group(1))
+    assert re.search(rf"^\.param reset_mask={reset_mask} code_mask={code_mask}$", deck, re.M)
+    # the run ends 36 cycles after the late droop, which starts 72 cycles after both masks
+    stop = re.search(r"^tran 1n (\d+)n$", deck, re.M)
+    assert stop and int(stop.group(1)) == round((reset_mask + code_mask + 108) * PERIOD * 1e9)

@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import re
 
 import pytest
 
@@ -129,3 +130,25 @@ def test_bench_without_iverilog_exits_non_zero(tmp_path, monkeypatch, capsys):
 def test_time_out_fails(tmp_path):
     with pytest.raises(logic.BenchError, match="timed out"):
         logic.run(["sleep", "5"], tmp_path / "sleep.log", timeout=0.2)
+
+
+def parameter(path, name):
+    match = re.search(rf"\b{name}\s*=\s*([0-9.]+)", (ROOT / path).read_text())
+    assert match, f"no value of {name} in {path}"
+    return float(match.group(1))
+
+
+def test_bench_expects_the_logic_masks():
+    for name in ("CHANNEL_SETTLE", "CODE_MASK", "RESET_MASK"):
+        assert parameter("tb/droop_ctrl_tb.sv", name) == parameter("rtl/droop_ctrl.sv", name)
+
+
+def test_masks_outlast_the_modelled_settling():
+    period_ns = 5.0
+    reset_mask = parameter("rtl/droop_ctrl.sv", "RESET_MASK")
+    code_mask = parameter("rtl/droop_ctrl.sv", "CODE_MASK")
+    assert reset_mask * period_ns >= parameter("tb/monitor_model.sv", "RESET_SETTLE_NS")
+    assert code_mask * period_ns >= parameter("tb/monitor_model.sv", "CODE_SETTLE_NS")
+    assert reset_mask * period_ns >= parameter("tb/reset_test.sv", "REFERENCE_SETTLE_NS")
+    # the reset test watches the outputs past the end of the reset mask
+    assert parameter("tb/reset_test.sv", "CHECKED_CYCLES") > reset_mask
