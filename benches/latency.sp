@@ -35,16 +35,18 @@ set tfrom = $&tfrom
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vcoarse find v(railsrc0) at=$&tedge
+* The evaluation before the one that tripped saw vcoarse + 2 mV and held, so the trip point
+* lies between the two; the fine ramp covers them with 1 mV to spare on either side.
 let vhigh = vcoarse + 3m
-let vlow = vcoarse - 3m
-let tramp = 24*$tper
+let vlow = vcoarse - 1m
+let tramp = 16*$tper
 alterparam vhigh = $&vhigh
 alterparam vlow = $&vlow
 alterparam tramp = $&tramp
 reset
 
 * fine ramp, 0.25 mV a cycle
-tran 100p 150n
+tran 100p 110n
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vtrip find v(railsrc0) at=$&tedge

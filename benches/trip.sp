@@ -39,9 +39,11 @@ set vth = $&vth
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vcoarse find v(railsrc0) at=$&tedge
+* The evaluation before the one that tripped saw vcoarse + 2 mV and held, so the trip point
+* lies between the two; the fine ramp covers them with 1 mV to spare on either side.
 let vbegin = vcoarse + 3m
-let vend = vcoarse - 3m
-let tramp = 24*$tper
+let vend = vcoarse - 1m
+let tramp = 16*$tper
 alterparam vpre = $&vbegin
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend
@@ -49,7 +51,7 @@ alterparam tramp = $&tramp
 reset
 
 * falling, fine ramp at 0.25 mV a cycle
-tran 100p 150n
+tran 100p 110n
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vfall find v(railsrc0) at=$&tedge
@@ -61,18 +63,18 @@ echo "ref_error_mv = $&ref_error_mv"
 set vfall = $&vfall
 
 * The rising trip point lies within a fraction of a millivolt of the falling one, so the
-* rising fine ramp starts from vfall and needs no coarse ramp of its own.
-let vbegin = $vfall - 3m
-let vend = $vfall + 3m
-let tramp = 24*$tper
+* rising fine ramp covers 2 mV either side of vfall and needs no coarse ramp of its own.
+let vbegin = $vfall - 2m
+let vend = $vfall + 2m
+let tramp = 16*$tper
 alterparam vpre = $&vbegin
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend
 alterparam tramp = $&tramp
 reset
 
-* rising, fine ramp
-tran 100p 150n
+* rising, fine ramp at 0.25 mV a cycle
+tran 100p 110n
 meas tran ttrip when v(trip)=$half fall=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vrise find v(railsrc0) at=$&tedge

@@ -16,7 +16,7 @@ while the channel is off, so the three off rails leak little into the sense
 node. The threshold comes from a string of 100 equal rppd units of about
 1 kOhm fed from the 1.0 V reference (65 units below tap 0, one unit a 10 mV
 step, four above tap 31) through a five-level switch tree. The tree output
-charges a 5 pF MIM hold cap, and a replica of the sense path (one rppd unit
+charges a 1 pF MIM hold cap, and a replica of the sense path (one rppd unit
 and an always-on copy of a mux channel) leads from the hold cap to the
 comparator's inn, so both comparator inputs see about the same impedance and
 common kicks cancel.
@@ -51,8 +51,8 @@ The control logic (rtl/droop_ctrl.sv) registers the code and channel
 requests and drives code, sel and en. A channel change drops en on one
 rising edge, moves sel on the next and raises en on the third, so two
 channels are never on together. Captures of trip are thrown away while en
-was low, for two more cycles after en rises, for 512 cycles after a code
-change and for 640 cycles after reset. The captures that count drive a
+was low, for two more cycles after en rises, for 96 cycles after a code
+change and for 128 cycles after reset. The captures that count drive a
 registered droop output, a sticky flag and an 8-bit saturating count of droop
 onsets.
 
@@ -714,15 +714,16 @@ settling measured on transistors plus at least 20%.
        evaluation starts 7.5 ns after en rises; 9 ns with 20% needs the 5th
        masked too
    * - CODE_MASK
-     - 512 cycles (2.56 us)
-     - 512 after code moves
-     - code 31 to 0 settles within 0.5 mV in 1.77 us at slow (make settle),
-       2.12 us with 20%
+     - 96 cycles (480 ns)
+     - 96 after code moves
+     - code 31 to 0 settles within 0.5 mV in 387.3 ns at slow, the worst of
+       the four corners and six crossings (make settle), 465 ns with 20%
    * - RESET_MASK
-     - 640 cycles (3.2 us)
-     - 640 after reset
-     - the hold cap charges from empty to code 0 within 0.5 mV in 2.37 us at
-       slow (make settle), 2.84 us with 20%
+     - 128 cycles (640 ns)
+     - 128 after reset
+     - the hold cap charges from empty to code 0 within 0.5 mV in 502.5 ns at
+       slow, the worst of the four corners and six crossings (make settle),
+       603 ns with 20%
 
 A channel change during a code mask, or a code change during a channel
 change, keeps the longer mask. Leaving reset runs a channel change to the

@@ -55,10 +55,11 @@ Settling events swapped
    event number.
 
 Settling deck too long for CI
-   Power-up at code 0 needs about 2.4 us of simulated time with the comparator
-   clocked, and a run takes 6.5 to 7 minutes. The settling deck therefore runs
-   in ``make settle`` on a configuration of its own (offline/settle.toml), and
-   its table is kept in doc/settle.rst.
+   With the 5 pF hold cap, power-up at code 0 needed about 2.4 us of simulated
+   time with the comparator clocked, and a run took 6.5 to 7 minutes. The
+   settling deck therefore runs in ``make settle`` on a configuration of its
+   own (offline/settle.toml), and its table is kept in doc/settle.rst. With
+   the 1 pF cap the deck simulates 1 us, and a run takes about 2.4 minutes.
 
 Power-up with the reference present
    In the power-up bench vref is present while vdd is still at 0 V, so every
@@ -184,22 +185,44 @@ Mux switch sizing
    leakage a channel at fast (hand runs, table in the datasheet when written).
 
 Tap error at fast
-   Junction leakage of the tree PMOS (about 0.3 nA a terminal) flows into the
-   string and lifts code 0 by 0.62 mV at fast (hand run). It is inside the tap
-   budget of 2 mV. The bare string is exact to 0.3 uV.
+   Junction leakage of the tree PMOS flows into the string and lifts code 0.
+   With 4 um PMOS at every level it was 0.62 mV at fast (hand run). With the
+   8 um PMOS of levels 2 to 5 it is 0.81 mV at fast and 0.51 mV at hot_low
+   (hand runs, ladder alone), inside the tap budget of 2 mV. The bare string
+   is exact to 0.3 uV.
 
 Tree switch resistance
-   At ss, 1.08 V, -40 C and code 0 each tree switch measures 3.83 to
-   4.39 kOhm, 20.5 kOhm for the whole path (hand run), under the 11 kOhm a
-   switch that R7 allows.
+   At ss, 1.08 V, -40 C and code 0 each tree switch with a 4 um PMOS measured
+   3.83 to 4.39 kOhm, 20.5 kOhm for the whole path (hand run), under the
+   11 kOhm a switch that R7 allows. Levels 2 to 5 now have 8 um PMOS
+   (RTREE_FIGURES).
 
 Hold cap and code-change settling
-   A fast droop draws up to about 5 fC from ref through the input pair, so the
-   hold cap is 5 pF (0.9 mV for 5 fC at typical, hand run). The reference then
-   settles from a code 31 to 0 step to within 0.5 mV in 1.77 us at slow (time
-   constant 199 ns). The code-change mask of the logic must therefore be at
-   least 1.77 us (354 cycles) and be taken from the measured settling, not from
-   eight time constants.
+   The first ladder had a 5 pF hold cap, sized for the 5 fC that the dynamic
+   PA1 drew from ref in a fast droop. It settled from a code 31 to 0 step to
+   within 0.5 mV in 1.77 us at slow (time constant 199 ns), which made the
+   logic's masks 512 and 640 cycles and the cosim 6.3 us long.
+
+   PA1 is now biased all the time, and the charge it draws is much smaller.
+   The trip bench's third ramp starts straight after a fall from 1.1 V and
+   reads ref at the trip. With 5 pF, ref there was 0.52 mV below the tap at
+   slow, code 0 (signoff sim trip, slow, extracted core). With 1 pF it is
+   0.77 mV below, and the trip points of the three ramps move by at most
+   0.25 mV between the two caps at codes 0, 15 and 31 (same runs). The hold
+   cap is therefore 1 pF.
+
+   The string's own resistance at the tap (about 23 kOhm at code 0) and the
+   parasitic capacitance of the tree and the replica path now set much of the
+   settling, so a smaller cap gains less than its ratio. In hand runs of the
+   ladder alone at slow, the 31 to 0 step settled in 437 ns with 1 pF and
+   4 um PMOS, in 387 ns with 8 um PMOS on levels 2 to 5, and in 118 ns with no
+   hold cap at all. We keep the string at 10 uA from the 1.0 V reference.
+
+   With the clocked comparator on ref (``make settle``, schematic), the worst
+   power-up from an empty cap is 502.5 ns and the worst full-scale step
+   387.3 ns, both at slow, code 0 (doc/settle.rst), against 2372.5 and
+   1772.3 ns before. The masks are those plus at least 20%: RESET_MASK is
+   128 cycles (640 ns) and CODE_MASK 96 cycles (480 ns).
 
 Fast droop
 ----------

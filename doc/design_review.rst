@@ -84,8 +84,8 @@ First review
      - With 1 um tree switches the reference path at slow code 0 is about
        180 kOhm and 14 mV of a code step is left when the mask lifts.
      - Tree switches at or under 11 kOhm each at slow code 0.
-     - ladder step from code 31 to 0 at slow (make settle, 1.77 us);
-       CODE_MASK of 512 cycles in the logic, checked by the logic bench (the
+     - ladder step from code 31 to 0 at slow (make settle, 387 ns);
+       CODE_MASK of 96 cycles in the logic, checked by the logic bench (the
        monitor model is unknown for 1.2 times the measured settling) and by
        the cosim bench through a full-scale code step.
    * - R8
@@ -137,8 +137,10 @@ Second reading
      - A fast fall from 1.1 V turns on the inn device of PA1, which draws about
        5 fC from ref. On a 1 pF hold cap the threshold drops about 5 mV and
        recovers over 90 ns.
-     - The hold cap is 5 pF, so 5 fC moves ref by about 1 mV. The code-change
-       mask grows with it (1.77 us to settle within 0.5 mV at slow).
+     - The hold cap was made 5 pF, so 5 fC moved ref by about 1 mV. Once PA1
+       was biased all the time it drew far less, and the hold cap is now
+       1 pF: after the fast fall ref sits 0.77 mV below the tap at slow,
+       code 0, and the code-change mask is 96 cycles.
      - trip bench, third ramp straight after a fast fall from 1.1 V, printing
        trip_error_mv and ref_error_mv at codes 0, 15 and 31, every corner;
        CODE_MASK in the logic (logic and cosim benches).
