@@ -25,7 +25,7 @@ save v(clk) v(trip) v(railsrc0) v(probe_tper) v(probe_vth) v(probe_vdd)
 * Each tran makes a new plot, so figures carried between runs are kept as variables.
 
 * coarse ramp, 2 mV a cycle
-tran 100p 130n
+tran 200p 130n
 let tper = v(probe_tper)[0]
 let half = v(probe_vdd)[0]/2
 let tfrom = 4*tper
@@ -46,7 +46,7 @@ alterparam tramp = $&tramp
 reset
 
 * fine ramp, 0.25 mV a cycle
-tran 100p 110n
+tran 200p 110n
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vtrip find v(railsrc0) at=$&tedge
@@ -58,7 +58,7 @@ alterparam overdrive = 5m
 reset
 
 * 5 mV either side of the trip point, the decision flips every cycle
-tran 50p 75n
+tran 100p 75n
 set wr_singlescale
 set wr_vecnames
 wrdata latency.txt v(clk) v(trip)

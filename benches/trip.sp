@@ -86,15 +86,15 @@ echo "ref_error_mv = $&ref_error_mv"
 
 * falling fine ramp straight after a fast fall from 1.1 V
 * The input pair's charge lands on the hold cap here, which slow ramps never show.
-let vbegin = $vfall + 3m
-let vend = $vfall - 3m
-let tramp = 24*$tper
+let vbegin = $vfall + 2m
+let vend = $vfall - 2m
+let tramp = 16*$tper
 alterparam vpre = 1.1
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend
 alterparam tramp = $&tramp
 reset
-tran 100p 150n
+tran 100p 110n
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vafter find v(railsrc0) at=$&tedge

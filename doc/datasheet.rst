@@ -756,14 +756,16 @@ The logic bench runs eight cases against a behavioural model of the monitor
 that stays unknown for 1.2 times each settling measured on transistors, so a
 mask shorter than that puts an unknown on droop. The cosim bench runs the
 transistor monitor (comparator and phase_gen extracted) under the logic,
-compiled by Icarus inside ngspice's d_cosim, for 6.3 us at each corner:
-reset with its 640-cycle mask, a channel change from a rail 20 mV below
+compiled by Icarus inside ngspice's d_cosim, for 1.66 us at each corner:
+reset with its 128-cycle mask, a channel change from a rail 20 mV below
 0.96 V to one 20 mV above, a droop, a full-scale code change from 31 to 0
 with the rail 15 mV above the new threshold while ref falls through it, and
-a droop after the 512-cycle code mask. At each of typ, slow and fast, 99 captures were
-judged, none was wrong and none of the four droops was missed (cosim bench,
-CI run on commit 135a6fc). A run took 12.7, 12.9 and 14.1 minutes at typ,
-slow and fast there, with up to eight runs sharing the machine's eight cores.
+a droop after the 96-cycle code mask. At slow, 99 captures were judged, none
+was wrong and none of the four droops was missed, in a run of 3.4 minutes
+(signoff sim cosim, slow, extracted core). With the earlier 5 pF hold cap
+and masks of 640 and 512 cycles the same sequence took 6.3 us, and the CI
+run on commit 135a6fc judged 99 captures with none wrong at typ, slow and
+fast in 12.7 to 14.1 minutes a run.
 
 Unmet and listed rows
 ---------------------

@@ -194,8 +194,15 @@ Tap error at fast
 Tree switch resistance
    At ss, 1.08 V, -40 C and code 0 each tree switch with a 4 um PMOS measured
    3.83 to 4.39 kOhm, 20.5 kOhm for the whole path (hand run), under the
-   11 kOhm a switch that R7 allows. Levels 2 to 5 now have 8 um PMOS
-   (RTREE_FIGURES).
+   11 kOhm a switch that R7 allows. Levels 2 to 5 now have 8 um PMOS. A
+   later hand run pulled 1 uA from the hold cap node at code 0 and read the
+   drop across each switch. It gives 7.36 kOhm for level 1 and 4.22 to
+   4.97 kOhm for levels 2 to 5 (25.7 kOhm for the path) at slow, against
+   7.36 to 9.83 kOhm (42.8 kOhm) for the old tree in the same run, and
+   1.29 to 2.29 kOhm a switch at fast and hot_low. That method reads about
+   twice the first run's values, which agree with the measured time
+   constant, so we take it as a ratio only. The path falls to 0.60 of the
+   old one, and every switch stays under 11 kOhm by either method.
 
 Hold cap and code-change settling
    The first ladder had a 5 pF hold cap, sized for the 5 fC that the dynamic
@@ -440,8 +447,15 @@ Cosim run time
    and fast with only those three runs on the machine (signoff sim cosim,
    hand runs), no clear gain over xtrtol=3, which took 12.7, 12.9 and 14.1
    minutes with up to eight runs sharing the cores (CI run on commit
-   135a6fc), so the deck keeps 3. The 10-minute aim is not met; the row
-   cosim_run_time in signoff/pending holds the figures.
+   135a6fc), so the deck keeps 3. The 10-minute aim was not met with those
+   masks.
+
+   The run is now shortened at its cause. With the 1 pF hold cap the masks are
+   128 and 96 cycles in place of 640 and 512, and the deck places its events
+   from the two mask values, so it simulates 1.66 us (332 cycles) with the
+   same sequence and the same 99 judged captures. At slow it took 3.4 minutes
+   (204 CPU seconds) with no other run of ours on the machine, with 0 wrong
+   captures and no missed droop (signoff sim cosim, slow, extracted core).
 
 Missing logic passes silently
    If the compiled logic is missing, ngspice only warns about mismatched port
@@ -541,6 +555,12 @@ Hot, low supply, top code
    other corner too, which raises the offset of the later stages referred to
    the input, and the offset rows at 0.96 V already reach 4.1 mV against
    5 mV. The case is listed in signoff/pending and not mended.
+
+   At the locked hot_low corner the trip bench finds no trip point at code 31
+   in its 40 mV coarse ramp, with the 5 pF ladder and with the 1 pF ladder
+   alike (signoff sim trip, hot_low, code 31, extracted core), so ngspice
+   stops on an empty ``alterparam`` and the row reads "not measured". Codes 0
+   and 15 trip 1.0 to 2.75 mV above the threshold there.
 
 Deck run times
 --------------

@@ -396,15 +396,17 @@ vidle3 railsrc3 0 0.9
     tper = corner.tper
     half = corner.vdd / 2
     control = [".control", "save v(trip) v(railsrc0)",
-               f"tran 100p {26 * tper:.6g}",
+               f"tran 200p {26 * tper:.6g}",
                f"meas tran ttrip when v(trip)={half:.6g} rise=1 from={5 * tper:.6g}",
                f"let tedge = {tper / 2:.6g} + {tper:.6g}*floor((ttrip - {tper / 2:.6g})/{tper:.6g})",
                "meas tran vcoarse find v(railsrc0) at=$&tedge",
-               "let vbegin = vcoarse + 3m", "let vend = vcoarse - 3m",
-               f"let tramp = {24 * tper:.6g}",
+               # The evaluation before the first trip saw vcoarse + 2 mV and held, so the
+               # fine ramp covers the two with 1 mV to spare on either side.
+               "let vbegin = vcoarse + 3m", "let vend = vcoarse - 1m",
+               f"let tramp = {16 * tper:.6g}",
                "alterparam vpre = $&vbegin", "alterparam vbegin = $&vbegin",
                "alterparam vend = $&vend", "alterparam tramp = $&tramp", "reset",
-               f"tran 100p {30 * tper:.6g}",
+               f"tran 200p {22 * tper:.6g}",
                f"meas tran ttrip when v(trip)={half:.6g} rise=1 from={5 * tper:.6g}",
                f"let tedge = {tper / 2:.6g} + {tper:.6g}*floor((ttrip - {tper / 2:.6g})/{tper:.6g})",
                "let tbefore = tedge - " + f"{tper:.6g}",
@@ -487,6 +489,11 @@ def sampled_offsets(corner, vcm, instant, slope, seeds, rounds=6, linear=0.05):
                    "set trial = \"$&value\"",
                    "let next = $round + 1",
                    "set round = \"$&next\"",
+                   # Further rounds move the offset by less than the secant's own 0.1 uV floor.
+                   "let step = abs(metric/secant)",
+                   "if step < 1e-7",
+                   "break",
+                   "end",
                    "end",
                    "echo \"offset = $last_trial\"", "echo \"residual = $last_metric\"",
                    ".endc", ".end"]

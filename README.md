@@ -68,8 +68,7 @@ The current reuse shortens the latency by 23 to 52 ps at typ and 89 to
 117 ps at fast, and by nothing at slow, where clkbnew arrives after the latch
 has committed. The open items, with the reason for each, are listed in
 `signoff/pending`; besides the three rows above they hold the model's trip
-window at two hot, low-supply crossings and the cosim run time (12.7 to 14.1
-minutes a corner against 10).
+window at two hot, low-supply crossings.
 The crossings of the corners (`make crossings`, schematic) hold every row
 that the corners hold, except the two droop rows already listed
 (`doc/crossings.rst`).
