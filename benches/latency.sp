@@ -58,7 +58,7 @@ alterparam overdrive = 5m
 reset
 
 * 5 mV either side of the trip point, the decision flips every cycle
-tran 100p 75n
+tran 50p 75n
 set wr_singlescale
 set wr_vecnames
 wrdata latency.txt v(clk) v(trip)

@@ -85,16 +85,17 @@ echo "trip_error_mv = $&trip_error_mv"
 echo "ref_error_mv = $&ref_error_mv"
 
 * falling fine ramp straight after a fast fall from 1.1 V
-* The input pair's charge lands on the hold cap here, which slow ramps never show.
-let vbegin = $vfall + 2m
-let vend = $vfall - 2m
-let tramp = 16*$tper
+* The input pair's charge lands on the hold cap here, which slow ramps never show. The
+* ramp keeps its 3 mV lead, since the trip point it finds depends on the time since the fall.
+let vbegin = $vfall + 3m
+let vend = $vfall - 3m
+let tramp = 24*$tper
 alterparam vpre = 1.1
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend
 alterparam tramp = $&tramp
 reset
-tran 100p 110n
+tran 100p 150n
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vafter find v(railsrc0) at=$&tedge

@@ -34,6 +34,25 @@ Run time
    run to about 2 minutes. The coarse ramp now covers 40 mV at 2 mV a cycle and
    the fine ramp 6 mV at 0.25 mV a cycle.
 
+   For the fourth corner the searches were cut again. The evaluation before
+   the first trip of the coarse ramp saw the rail 2 mV higher and held, so
+   the fine ramp now runs from 3 mV above the coarse trip point to 1 mV below
+   it (16 cycles in place of 24). The trip deck takes its rising fine ramp
+   2 mV either side of the falling trip point and has no rising coarse ramp.
+   The ramp after the fast fall keeps its 3 mV lead, because the trip point
+   it finds depends on the time since the fall: with a 2 mV lead it moved by
+   one 0.25 mV step at slow, codes 0 and 15 (signoff sim trip, slow). The
+   latency deck prints its ramps every 200 ps. At slow, on the same ladder,
+   the trip deck gives the same falling and after-fall trip points as the
+   old deck to the last digit, and rising trip points 0.12 mV higher at
+   codes 0, 15 and 31, because that ramp now lies on the falling ramp's
+   0.25 mV grid; the worst trip error reads 0.5 in place of 0.375 mV (signoff
+   sim trip, slow, both decks, extracted core). The latency deck gives the
+   same trip points except at
+   code 31 at 1.08 V, one 0.25 mV step lower, where the latency moved from
+   0.9615 to 0.9575 ns. The other latencies moved by under 0.5 ps (signoff
+   sim latency, slow, extracted core).
+
 Off-channel error
    The first offchannel deck took the error against the output with the off
    rails at the selected rail's level, which cancels the leakage of the off
@@ -415,6 +434,17 @@ Offset as a sum of device sensitivities
    for one sigma (signoff sim model, typ). A first deck asked ngspice's meas
    for v(a,b), which it does not accept, so each node is measured on its own.
 
+Model run time
+   The model's trip search takes the same shortened fine ramp as the trip
+   deck, and each mismatch sample stops its secant search once the next step
+   would be under 0.1 uV, the floor the search already keeps. At slow the
+   model took 207 CPU seconds in place of 213 and at typ 321 in place of 335,
+   with every printed figure the same (signoff sim model, slow and typ, one
+   ngspice at a time). Its block runs are otherwise short: the offset
+   sensitivities take about 95 s a corner in 85 transients of 3 ns each, the
+   trip search 39 s, the three kickback runs 40 s and the latency run 22 s
+   (slow).
+
 Logic
 -----
 
@@ -606,6 +636,64 @@ offchannel  1                                under 1
 logic       1 (Icarus, both tests)           under 1
 =========== ================================ ==================
 
-The settling deck takes 6.5 to 7 minutes a run and runs in ``make settle``
-instead (design note above). The core configuration's own latency bench runs in
-about 6 s a corner.
+The settling deck took 6.5 to 7 minutes a run with the 5 pF hold cap and
+about 2.4 minutes with 1 pF. It runs in ``make settle`` instead (design note
+above). The core configuration's own latency bench runs in about 6 s a corner.
+
+CPU time for four corners
+   The CI run on commit 052d41c took 170 CPU-minutes (user and system time
+   of ``.ci/run``) at three corners, and the fourth corner, hot_low, adds
+   about a third. To see where the time goes, each bench was run alone with
+   ``signoff sim`` at slow under ``/usr/bin/time``, one ngspice at a time
+   and none other of ours on the machine, first on commit 4bb5cc1 and again
+   on the changed design. Benches that CI runs at one corner only were
+   timed there. CPU seconds are for all the runs of a bench at one corner.
+   The cosim's earlier figure is its hand run at slow with three runs on the
+   machine (cosim run time, above). Each figure is one run, and times on a
+   shared machine move from run to run: the latency deck with its measured
+   cycles printed every 100 ps took 250 s against 212 s at 50 ps, so those
+   stay at 50 ps.
+
+   =========== ======================================== ============ ============
+   Bench       Runs in CI                               CPU s before CPU s after
+   =========== ======================================== ============ ============
+   model       1 a corner, and 1 more for the tap fault 242, typ 358 207, typ 321
+   trip        3 codes                                  374          284
+   latency     2 codes x 2 supplies                     278          212
+   monitor     4 channels                               251          251
+   cosim       1                                        666          204
+   droop       2 channels                               98           98
+   droop_edges 2 channels                               63           63
+   powerup     1                                        61           61
+   kickback    3 codes                                  51           51
+   channel     1                                        44           44
+   acr         2 common modes                           16           16
+   offset      50 + 40 samples at typ, 20 at hot_low    9.5 a sample 9.5 a sample
+   supply      1, at typ                                29           29
+   flow        1, two cores                             130          130
+   pytest      1                                        26           26
+   =========== ======================================== ============ ============
+
+   Summed over what CI runs, the three-corner CI of commit 052d41c comes to
+   141 CPU-minutes at these rates, against the 170 that ``time`` measured, so
+   eight runs sharing the eight cores cost about 1.2 times as much CPU. The
+   four-corner CI of this design comes to 139 CPU-minutes at the same rates,
+   or about 167 with that factor: 72 minutes in the benches run at every
+   corner, 32 in the model with its fault, 14 in the cosim, 17 in the offset
+   samples and 4 in the rest. The same design at three corners would take
+   about 129. The estimate is under the 180 CPU-minutes allowed but above
+   160. On a two-core machine CI would take about 70 to 85 minutes, inside
+   the 120. On eight cores the specification check should take about
+   18 minutes and the faults about 4 (the tap fault reruns the model at four
+   corners, three ngspice at a time), so the whole run about 24 minutes. The
+   longest single run is now the model at a corner (about 3.5 minutes with
+   three ngspice) or the cosim (3.4 minutes alone at slow), so the order of
+   the rows no longer sets the wall time. These are estimates from single
+   runs; the next clean-clone CI run measures them.
+
+   The figures stay as they were: the cosim judges the same 99 captures with
+   none wrong, the model prints the same figures, and the trip and latency
+   decks move one value each by one 0.25 mV step (notes above). What is left
+   to cut is mostly in decks and rows that must stay as they are: the
+   monitor and power-up decks, the offset samples and the tap fault's four
+   model runs take 54 of the 139 CPU-minutes.
