@@ -25,7 +25,7 @@ save v(clk) v(trip) v(railsrc0) v(probe_tper) v(probe_vth) v(probe_vdd)
 * Each tran makes a new plot, so figures carried between runs are kept as variables.
 
 * coarse ramp, 2 mV a cycle
-tran 100p 130n
+tran 200p 130n
 let tper = v(probe_tper)[0]
 let half = v(probe_vdd)[0]/2
 let tfrom = 4*tper
@@ -35,16 +35,18 @@ set tfrom = $&tfrom
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vcoarse find v(railsrc0) at=$&tedge
+* The evaluation before the one that tripped saw vcoarse + 2 mV and held, so the trip point
+* lies between the two; the fine ramp covers them with 1 mV to spare on either side.
 let vhigh = vcoarse + 3m
-let vlow = vcoarse - 3m
-let tramp = 24*$tper
+let vlow = vcoarse - 1m
+let tramp = 16*$tper
 alterparam vhigh = $&vhigh
 alterparam vlow = $&vlow
 alterparam tramp = $&tramp
 reset
 
 * fine ramp, 0.25 mV a cycle
-tran 100p 150n
+tran 200p 110n
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vtrip find v(railsrc0) at=$&tedge

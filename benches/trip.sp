@@ -39,9 +39,11 @@ set vth = $&vth
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vcoarse find v(railsrc0) at=$&tedge
+* The evaluation before the one that tripped saw vcoarse + 2 mV and held, so the trip point
+* lies between the two; the fine ramp covers them with 1 mV to spare on either side.
 let vbegin = vcoarse + 3m
-let vend = vcoarse - 3m
-let tramp = 24*$tper
+let vend = vcoarse - 1m
+let tramp = 16*$tper
 alterparam vpre = $&vbegin
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend
@@ -49,7 +51,7 @@ alterparam tramp = $&tramp
 reset
 
 * falling, fine ramp at 0.25 mV a cycle
-tran 100p 150n
+tran 100p 110n
 meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vfall find v(railsrc0) at=$&tedge
@@ -59,31 +61,20 @@ let ref_error_mv = (reffall - $vth)*1000
 echo "trip_error_mv = $&trip_error_mv"
 echo "ref_error_mv = $&ref_error_mv"
 set vfall = $&vfall
-let vbegin = $vth - 20m
-let vend = $vth + 20m
-let tramp = 20*$tper
+
+* The rising trip point lies within a fraction of a millivolt of the falling one, so the
+* rising fine ramp covers 2 mV either side of vfall and needs no coarse ramp of its own.
+let vbegin = $vfall - 2m
+let vend = $vfall + 2m
+let tramp = 16*$tper
 alterparam vpre = $&vbegin
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend
 alterparam tramp = $&tramp
 reset
 
-* rising, coarse ramp
-tran 100p 130n
-meas tran ttrip when v(trip)=$half fall=1 from=$tfrom
-let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
-meas tran vcoarse find v(railsrc0) at=$&tedge
-let vbegin = vcoarse - 3m
-let vend = vcoarse + 3m
-let tramp = 24*$tper
-alterparam vpre = $&vbegin
-alterparam vbegin = $&vbegin
-alterparam vend = $&vend
-alterparam tramp = $&tramp
-reset
-
-* rising, fine ramp
-tran 100p 150n
+* rising, fine ramp at 0.25 mV a cycle
+tran 100p 110n
 meas tran ttrip when v(trip)=$half fall=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vrise find v(railsrc0) at=$&tedge
@@ -94,7 +85,8 @@ echo "trip_error_mv = $&trip_error_mv"
 echo "ref_error_mv = $&ref_error_mv"
 
 * falling fine ramp straight after a fast fall from 1.1 V
-* The input pair's charge lands on the hold cap here, which slow ramps never show.
+* The input pair's charge lands on the hold cap here, which slow ramps never show. The
+* ramp keeps its 3 mV lead, since the trip point it finds depends on the time since the fall.
 let vbegin = $vfall + 3m
 let vend = $vfall - 3m
 let tramp = 24*$tper
