@@ -43,8 +43,9 @@ vrail3 railsrc3 0 0.9
 vprobe_lead probe_lead 0 {tvdd}
 
 * The post script judges from the first capture after the logic's reset mask, which it reads
-* from the RTL (640 cycles today), so the run covers 672 cycles after vdd's rise.
-.tran 1n {tvdd+trise+672*tper}
+* from the RTL (128 cycles today), so the run covers the mask and 32 cycles more after vdd's rise.
+.param cycles=160
+.tran 1n {tvdd+trise+cycles*tper}
 
 .control
 save v(vdd) v(vref) i(vsrc_ref) v(clk) v(trip) v(railsrc0) v(probe_vth) v(probe_lead) v(xdut.ref)
