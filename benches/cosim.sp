@@ -96,8 +96,9 @@ xcode0_b code0 code0_b vdd_bench 0 sg13g2_inv_1
 .control
 set num_threads=1
 * XSPICE devices cut trtol to 1 for the whole circuit, which doubles the run time. At 7, the
-* other benches' value, the typ run stopped on a timestep too small at 4.05 us, so 3 is kept.
-set xtrtol=3
+* other benches' value, the typ run stopped on a timestep too small at 4.05 us, and at 3 the
+* hot_low run stopped at 228 ns with the 1 pF hold cap, so 2 is kept.
+set xtrtol=2
 * The logic is compiled here, after the circuit is read and before d_cosim loads it at the
 * start of tran.
 shell rm -f cosim_ctrl.vvp

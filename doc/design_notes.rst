@@ -486,6 +486,18 @@ Cosim run time
    same sequence and the same 99 judged captures. At slow it took 3.4 minutes
    (204 CPU seconds) with no other run of ours on the machine, with 0 wrong
    captures and no missed droop (signoff sim cosim, slow, extracted core).
+   At typ it took 2.2 minutes with the same result.
+
+   At hot_low the run with xtrtol=3 stopped on a timestep too small at
+   228 ns, during the reset mask. The same deck with the 5 pF ladder passed
+   that point, and xtrtol=2 and 5 both ran to the end, so the deck now sets
+   2. With 2 the slow and fast runs judged 99 captures with none wrong and no
+   droop missed, in 180 and 189 CPU seconds (signoff sim cosim, extracted
+   core). At hot_low both runs judged 99 captures and found 16 and 22
+   wrong, every one at code 31 with the rail 20 mV above 0.96 V, the false
+   trips of the hot, low-supply case under the crossings below; every capture
+   after the code change to 0 was right (signoff sim cosim, hot_low, extracted
+   core).
 
 Missing logic passes silently
    If the compiled logic is missing, ngspice only warns about mismatched port
