@@ -760,9 +760,11 @@ compiled by Icarus inside ngspice's d_cosim, for 1.66 us at each corner:
 reset with its 128-cycle mask, a channel change from a rail 20 mV below
 0.96 V to one 20 mV above, a droop, a full-scale code change from 31 to 0
 with the rail 15 mV above the new threshold while ref falls through it, and
-a droop after the 96-cycle code mask. At slow, 99 captures were judged, none
-was wrong and none of the four droops was missed, in a run of 3.4 minutes
-(signoff sim cosim, slow, extracted core). With the earlier 5 pF hold cap
+a droop after the 96-cycle code mask. At typ, slow and fast, 99 captures
+were judged, none was wrong and none of the four droops was missed, in runs
+of 3.0 to 3.2 minutes (signoff sim cosim, extracted core). At hot_low 16 of
+the 99 were wrong, all at code 31 before the code change (the hot, low-supply
+case listed in signoff/pending). With the earlier 5 pF hold cap
 and masks of 640 and 512 cycles the same sequence took 6.3 us, and the CI
 run on commit 135a6fc judged 99 captures with none wrong at typ, slow and
 fast in 12.7 to 14.1 minutes a run.

@@ -491,9 +491,9 @@ Cosim run time
    At hot_low the run with xtrtol=3 stopped on a timestep too small at
    228 ns, during the reset mask. The same deck with the 5 pF ladder passed
    that point, and xtrtol=2 and 5 both ran to the end, so the deck now sets
-   2. With 2 the slow and fast runs judged 99 captures with none wrong and no
-   droop missed, in 180 and 189 CPU seconds (signoff sim cosim, extracted
-   core). At hot_low both runs judged 99 captures and found 16 and 22
+   2. With 2 the typ, slow and fast runs judged 99 captures with none wrong
+   and no droop missed, in 181, 180 and 189 CPU seconds (signoff sim cosim,
+   extracted core). At hot_low both runs judged 99 captures and found 16 and 22
    wrong, every one at code 31 with the rail 20 mV above 0.96 V, the false
    trips of the hot, low-supply case under the crossings below; every capture
    after the code change to 0 was right (signoff sim cosim, hot_low, extracted
