@@ -46,10 +46,14 @@ COMPARATOR = {
     "xtail": ("nmos", "tail", "ibias", "vss", 24.0, 1.0, 6),
     "xsink1": ("nmos", "level1", "ibias", "vss", 4.0, 4.0, 1),
     "xsink2": ("nmos", "level2", "ibias", "vss", 4.0, 4.0, 1),
+    "xleg": ("nmos", "pbias", "ibias", "vss", 4.0, 1.0, 2),
+    "xpbias": ("pmos", "pbias", "pbias", "vdd", 12.0, 0.5, 2),
+    "xbleed1": ("pmos", "drain1", "pbias", "vdd", 24.0, 0.5, 4),
+    "xbleed2": ("pmos", "drain2", "pbias", "vdd", 24.0, 0.5, 4),
     "xin1": ("nmos", "drain1", "inp", "tail", 12.0, 0.35, 4),
     "xin2": ("nmos", "drain2", "inn", "tail", 12.0, 0.35, 4),
-    "xshift1": ("nmos", "vdd", "drain1", "level1", 2.0, 0.5, 1),
-    "xshift2": ("nmos", "vdd", "drain2", "level2", 2.0, 0.5, 1),
+    "xshift1": ("nmos", "vdd", "drain1", "level1", 0.5, 2.0, 1),
+    "xshift2": ("nmos", "vdd", "drain2", "level2", 0.5, 2.0, 1),
     "xswitch2": ("pmos", "common2", "clk", "vdd", 4.0, 0.13, 1),
     "xpa1": ("pmos", "charge1", "level1", "common2", 1.0, 0.3, 1),
     "xpa2": ("pmos", "charge2", "level2", "common2", 1.0, 0.3, 1),
@@ -83,7 +87,8 @@ MIRRORED = [("vdd", "vdd"), ("tail", "tail"), ("node1", "node2"), ("charge1", "c
             ("level1", "level2"), ("drain1", "drain2"), ("foot1", "foot2"), ("reuse1", "reuse2"),
             ("outp", "outn"), ("inp", "inn")]
 COMPARATOR_PORTS = ["inp", "inn", "clk", "clkb", "clkbnew", "ibias", "outp", "outn", "vdd", "vss"]
-COMPARATOR_PROBES = ["tail", "drain1", "drain2", "level1", "level2", "common2", "charge1", "charge2", "node1", "node2"]
+COMPARATOR_PROBES = ["tail", "drain1", "drain2", "level1", "level2", "common2", "charge1", "charge2", "node1", "node2",
+                     "pbias"]
 
 
 def device(sheet, table, name, flip=False, mirror=False):
@@ -178,6 +183,29 @@ def input_pair(sheet, table, flip):
     return halves
 
 
+def bleeds(sheet, table):
+    """PA1 bleeds and their diode as one diffusion: D 1 1 2 2 P P 2 2 1 1 D.
+
+    Each pair of fingers shares its drain strip, so both bleeds have their
+    centroid on the centre line. The end dummies have source, drain and gate
+    on vdd, so they stay off and LVS drops them.
+    """
+    kind, drain_a, gate, source, w, l, ng = table["xbleed1"]
+    _, drain_b, gate_b, source_b, w_b, l_b, ng_b = table["xbleed2"]
+    _, diode, diode_gate, diode_source, w_d, l_d, ng_d = table["xpbias"]
+    finger = w / ng
+    if (gate_b, source_b, w_b, l_b, ng_b) != (gate, source, w, l, ng) or (diode_gate, diode_source, l_d) != (gate, source, l) \
+            or ng != 4 or ng_d != 2 or w_d / ng_d != finger:
+        raise ValueError("the bleed row is drawn for two equal 4-finger bleeds around a 2-finger diode of the same finger")
+    drains = [drain_a, drain_b, diode, drain_b, drain_a]
+    strips = [source, source]
+    for drain in drains:
+        strips += [drain, source]
+    strips.append(source)
+    gates = [source] + [gate] * 10 + [source]
+    return mos(sheet, kind, finger * 12, l, 12, strips, gates)
+
+
 def comparator(layout):
     sheet = Sheet(layout, "comparator")
     table = COMPARATOR
@@ -191,10 +219,11 @@ def comparator(layout):
     first_half, second_half = input_pair(sheet, table, flip=False)
     pair_row = Row([first_half, second_half], gap=0.8)
 
-    # diode in the middle, the sinks either side of it, the tail halves outside
+    # diode in the middle between the bleed leg halves, the sinks either side, the tail halves outside
     tail_left, tail_right = split(sheet, table, "xtail", 2, flip=True)
-    bias_row = Row([tail_left, device(sheet, table, "xsink1", flip=True),
-                    device(sheet, table, "xbias", flip=True),
+    leg_left, leg_right = split(sheet, table, "xleg", 2, flip=True)
+    bias_row = Row([tail_left, device(sheet, table, "xsink1", flip=True), leg_left,
+                    device(sheet, table, "xbias", flip=True), leg_right,
                     device(sheet, table, "xsink2", flip=True, mirror=True), tail_right])
 
     # Latch, clear and output devices are mirrored about the centre line, and their
@@ -214,7 +243,10 @@ def comparator(layout):
                     + [device(sheet, table, name, mirror=True) for name in ("xlp2", "xset2", "xop2")], gap=0.3)
 
     lower = Region([load_row, pair_row, bias_row, nmos_row], well=False, ring_net="vss", pairs=MIRRORED)
-    upper = Region([pa2_row, latch_row], well=True, ring_net="vdd", pairs=MIRRORED)
+    # the bleeds at the foot of the n-well, nearest the PA1 drains
+    bleed_row = Row([bleeds(sheet, table)])
+
+    upper = Region([bleed_row, pa2_row, latch_row], well=True, ring_net="vdd", pairs=MIRRORED)
     centre = 0.0
     inner = lower.place(centre, 0.0)
     upper.place(centre, inner.top + REGION_GAP)
