@@ -70,7 +70,7 @@ curves:
 # use the schematics for their device names, the energy table the drawn core.
 stack:
 	@mkdir -p build; status=0; \
-	$(SIGNOFF) sim offline/datasheet.toml stack --corner slow,fast --schematic -j 2 --out build/stack > build/stack.log 2>&1 || status=$$?; \
+	$(SIGNOFF) sim offline/datasheet.toml stack --corner slow,fast,hot_low,typ,ss_125c_1v08,ff_m40c_1v32,ff_125c_1v08,ss_m40c_1v32,ss_m40c_1v08_bcs,ff_125c_1v32_wcs --schematic -j 2 --out build/stack > build/stack.log 2>&1 || status=$$?; \
 	head -c 2000 build/stack.log; echo; \
 	$(PYTHON) doc/datasheet.py stack build/stack doc/stack.rst --log build/stack.log || exit $$?; \
 	exit $$status

@@ -53,11 +53,11 @@ set tread = "$&value"
 let value = $tper
 set tstop = "$&value"
 
-* successive approximation, one decision from rest a trial
+* successive approximation, one decision from rest a trial, over +-128 mV to 0.25 mV
 * A high trip means the comparator found inp below inn, so the trial difference was below the offset.
 set trial = 0
-set stepsize = 16m
-repeat 7
+set stepsize = 64m
+repeat 9
   alterparam dstart = $trial
   alterparam dpeak = $trial
   reset

@@ -135,19 +135,28 @@ def significant(value):
 
 # stack
 
-STACK_CORNERS = ("slow", "fast")
+STACK_CORNERS = ("slow", "fast", "hot_low")
+STACK_HEADROOM_CORNERS = (
+    ("typ", "typ"), ("slow", "slow"), ("fast", "fast"), ("hot_low", "hot_low"),
+    ("ss_125c_1v08", "ss, 125 C, 1.08 V, wcs"), ("ff_m40c_1v32", "ff, -40 C, 1.32 V, bcs"),
+    ("ff_125c_1v08", "ff, 125 C, 1.08 V, bcs"), ("ss_m40c_1v32", "ss, -40 C, 1.32 V, wcs"),
+    ("ss_m40c_1v08_bcs", "ss, -40 C, 1.08 V, bcs"), ("ff_125c_1v32_wcs", "ff, 125 C, 1.32 V, wcs"),
+)
+STACK_PAIR_MARGIN = 0.05
 STACK_LEVELS = (("cm065", "0.65"), ("cm096", "0.96"))
 STACK_STATES = (("reset", "reset"), ("eval", "evaluation"))
 STACK_QUANTITIES = ("vgs", "vds", "vth", "vdss", "ids")
-STACK_NMOS = ("xbias", "xtail", "xsink1", "xsink2", "xin1", "xin2", "xshift1", "xshift2", "xclear1",
+STACK_NMOS = ("xbias", "xtail", "xsink1", "xsink2", "xleg", "xin1", "xin2", "xshift1", "xshift2", "xclear1",
               "xclear2", "xlin1", "xlin2", "xln1", "xln2", "xon1", "xon2")
-STACK_PMOS = ("xswitch2", "xpa1", "xpa2", "xcopy1", "xcopy2", "xreuse1", "xreuse2", "xlp1", "xlp2",
+STACK_PMOS = ("xpbias", "xbleed1", "xbleed2", "xswitch2", "xpa1", "xpa2", "xcopy1", "xcopy2", "xreuse1", "xreuse2", "xlp1", "xlp2",
               "xset1", "xset2", "xop1", "xop2")
-STACK_NODES = ("tail", "drain1", "drain2", "level1", "level2", "common2", "charge1", "charge2", "reuse1",
+STACK_NODES = ("pbias", "tail", "drain1", "drain2", "level1", "level2", "common2", "charge1", "charge2", "reuse1",
                "reuse2", "foot1", "foot2", "node1", "node2", "inp", "inn", "outp", "outn")
 STACK_BRANCHES = (
     ("Bias diode", ("xbias",)),
+    ("Bleed bias leg and diode", ("xleg", "xpbias")),
     ("PA1 tail and input pair", ("xtail", "xin1", "xin2")),
+    ("PA1 bleeds", ("xbleed1", "xbleed2")),
     ("Follower 1 and its sink", ("xshift1", "xsink1")),
     ("Follower 2 and its sink", ("xshift2", "xsink2")),
     ("PA2 switch, pair and clear devices", ("xswitch2", "xpa1", "xpa2", "xclear1", "xclear2")),
@@ -160,7 +169,7 @@ STACK_BRANCHES = (
 )
 
 STACK_ABOUT = (
-    "Operating points of every comparator device at the slow and fast corners, from benches/stack.sp "
+    "Operating points of every comparator device at the slow, fast and hot_low corners, from benches/stack.sp "
     "(signoff sim on offline/datasheet.toml). Both inputs sit at 0.65 or at 0.96 V behind equal 1 kOhm "
     "sources, with ibias at 10 uA. In reset the clocks are held with clk high. In evaluation clk is low, "
     "clkbnew is low and both PA2 outputs are held at 0.3 V through noiseless 10 Ohm resistors, as a few "
@@ -173,6 +182,11 @@ STACK_ABOUT = (
     "voltages. vdsat is PSP's vdss. A device is listed as below vth when vgs is under its threshold, "
     "otherwise as saturated when vds exceeds vdsat and as in triode when it does not. "
     "Switches and clear devices that are on sit in triode by design."
+    "\n\n"
+    "The first table gives the headroom of PA1 at every corner and at the crossings of make crossings. "
+    "The pair needs at least 50 mV of vds above vdsat on both sides at both input levels. A bleed's vds is "
+    "the drop across its load. PA2 is shown with its outputs held at 0.3 V (its current) and left free "
+    "in evaluation (how far they settle above the higher latch input threshold), at a 0.65 V input."
 )
 
 
@@ -182,6 +196,8 @@ def stack_names():
              for state, _ in STACK_STATES for level, _ in STACK_LEVELS for quantity in STACK_QUANTITIES]
     names += [f"node_{node}_{state}_{level}" for node in STACK_NODES
               for state, _ in STACK_STATES for level, _ in STACK_LEVELS]
+    names += [f"pair_margin_{state}_{level}" for state, _ in STACK_STATES for level, _ in STACK_LEVELS]
+    names += [f"{name}_{level}" for name in ("pa2_margin_free", "node_charge_free") for level, _ in STACK_LEVELS]
     return names
 
 
@@ -191,15 +207,41 @@ def region(values):
     return "saturated" if values["vds"] >= values["vdss"] else "triode"
 
 
+def headroom_table(results):
+    title = "PA1 headroom"
+    lines = [title, "-" * len(title), ""]
+    columns = ["Corner", "Input (V)", "Pair vds - vdsat (V)", "Pair", "Load drop (V)", "Bleed vds - vdsat (V)",
+               "PA2 current at 0.3 V (uA)", "PA2 outputs free above latch vth (V)"]
+    rows = []
+    for corner, label in STACK_HEADROOM_CORNERS:
+        if corner not in results:
+            continue
+        figures = results[corner]
+        for level, volts in STACK_LEVELS:
+            pair = min(figures[f"pair_margin_{state}_{level}"] for state, _ in STACK_STATES)
+            bleed = min(figures[f"{device}_{state}_{level}_vds"] - figures[f"{device}_{state}_{level}_vdss"]
+                        for device in ("xbleed1", "xbleed2") for state, _ in STACK_STATES)
+            drop = max(figures[f"{device}_eval_{level}_vds"] for device in ("xbleed1", "xbleed2"))
+            pa2 = min(figures[f"{device}_eval_{level}_ids"] for device in ("xpa1", "xpa2"))
+            rows.append([label, volts, number(pair), "met" if pair >= STACK_PAIR_MARGIN else "missed",
+                         number(drop), number(bleed), significant(pa2 * 1e6),
+                         number(figures[f"pa2_margin_free_{level}"])])
+    if rows:
+        return lines + list_table(columns, rows)
+    return lines + ["No run gave values.", ""]
+
+
 def stack_document(folder, log, schematic):
     sizes = device_sizes(schematic)
     for device in STACK_NMOS + STACK_PMOS:
         if device not in sizes:
             raise SystemExit(f"doc/datasheet.py: {schematic} has no device {device}")
-    results, failures = collect(folder, log, "stack", STACK_CORNERS, set(stack_names()))
+    every = [corner for corner, _ in STACK_HEADROOM_CORNERS]
+    results, failures = collect(folder, log, "stack", every, set(stack_names()))
 
     lines = header(f"{folder} (signoff sim {CONFIG} stack)", "Comparator stack", STACK_ABOUT)
-    lines += failure_lines(failures, STACK_CORNERS)
+    lines += failure_lines(failures, every)
+    lines += headroom_table(results)
     columns = ["Device", "W/L (um)", "Corner", "Phase", "Input (V)", "vgs (V)", "vds (V)", "vth (V)",
                "vdsat (V)", "vds - vdsat (V)", "ids (uA)", "Region"]
     for title, devices in STACK_BRANCHES:

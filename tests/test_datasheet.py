@@ -48,8 +48,12 @@ def energy_figures(comparator=82.9):
     return figures
 
 
-def stack_figures():
+STACK_CORNERS = [corner for corner, _ in datasheet.STACK_HEADROOM_CORNERS]
+
+
+def stack_figures(margin=0.2):
     figures = {name: 0.2 for name in datasheet.stack_names()}
+    figures["pair_margin_eval_cm096"] = margin
     for state in ("reset", "eval"):
         for level in ("cm065", "cm096"):
             figures.update({f"xin1_{state}_{level}_vgs": 0.5, f"xin1_{state}_{level}_vth": 0.4,
@@ -88,7 +92,9 @@ def test_energy_blocks_that_miss_the_supply_fail(tmp_path):
 
 
 def test_stack_known_answer(tmp_path):
-    log = write_runs(tmp_path, "stack", {"slow": stack_figures(), "fast": stack_figures()})
+    runs = {corner: stack_figures() for corner in STACK_CORNERS}
+    runs["hot_low"] = stack_figures(margin=0.03)
+    log = write_runs(tmp_path, "stack", runs)
     target = tmp_path / "stack.rst"
     assert datasheet.main(["stack", str(tmp_path), str(target), "--log", str(log)]) == 0
     text = target.read_text()
@@ -97,6 +103,8 @@ def test_stack_known_answer(tmp_path):
     assert row in text
     assert "PA1 tail and input pair\n-----------------------\n" in text
     assert "below vth" in text
+    assert "   * - hot_low\n     - 0.96\n     - 0.030\n     - missed\n" in text
+    assert "   * - ss, 125 C, 1.08 V, wcs\n     - 0.96\n     - 0.200\n     - met\n" in text
 
 
 def test_garbled_value_fails_and_is_written(tmp_path):
@@ -127,7 +135,7 @@ def test_missing_figure_or_run_fails(tmp_path):
 
 
 def test_run_that_signoff_voided_fails(tmp_path):
-    log = write_runs(tmp_path, "stack", {"slow": stack_figures(), "fast": stack_figures()}, failed=("fast",))
+    log = write_runs(tmp_path, "stack", {corner: stack_figures() for corner in STACK_CORNERS}, failed=("fast",))
     target = tmp_path / "stack.rst"
     assert datasheet.main(["stack", str(tmp_path), str(target), "--log", str(log)]) == 1
     assert "The fast run failed and is left out of the tables below: ngspice: timestep too small" \
