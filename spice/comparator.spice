@@ -5,12 +5,12 @@
 * bias mirror
 xbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ; mirror unit, 10 uA at 2.5 uA a square
 xtail tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=6 ; six units, 60 uA keeps PA1 fast out of overload
-xsink1 level1 ibias vss vss sg13_lv_nmos w=8u l=4u ng=1 ; 7.9 to 12.5 uA over the corners keeps level1 fast, long for matching
-xsink2 level2 ibias vss vss sg13_lv_nmos w=8u l=4u ng=1 ; 7.9 to 12.5 uA over the corners keeps level2 fast, long for matching
+xsink1 level1 ibias vss vss sg13_lv_nmos w=12u l=4u ng=1 ; 13 to 20 uA keeps level1 fast, long for matching
+xsink2 level2 ibias vss vss sg13_lv_nmos w=12u l=4u ng=1 ; 13 to 20 uA keeps level2 fast, long for matching
 
 * bleed bias
-xleg pbias ibias vss vss sg13_lv_nmos w=4.2u l=1u ng=2 ; a mirror unit and 5%, so the pair clears 70 mV hot at 1.08 V
-xpbias pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; wide and short, so the bleeds need little drop
+xleg pbias ibias vss vss sg13_lv_nmos w=4.2u l=1u ng=2 ; a mirror unit and 5%, so the pair clears 65 mV hot at 1.08 V
+xpbias pbias pbias vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=2 ; wide for little drop, short for little drain capacitance
 
 * first preamplifier, always on
 * The bleeds carry 16 to 23 uA of each side's 26 to 35 uA, so the loads drop only 0.12 to 0.22 V at
@@ -19,15 +19,15 @@ xpbias pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; wide and short, so th
 * which costs about a fifth of the gain there.
 xin1 drain1 inp tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ; 4.2 um2 for offset, short l lowers the common source
 xin2 drain2 inn tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ; 4.2 um2 for offset, short l lowers the common source
-xbleed1 drain1 pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; twice the diode, wider ones slow drain1, narrower ones cut the gain
-xbleed2 drain2 pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; twice the diode, wider ones slow drain2, narrower ones cut the gain
+xbleed1 drain1 pbias vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=4 ; twice the diode, wider or longer ones slow drain1
+xbleed2 drain2 pbias vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=4 ; twice the diode, wider or longer ones slow drain2
 xload1 vdd drain1 vss rppd w=0.5u l=28u ; 15 kOhm sets the gain, 3.0 to 6.4 over the corners
 xload2 vdd drain2 vss rppd w=0.5u l=28u ; 15 kOhm sets the gain, 3.0 to 6.4 over the corners
 
 * level shift into the second preamplifier
 * The followers drop the PA2 gates by 0.5 to 0.65 V, so PA2 conducts at slow and cold with the PA1 drains near 0.9 V.
-xshift1 vdd drain1 level1 vss sg13_lv_nmos w=0.7u l=1u ng=1 ; narrow for a large drop, small gate load on drain1
-xshift2 vdd drain2 level2 vss sg13_lv_nmos w=0.7u l=1u ng=1 ; narrow for a large drop, small gate load on drain2
+xshift1 vdd drain1 level1 vss sg13_lv_nmos w=1u l=1u ng=1 ; square for a large drop, small gate load on drain1
+xshift2 vdd drain2 level2 vss sg13_lv_nmos w=1u l=1u ng=1 ; square for a large drop, small gate load on drain2
 
 * second preamplifier, clocked
 xswitch2 common2 clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; feeds PA2 and the copies without starving either
