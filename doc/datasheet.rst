@@ -26,10 +26,12 @@ The comparator is the two-preamplifier design with adaptive current reuse
 Applications" (Satapathy and Kaur, 2023, section 2), ported from 65 nm:
 
 * PA1, an NMOS pair on a 60 uA tail mirrored from the 10 uA ibias pin into
-  15 kOhm rppd loads (gain about 5). Unlike the published PA1 it is biased
-  continuously, so its input pair keeps one operating point in both clock
-  phases and moves almost no gate charge into the 1 kOhm source.
-* NMOS source followers that lower the PA1 outputs by about 0.4 V into the
+  15 kOhm rppd loads, with PMOS bleeds mirrored from the same pin carrying
+  most of each side's current (gain 3.1 to 6.4 over the corners and
+  crossings). Unlike the published PA1 it is biased continuously, so its
+  input pair keeps one operating point in both clock phases and moves almost
+  no gate charge into the 1 kOhm source.
+* NMOS source followers that lower the PA1 outputs by 0.5 to 0.65 V into the
   PA2 gates.
 * PA2, a clocked PMOS pair whose outputs (charge1, charge2) are cleared to
   ground while the clock is high and charge at rates set by PA1 once it falls.
@@ -464,13 +466,19 @@ from the second into the latch, and changes the rest as below.
    * - PA1 loads
      - PMOS precharge
      - rppd 0.5/28, 15 kOhm
-     - never switched; the 0.45 V drop leaves the pair saturated at 0.96 V at
-       the sign-off corners
+     - never switched; the resistance sets the gain
+   * - PA1 bleeds
+     - none
+     - PMOS 9.6/0.3 in 4 fingers from a 4.8/0.3 diode, fed by a 4.2/1 NMOS
+       leg from the ibias diode
+     - carry 16 to 23 uA of each side's 26 to 35 uA, so the loads drop only
+       0.13 to 0.23 V and the pair stays saturated at 0.96 V hot at 1.08 V
+       (design review, U1)
    * - Level shift
      - none
-     - NMOS followers 2/0.5 with 4/4 sinks
-     - lowers the PA2 gates by about 0.4 V, so PA2 conducts at slow and cold
-       while PA1 keeps its headroom
+     - NMOS followers 1/1 with 12/4 sinks
+     - lower the PA2 gates by 0.5 to 0.65 V, so PA2 conducts at slow and cold
+       with the PA1 drains near vdd
    * - PA2 pair
      - 2/0.06
      - 1/0.3
@@ -564,19 +572,19 @@ copies sit in triode (listed below).
 Input range. The published comparator is shown with its inputs near 0.80 V
 at a single supply. Here every row holds with the threshold anywhere from
 0.650 to 0.960 V at the three sign-off corners, and the rails may go from 0.5
-to 1.1 V. The followers make this possible: without them PA2 does not conduct
-at slow and cold, or the PA1 pair leaves saturation at the top code. At
-0.96 V the PA1 pair keeps 39 mV between vds and vdsat at slow and 63 mV at
-fast. Hot and at 1.08 V it does not, and the trip window at the top code
-misses there (unmet rows below).
+to 1.1 V. The bleeds and followers make this possible: without them PA2 does
+not conduct at slow and cold, or the PA1 pair leaves saturation at the top
+code. At 0.96 V the PA1 pair keeps at least 68 mV between vds and vdsat at
+every corner and crossing, the least at hot_low (stack table).
 
 Stack table
 -----------
 
 doc/stack.rst (``make stack``) lists the operating point of every comparator
-device at slow and fast, in reset and in evaluation, with the inputs at
-0.65 and 0.96 V. The tightest margins between vds and vdsat of the devices
-that must stay saturated are:
+device at slow, fast and hot_low, in reset and in evaluation, with the inputs
+at 0.65 and 0.96 V, and the PA1 headroom (pair, load drop, bleeds and PA2) at
+every corner and at the six crossings of ``make crossings``. The tightest
+margins between vds and vdsat of the devices that must stay saturated are:
 
 .. list-table::
    :header-rows: 1
@@ -585,28 +593,36 @@ that must stay saturated are:
      - Case
      - vds - vdsat
    * - PA1 pair (xin1, xin2)
-     - 0.96 V, slow
-     - 39 mV
+     - 0.96 V, hot_low
+     - 68 mV
    * - PA1 pair
-     - 0.96 V, fast
-     - 63 mV
+     - 0.96 V, slow
+     - 283 mV
    * - follower sinks (xsink1, xsink2)
      - 0.96 V, slow
-     - 20 mV
+     - 33 mV
    * - PA1 tail (xtail)
      - 0.65 V, slow
-     - 71 mV
+     - 79 mV
    * - bias diode (xbias)
      - fast
      - 67 mV
+   * - bleed diode (xpbias)
+     - 0.65 V, hot_low
+     - 191 mV
 
-The current-reuse copies sit in triode in evaluation at slow (-148 and
--203 mV at 0.65 and 0.96 V), so there each copy carries less than its PA2
-device. That agrees with the reuse gaining
+The bleeds (xbleed1, xbleed2) are not held to saturation. Their vds is the
+load drop, and hot with a 0.65 V input they sit up to 61 mV inside triode
+(fast), which lowers PA1's gain there by about a fifth. The current-reuse
+copies sit in triode in evaluation at slow (down to -178 mV at 0.96 V), so
+there each copy carries less than its PA2 device. That agrees with the reuse gaining
 nothing at slow (see the unmet rows below). With the PA2 outputs held at
 0.3 V the latch input devices are still below threshold at slow (vgs 0.30 V
-against vth 0.52 V), which is how it should be early in an evaluation. No
-branch stacks two gate-source drops between the rails.
+against vth 0.52 V), which is how it should be early in an evaluation. At
+slow and 0.65 V, where the raised PA1 drains leave PA2 the least drive, PA2
+carries 18.3 uA with its outputs held at 0.3 V, and left free its outputs
+settle 0.56 V above the latch input threshold. No branch stacks two
+gate-source drops between the rails.
 
 Energy a decision
 -----------------

@@ -172,6 +172,58 @@ Slow overload recovery
    tail current, halving the loads and shrinking the followers made it caught
    at every corner in a block bench with bare sources (hand run).
 
+PA1 pair starved hot at low supply (U1)
+   At ff, 125 C, 1.08 V with wcs passives and both inputs at 0.96 V the pair's
+   threshold falls to about 0.26 V and its common source rises to 0.515 V,
+   while the 15 kOhm loads still drop 0.54 V and leave the drains at 0.54 V.
+   The pair then sat 0.20 V inside triode (vds 0.028 V against a vdsat of
+   0.229 V) and PA1 gained 0.18, so the later stages' offset reached the
+   input many times over (hand run, schematic comparator alone, inputs through
+   1 kOhm, clk low). Even at slow the pair kept only 39 mV at 0.96 V. The loads
+   hold the drains a fixed drop under vdd, while the pair needs them a fixed
+   step above its source, which follows the input.
+
+   Fix. Two PMOS bleeds carry most of each side's current, so the loads drop
+   less at the same resistance and the small-signal gain (gm times 15 kOhm)
+   stays. The bleeds are mirrored from a PMOS diode fed by an NMOS leg from
+   the ibias diode, so nothing is self-biased and there is no loop. With both
+   the pair and the bleeds saturated the drop has to sit between the bleeds'
+   vdsat (about 0.2 V at 125 C, close to its floor even for wide devices) and
+   the 0.23 V that the pair leaves with 50 mV to spare hot at 1.08 V. The wcs to bcs spread of the
+   rppd alone is 23%, so no bleed current keeps both everywhere. We chose the
+   pair: its vds minus vdsat is at least 68 mV at every corner and crossing
+   at 0.65 and 0.96 V (doc/stack.rst, make stack, schematic), and the bleeds
+   sit up to 61 mV inside triode hot with a 0.65 V input, which costs about a
+   fifth of the gain there (3.1 at fast and 0.65 V against 4.2 before, hand
+   run). The drains now sit 0.13 to 0.23 V under vdd, so the followers must
+   drop the PA2 gates further: 1u/1u followers on 12u/4u sinks (13 to 20 uA)
+   drop 0.5 to 0.65 V, and PA2 carries 18.3 uA at slow and 0.65 V with its
+   outputs held at 0.3 V (stack table).
+
+   Attempt 1, bleeds of 24u/0.5u (four fingers) from a 12u/0.5u diode and
+   0.5u/2u followers on the 4u/4u sinks. The pair kept 66 mV at hot_low and
+   the gain held, but the time constant of the extracted drains rose from
+   0.29 to about 0.5 ns and that of the level nodes from 0.49 to about 1.1 ns
+   (hand AC runs on the extracted comparator at hot_low, 0.65 V). core_latency_ns rose from 0.964 to 1.143 ns at slow
+   (signoff run signoff/core.toml), and the monitor at hot_low, channel 3
+   missed one decision, the first evaluation 0.75 ns after a 1 ns fall
+   (signoff sim monitor, extracted core). The same deck on the schematic had
+   no fault, so the drawn wiring and the bleeds' drains set the difference.
+
+   Attempt 2, bleeds of 16u/0.5u from an 8u/0.5u diode, a leg 5% over a mirror
+   unit, 0.7u/1u followers on 8u/4u sinks: about 0.40 ns on the drains and
+   0.63 ns on the level nodes, extracted. Still one fault at hot_low, channel 3.
+
+   Attempt 3, kept: bleeds of 9.6u/0.3u from a 4.8u/0.3u diode and 1u/1u
+   followers on 12u/4u sinks: 0.38 ns on the drains and 0.55 ns on the level
+   nodes, extracted, no fault in 65 decisions at hot_low, channel 3 (signoff sim
+   monitor, extracted core), and core_latency_ns 0.785, 1.001, 0.604 and
+   0.755 ns at typ, slow, fast and hot_low (signoff run signoff/core.toml).
+   Each drain still carries about 6.6 fF more wiring capacitance than before,
+   mostly to vdd and vss in the n-well, and Magic adds the bleeds' drain
+   diffusion to the input pair's dummy on the same net. Most of the remaining
+   bandwidth loss is that.
+
 Mux and ladder
 --------------
 
