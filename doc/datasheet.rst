@@ -511,12 +511,13 @@ from the second into the latch, and changes the rest as below.
      - 0.3/0.13
      - narrow, so the clkbnew edge couples little into charge1 and charge2
 
-Preamplifier swings. PA1 is a linear stage here: its outputs sit near
-0.76 V at typical with the inputs at 0.80 V, it gains about 5, and between
-clock phases its common source moves by at most 4.1 mV and each drain by at
-most 25.5 mV (kickback bench, extracted core, CI run on commit 135a6fc). The
-published PA1 instead swings its outputs from vdd down to the PA2 threshold
-in every evaluation. PA2 is clocked as published: its outputs start at 0 V
+Preamplifier swings. PA1 is a linear stage here: its outputs sit 0.15 to
+0.19 V under vdd at typical with the inputs from 0.96 down to 0.65 V (stack
+table), it gains 4.5 to 4.8 there, and between clock phases its common source
+moves by at most 2.4 mV and each drain by at most 31.6 mV at every corner and
+at codes 0, 15 and 31 (signoff sim kickback, extracted core, before the CI
+run). The published PA1 instead swings its outputs from vdd down to the PA2
+threshold in every evaluation. PA2 is clocked as published: its outputs start at 0 V
 and rise towards the latch input threshold (0.52 V at slow, stack table)
 within the first few hundred picoseconds of an evaluation, at rates set by
 PA1's difference.

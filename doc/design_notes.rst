@@ -76,6 +76,12 @@ Channel change at ss, 125 C, 1.08 V
    (the first after en rises) is wrong, while PA1 is still leaving overload. The
    logic masks the second to fifth edges, so no unmasked capture is wrong.
 
+Offset search range
+   The offset deck's successive approximation started at 16 mV and spanned
+   +-32 mV, and with the starved PA1 at hot_low 18 of 20 samples at 0.96 V
+   left it. It now starts at 64 mV and takes nine steps, so it spans
+   +-128 mV and still ends at 0.25 mV, for two more short trials a sample.
+
 Comparator
 ----------
 
@@ -223,6 +229,23 @@ PA1 pair starved hot at low supply (U1)
    mostly to vdd and vss in the n-well, and Magic adds the bleeds' drain
    diffusion to the input pair's dummy on the same net. Most of the remaining
    bandwidth loss is that.
+
+   The kept design on the extracted core, each with signoff sim: the trip
+   point at hot_low and code 31 lies 0 to 1.6 mV from the threshold, where
+   the old PA1 found none in its 40 mV search. Latency at 1.2 V is 0.905 ns at
+   worst (slow, code 0, against 0.867 ns before) and 1.078 ns at the slow
+   corner's supply. Kickback is at most 0.70 mV (fast, code 0), with the
+   common source moving at most 2.4 mV and each drain at most 31.6 mV between
+   phases. Offset sigma at 0.96 V is 4.43 mV at hot_low (20 samples, from
+   -4.75 to 10.75 mV, every sample measured) and 3.73 mV at typ (20 samples);
+   at typ 50 samples gave 3.45 mV at 0.65 V and 3.42 mV at 0.80 V. The
+   systematic offset with nominal devices is 0.25 mV at typ, slow and hot_low
+   and 0.5 mV at fast at 0.65, 0.80 and 0.96 V, the bench's step being
+   0.25 mV. The supply current at typ rose from 0.143 to 0.180 mA, mostly in
+   the larger sinks and the bleed leg. The current reuse gains 53.8 and
+   26.0 ps at typ, 88.1 and 68.5 ps at fast, 19.0 and 9.4 ps at hot_low and
+   -1.27 and 1.14 ps at slow (0.65 and 0.96 V), so the listed miss at slow
+   moved from -0.32 to -1.27 ps.
 
 Mux and ladder
 --------------
