@@ -471,7 +471,7 @@ from the second into the latch, and changes the rest as below.
      - none
      - PMOS 9.6/0.3 in 4 fingers from a 4.8/0.3 diode, fed by a 4.2/1 NMOS
        leg from the ibias diode
-     - carry 16 to 23 uA of each side's 26 to 35 uA, so the loads drop only
+     - carry 15 to 23 uA of each side's 26 to 35 uA, so the loads drop only
        0.13 to 0.23 V and the pair stays saturated at 0.96 V hot at 1.08 V
        (design review, U1)
    * - Level shift

@@ -13,10 +13,10 @@ xleg pbias ibias vss vss sg13_lv_nmos w=4.2u l=1u ng=2 ; a mirror unit and 5%, s
 xpbias pbias pbias vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=2 ; wide for little drop, short for little drain capacitance
 
 * first preamplifier, always on
-* The bleeds carry 16 to 23 uA of each side's 26 to 35 uA, so the loads drop only 0.12 to 0.22 V at
+* The bleeds carry 15 to 23 uA of each side's 26 to 35 uA, so the loads drop only 0.13 to 0.23 V at
 * the same load resistance. Hot at 1.08 V the pair's source sits near 0.63 V at a 0.96 V input, so the
-* drains must stay above 0.83 V. Hot with a 0.65 V input the bleeds sit up to 60 mV inside triode,
-* which costs about a fifth of the gain there.
+* drains must stay above 0.85 V for 50 mV of saturation margin. Hot with a 0.65 V input the bleeds sit
+* up to 60 mV inside triode, which costs about a fifth of the gain there.
 xin1 drain1 inp tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ; 4.2 um2 for offset, short l lowers the common source
 xin2 drain2 inn tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ; 4.2 um2 for offset, short l lowers the common source
 xbleed1 drain1 pbias vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=4 ; twice the diode, wider or longer ones slow drain1
