@@ -231,7 +231,7 @@ PA1 pair starved hot at low supply (U1)
    bandwidth loss is that.
 
    The kept design on the extracted core, each with signoff sim: the trip
-   point at hot_low and code 31 lies 0 to 1.6 mV from the threshold, where
+   point at hot_low and code 31 lies 0.5 to 0.9 mV from the threshold, where
    the old PA1 found none in its 40 mV search. Latency at 1.2 V is 0.905 ns at
    worst (slow, code 0, against 0.867 ns before) and 1.078 ns at the slow
    corner's supply. Kickback is at most 0.70 mV (fast, code 0), with the
@@ -245,7 +245,11 @@ PA1 pair starved hot at low supply (U1)
    the larger sinks and the bleed leg. The current reuse gains 53.8 and
    26.0 ps at typ, 88.1 and 68.5 ps at fast, 19.0 and 9.4 ps at hot_low and
    -1.27 and 1.14 ps at slow (0.65 and 0.96 V), so the listed miss at slow
-   moved from -0.32 to -1.27 ps.
+   moved from -0.32 to -1.27 ps. The model's trip window is 14.2 mV at
+   hot_low (model_match_mv -0.05 mV), 13.2 mV at ss, 125 C, 1.08 V (slow with
+   --at temp=125) and 15.8 mV at ff, 125 C, 1.08 V with bcs passives (fast
+   with --at vdd=1.08), where the schematic crossings had given 37.2 and
+   57.7 mV.
 
 Mux and ladder
 --------------
