@@ -77,7 +77,7 @@ foreach common 0.65 0.96
     echo "pair_margin_{$state}_{$level} = $&value"
   end
 
-  * PA2 outputs left free in evaluation: how far they settle above the latch input threshold
+  * PA2 outputs left free in evaluation, against the higher latch input threshold
   alterparam phase=1
   alterparam free=1
   reset

@@ -148,8 +148,8 @@ STACK_STATES = (("reset", "reset"), ("eval", "evaluation"))
 STACK_QUANTITIES = ("vgs", "vds", "vth", "vdss", "ids")
 STACK_NMOS = ("xbias", "xtail", "xsink1", "xsink2", "xleg", "xin1", "xin2", "xshift1", "xshift2", "xclear1",
               "xclear2", "xlin1", "xlin2", "xln1", "xln2", "xon1", "xon2")
-STACK_PMOS = ("xpbias", "xbleed1", "xbleed2", "xswitch2", "xpa1", "xpa2", "xcopy1", "xcopy2", "xreuse1", "xreuse2", "xlp1", "xlp2",
-              "xset1", "xset2", "xop1", "xop2")
+STACK_PMOS = ("xpbias", "xbleed1", "xbleed2", "xswitch2", "xpa1", "xpa2", "xcopy1", "xcopy2", "xreuse1",
+              "xreuse2", "xlp1", "xlp2", "xset1", "xset2", "xop1", "xop2")
 STACK_NODES = ("pbias", "tail", "drain1", "drain2", "level1", "level2", "common2", "charge1", "charge2", "reuse1",
                "reuse2", "foot1", "foot2", "node1", "node2", "inp", "inn", "outp", "outn")
 STACK_BRANCHES = (

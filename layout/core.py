@@ -194,9 +194,11 @@ def bleeds(sheet, table):
     _, drain_b, gate_b, source_b, w_b, l_b, ng_b = table["xbleed2"]
     _, diode, diode_gate, diode_source, w_d, l_d, ng_d = table["xpbias"]
     finger = w / ng
-    if (gate_b, source_b, w_b, l_b, ng_b) != (gate, source, w, l, ng) or (diode_gate, diode_source, l_d) != (gate, source, l) \
-            or ng != 4 or ng_d != 2 or w_d / ng_d != finger:
-        raise ValueError("the bleed row is drawn for two equal 4-finger bleeds around a 2-finger diode of the same finger")
+    same_bleeds = (gate_b, source_b, w_b, l_b, ng_b) == (gate, source, w, l, ng)
+    same_diode = (diode_gate, diode_source, l_d, w_d / max(ng_d, 1)) == (gate, source, l, finger)
+    if not (same_bleeds and same_diode and ng == 4 and ng_d == 2):
+        raise ValueError("the bleed row is drawn for two equal 4-finger bleeds around a 2-finger diode "
+                         "of the same finger")
     drains = [drain_a, drain_b, diode, drain_b, drain_a]
     strips = [source, source]
     for drain in drains:
