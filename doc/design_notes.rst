@@ -183,9 +183,9 @@ PA1 pair starved hot at low supply (U1)
    threshold falls to about 0.26 V and its common source rises to 0.515 V,
    while the 15 kOhm loads still drop 0.54 V and leave the drains at 0.54 V.
    The pair then sat 0.20 V inside triode (vds 0.028 V against a vdsat of
-   0.229 V) and PA1 gained 0.18, so the later stages' offset reached the
-   input many times over (hand run, schematic comparator alone, inputs through
-   1 kOhm, clk low). Even at slow the pair kept only 39 mV at 0.96 V. The loads
+   0.229 V) and PA1 gained 0.18, so the later stages' offset reached the input
+   many times over (hand run, schematic comparator alone, inputs through 1
+   kOhm, clk low). Even at slow the pair kept only 39 mV at 0.96 V. The loads
    hold the drains a fixed drop under vdd, while the pair needs them a fixed
    step above its source, which follows the input.
 
@@ -195,35 +195,38 @@ PA1 pair starved hot at low supply (U1)
    the ibias diode, so nothing is self-biased and there is no loop. With both
    the pair and the bleeds saturated the drop has to sit between the bleeds'
    vdsat (about 0.2 V at 125 C, close to its floor even for wide devices) and
-   the 0.23 V that the pair leaves with 50 mV to spare hot at 1.08 V. The wcs to bcs spread of the
-   rppd alone is 23%, so no bleed current keeps both everywhere. We chose the
-   pair: its vds minus vdsat is at least 68 mV at every corner and crossing
-   at 0.65 and 0.96 V (doc/stack.rst, make stack, schematic), and the bleeds
-   sit up to 61 mV inside triode hot with a 0.65 V input, which costs about a
-   fifth of the gain there (3.1 at fast and 0.65 V against 4.2 before, hand
-   run). The drains now sit 0.13 to 0.23 V under vdd, so the followers must
-   drop the PA2 gates further: 1u/1u followers on 12u/4u sinks (13 to 20 uA)
-   drop 0.5 to 0.65 V, and PA2 carries 18.3 uA at slow and 0.65 V with its
-   outputs held at 0.3 V (stack table).
+   the 0.23 V that the pair leaves with 50 mV to spare hot at 1.08 V. Hot, the
+   rppd alone spreads by about 23% from wcs to bcs passives (hand runs), so no
+   bleed current keeps both everywhere. We chose the pair: its vds minus vdsat
+   is at least 68 mV at every corner and crossing at 0.65 and 0.96 V
+   (doc/stack.rst, make stack, schematic), and the bleeds sit up to 61 mV
+   inside triode hot with a 0.65 V input, which costs about a fifth of the
+   gain there (3.1 at fast and 0.65 V against 4.2 before, hand run). The
+   drains now sit 0.13 to 0.23 V under vdd, so the followers must drop the PA2
+   gates further: 1u/1u followers on 12u/4u sinks (13 to 20 uA) drop 0.5 to
+   0.65 V, and PA2 carries 18.3 uA at slow and 0.65 V with its outputs held at
+   0.3 V (stack table).
 
    Attempt 1, bleeds of 24u/0.5u (four fingers) from a 12u/0.5u diode and
    0.5u/2u followers on the 4u/4u sinks. The pair kept 66 mV at hot_low and
-   the gain held, but the time constant of the extracted drains rose from
-   0.29 to about 0.5 ns and that of the level nodes from 0.49 to about 1.1 ns
-   (hand AC runs on the extracted comparator at hot_low, 0.65 V). core_latency_ns rose from 0.964 to 1.143 ns at slow
-   (signoff run signoff/core.toml), and the monitor at hot_low, channel 3
-   missed one decision, the first evaluation 0.75 ns after a 1 ns fall
-   (signoff sim monitor, extracted core). The same deck on the schematic had
-   no fault, so the drawn wiring and the bleeds' drains set the difference.
+   the gain held, but the time constant of the extracted drains rose from 0.29
+   to about 0.5 ns and that of the level nodes from 0.49 to about 1.1 ns (hand
+   AC runs on the extracted comparator at hot_low, 0.65 V). core_latency_ns
+   rose from 0.964 to 1.143 ns at slow (signoff run signoff/core.toml), and
+   the monitor at hot_low, channel 3 missed one decision, the first evaluation
+   0.75 ns after a 1 ns fall (signoff sim monitor, extracted core).
 
    Attempt 2, bleeds of 16u/0.5u from an 8u/0.5u diode, a leg 5% over a mirror
    unit, 0.7u/1u followers on 8u/4u sinks: about 0.40 ns on the drains and
-   0.63 ns on the level nodes, extracted. Still one fault at hot_low, channel 3.
+   0.63 ns on the level nodes, extracted, and core_latency_ns 1.087 ns at
+   slow. Still one fault at hot_low, channel 3, while the same deck on the
+   schematic comparator had none, so the drawn wiring and the bleeds' drains
+   set the difference.
 
    Attempt 3, kept: bleeds of 9.6u/0.3u from a 4.8u/0.3u diode and 1u/1u
    followers on 12u/4u sinks: 0.38 ns on the drains and 0.55 ns on the level
-   nodes, extracted, no fault in 65 decisions at hot_low, channel 3 (signoff sim
-   monitor, extracted core), and core_latency_ns 0.785, 1.001, 0.604 and
+   nodes, extracted, no fault in 65 decisions at hot_low, channel 3 (signoff
+   sim monitor, extracted core), and core_latency_ns 0.785, 1.001, 0.604 and
    0.755 ns at typ, slow, fast and hot_low (signoff run signoff/core.toml).
    Each drain still carries about 6.6 fF more wiring capacitance than before,
    mostly to vdd and vss in the n-well, and Magic adds the bleeds' drain
@@ -234,22 +237,21 @@ PA1 pair starved hot at low supply (U1)
    point at hot_low and code 31 lies 0.5 to 0.9 mV from the threshold, where
    the old PA1 found none in its 40 mV search. Latency at 1.2 V is 0.905 ns at
    worst (slow, code 0, against 0.867 ns before) and 1.078 ns at the slow
-   corner's supply. Kickback is at most 0.70 mV (fast, code 0), with the
-   common source moving at most 2.4 mV and each drain at most 31.6 mV between
-   phases. Offset sigma at 0.96 V is 4.43 mV at hot_low (20 samples, from
-   -4.75 to 10.75 mV, every sample measured) and 3.73 mV at typ (20 samples);
-   at typ 50 samples gave 3.45 mV at 0.65 V and 3.42 mV at 0.80 V. The
-   systematic offset with nominal devices is 0.25 mV at typ, slow and hot_low
-   and 0.5 mV at fast at 0.65, 0.80 and 0.96 V, the bench's step being
-   0.25 mV. The supply current at typ rose from 0.143 to 0.180 mA, mostly in
-   the larger sinks and the bleed leg. The current reuse gains 53.8 and
-   26.0 ps at typ, 88.1 and 68.5 ps at fast, 19.0 and 9.4 ps at hot_low and
-   -1.27 and 1.14 ps at slow (0.65 and 0.96 V), so the listed miss at slow
-   moved from -0.32 to -1.27 ps. The model's trip window is 14.2 mV at
-   hot_low (model_match_mv -0.05 mV), 13.2 mV at ss, 125 C, 1.08 V (slow with
-   --at temp=125) and 15.8 mV at ff, 125 C, 1.08 V with bcs passives (fast
-   with --at vdd=1.08), where the schematic crossings had given 37.2 and
-   57.7 mV.
+   corner's supply. Kickback is at most 0.70 mV (fast, code 0, against 0.95 mV
+   before), with the common source moving at most 2.4 mV and each drain at
+   most 31.6 mV between phases. Offset sigma at 0.96 V is 4.43 mV at hot_low
+   (20 samples, from -4.75 to 10.75 mV, every sample measured) and 3.73 mV at
+   typ (20 samples); at typ 50 samples gave 3.45 mV at 0.65 V and 3.42 mV at
+   0.80 V. The systematic offset with nominal devices is 0.25 mV at typ, slow
+   and hot_low and 0.5 mV at fast at 0.65, 0.80 and 0.96 V, the bench's step
+   being 0.25 mV. The supply current at typ rose from 0.143 to 0.180 mA,
+   mostly in the larger sinks and the bleed leg. The current reuse gains 53.8
+   and 26.0 ps at typ, 88.1 and 68.5 ps at fast, 19.0 and 9.4 ps at hot_low
+   and -1.27 and 1.14 ps at slow (0.65 and 0.96 V), so the listed miss at slow
+   moved from -0.32 to -1.27 ps. The model's trip window is 14.2 mV at hot_low
+   (model_match_mv -0.05 mV), 13.2 mV at ss, 125 C, 1.08 V (slow with --at
+   temp=125) and 15.8 mV at ff, 125 C, 1.08 V with bcs passives (fast with
+   --at vdd=1.08), where the schematic crossings had given 37.2 and 57.7 mV.
 
 Mux and ladder
 --------------
