@@ -511,16 +511,16 @@ from the second into the latch, and changes the rest as below.
      - 0.3/0.13
      - narrow, so the clkbnew edge couples little into charge1 and charge2
 
-Preamplifier swings. PA1 is a linear stage here: its outputs sit 0.15 to
-0.19 V under vdd at typical with the inputs from 0.96 down to 0.65 V (stack
-table), it gains 4.5 to 4.8 there, and between clock phases its common source
-moves by at most 2.4 mV and each drain by at most 31.6 mV at every corner and
-at codes 0, 15 and 31 (signoff sim kickback, extracted core, before the CI
-run). The published PA1 instead swings its outputs from vdd down to the PA2
-threshold in every evaluation. PA2 is clocked as published: its outputs start at 0 V
-and rise towards the latch input threshold (0.52 V at slow, stack table)
-within the first few hundred picoseconds of an evaluation, at rates set by
-PA1's difference.
+Preamplifier swings. PA1 is a linear stage here: its outputs sit 0.15 to 0.19
+V under vdd at typical with the inputs from 0.96 down to 0.65 V (stack table),
+it gains 4.5 to 4.8 there (hand run), and between clock phases its common
+source moves by at most 2.4 mV and each drain by at most 31.6 mV at every
+corner and at codes 0, 15 and 31 (signoff sim kickback, extracted core). The
+published PA1 instead swings its outputs from vdd down to the PA2 threshold in
+every evaluation. PA2 is clocked as published: its outputs start at 0 V and
+rise towards the latch input threshold (0.52 V at slow, stack table) within
+the first few hundred picoseconds of an evaluation, at rates set by PA1's
+difference.
 
 ACR delay over the corners. clkbnew falls 251, 389 and 185 ps after the
 comparator's clk edge at typ, slow and fast (hand run of phase_gen, design
@@ -616,14 +616,14 @@ The bleeds (xbleed1, xbleed2) are not held to saturation. Their vds is the
 load drop, and hot with a 0.65 V input they sit up to 61 mV inside triode
 (fast), which lowers PA1's gain there by about a fifth. The current-reuse
 copies sit in triode in evaluation at slow (down to -178 mV at 0.96 V), so
-there each copy carries less than its PA2 device. That agrees with the reuse gaining
-nothing at slow (see the unmet rows below). With the PA2 outputs held at
-0.3 V the latch input devices are still below threshold at slow (vgs 0.30 V
-against vth 0.52 V), which is how it should be early in an evaluation. At
-slow and 0.65 V, where the raised PA1 drains leave PA2 the least drive, PA2
-carries 18.3 uA with its outputs held at 0.3 V, and left free its outputs
-settle 0.56 V above the latch input threshold. No branch stacks two
-gate-source drops between the rails.
+there each copy carries less than its PA2 device. That agrees with the reuse
+gaining nothing at slow (see the unmet rows below). With the PA2 outputs held
+at 0.3 V the latch input devices are still below threshold at slow (vgs 0.30 V
+against vth 0.52 V), which is how it should be early in an evaluation. At slow
+and 0.65 V, where the raised PA1 drains leave PA2 the least drive, PA2 carries
+18.3 uA with its outputs held at 0.3 V, and left free its outputs settle 0.56
+V above the latch input threshold. No branch stacks two gate-source drops
+between the rails.
 
 Energy a decision
 -----------------
