@@ -31,7 +31,7 @@ Applications" (Satapathy and Kaur, 2023, section 2), ported from 65 nm:
   crossings). Unlike the published PA1 it is biased continuously, so its
   input pair keeps one operating point in both clock phases and moves almost
   no gate charge into the 1 kOhm source.
-* NMOS source followers that lower the PA1 outputs by 0.5 to 0.65 V into the
+* NMOS source followers that lower the PA1 outputs by 0.44 to 0.6 V into the
   PA2 gates.
 * PA2, a clocked PMOS pair whose outputs (charge1, charge2) are cleared to
   ground while the clock is high and charge at rates set by PA1 once it falls.
@@ -476,8 +476,8 @@ from the second into the latch, and changes the rest as below.
        (design review, U1)
    * - Level shift
      - none
-     - NMOS followers 1/1 with 12/4 sinks
-     - lower the PA2 gates by 0.5 to 0.65 V, so PA2 conducts at slow and cold
+     - NMOS followers 1.4/0.7 with 12/4 sinks
+     - lower the PA2 gates by 0.44 to 0.6 V, so PA2 conducts at slow and cold
        with the PA1 drains near vdd
    * - PA2 pair
      - 2/0.06
@@ -601,7 +601,7 @@ margins between vds and vdsat of the devices that must stay saturated are:
      - 283 mV
    * - follower sinks (xsink1, xsink2)
      - 0.96 V, slow
-     - 33 mV
+     - 95 mV
    * - PA1 tail (xtail)
      - 0.65 V, slow
      - 79 mV
@@ -615,13 +615,13 @@ margins between vds and vdsat of the devices that must stay saturated are:
 The bleeds (xbleed1, xbleed2) are not held to saturation. Their vds is the
 load drop, and hot with a 0.65 V input they sit up to 61 mV inside triode
 (fast), which lowers PA1's gain there by about a fifth. The current-reuse
-copies sit in triode in evaluation at slow (down to -178 mV at 0.96 V), so
+copies sit in triode in evaluation at slow (down to -119 mV at 0.96 V), so
 there each copy carries less than its PA2 device. That agrees with the reuse
 gaining nothing at slow (see the unmet rows below). With the PA2 outputs held
 at 0.3 V the latch input devices are still below threshold at slow (vgs 0.30 V
 against vth 0.52 V), which is how it should be early in an evaluation. At slow
 and 0.65 V, where the raised PA1 drains leave PA2 the least drive, PA2 carries
-18.3 uA with its outputs held at 0.3 V, and left free its outputs settle 0.56
+13.2 uA with its outputs held at 0.3 V, and left free its outputs settle 0.56
 V above the latch input threshold. No branch stacks two gate-source drops
 between the rails.
 

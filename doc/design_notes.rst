@@ -203,9 +203,9 @@ PA1 pair starved hot at low supply (U1)
    inside triode hot with a 0.65 V input, which costs about a fifth of the
    gain there (3.1 at fast and 0.65 V against 4.2 before, hand run). The
    drains now sit 0.13 to 0.23 V under vdd, so the followers must drop the PA2
-   gates further: 1u/1u followers on 12u/4u sinks (13 to 20 uA) drop 0.5 to
-   0.65 V, and PA2 carries 18.3 uA at slow and 0.65 V with its outputs held at
-   0.3 V (stack table).
+   gates further: 1.4u/0.7u followers on 12u/4u sinks (13 to 20 uA) drop 0.44
+   to 0.6 V, and PA2 carries 13.2 uA at slow and 0.65 V with its outputs held
+   at 0.3 V (stack table).
 
    Attempt 1, bleeds of 24u/0.5u (four fingers) from a 12u/0.5u diode and
    0.5u/2u followers on the 4u/4u sinks. The pair kept 66 mV at hot_low and
@@ -223,35 +223,46 @@ PA1 pair starved hot at low supply (U1)
    schematic comparator had none, so the drawn wiring and the bleeds' drains
    set the difference.
 
-   Attempt 3, kept: bleeds of 9.6u/0.3u from a 4.8u/0.3u diode and 1u/1u
-   followers on 12u/4u sinks: 0.38 ns on the drains and 0.55 ns on the level
-   nodes, extracted, no fault in 65 decisions at hot_low, channel 3 (signoff
-   sim monitor, extracted core), and core_latency_ns 0.785, 1.001, 0.604 and
-   0.755 ns at typ, slow, fast and hot_low (signoff run signoff/core.toml).
-   Each drain still carries about 6.6 fF more wiring capacitance than before,
+   Attempt 3, bleeds of 9.6u/0.3u from a 4.8u/0.3u diode and 1u/1u followers
+   on 12u/4u sinks: 0.38 ns on the drains and 0.55 ns on the level nodes,
+   extracted, no fault in 65 decisions at hot_low, channel 3 (signoff sim
+   monitor, extracted core), and core_latency_ns 0.785, 1.001, 0.604 and 0.755
+   ns at typ, slow, fast and hot_low (signoff run signoff/core.toml). Each
+   drain still carries about 6.6 fF more wiring capacitance than before,
    mostly to vdd and vss in the n-well, and Magic adds the bleeds' drain
    diffusion to the input pair's dummy on the same net. Most of the remaining
    bandwidth loss is that.
 
-   The kept design on the extracted core, each with signoff sim: the trip
-   point at hot_low and code 31 lies 0.5 to 0.9 mV from the threshold, where
-   the old PA1 found none in its 40 mV search. Latency at 1.2 V is 0.905 ns at
-   worst (slow, code 0, against 0.867 ns before) and 1.078 ns at the slow
-   corner's supply. Kickback is at most 0.70 mV (fast, code 0, against 0.95 mV
-   before), with the common source moving at most 2.4 mV and each drain at
-   most 31.6 mV between phases. Offset sigma at 0.96 V is 4.43 mV at hot_low
-   (20 samples, from -4.75 to 10.75 mV, every sample measured) and 3.73 mV at
-   typ (20 samples); at typ 50 samples gave 3.45 mV at 0.65 V and 3.42 mV at
-   0.80 V. The systematic offset with nominal devices is 0.25 mV at typ, slow
-   and hot_low and 0.5 mV at fast at 0.65, 0.80 and 0.96 V, the bench's step
-   being 0.25 mV. The supply current at typ rose from 0.143 to 0.180 mA,
-   mostly in the larger sinks and the bleed leg. The current reuse gains 53.8
-   and 26.0 ps at typ, 88.1 and 68.5 ps at fast, 19.0 and 9.4 ps at hot_low
-   and -1.27 and 1.14 ps at slow (0.65 and 0.96 V), so the listed miss at slow
-   moved from -0.32 to -1.27 ps. The model's trip window is 14.2 mV at hot_low
-   (model_match_mv -0.05 mV), 13.2 mV at ss, 125 C, 1.08 V (slow with --at
-   temp=125) and 15.8 mV at ff, 125 C, 1.08 V with bcs passives (fast with
-   --at vdd=1.08), where the schematic crossings had given 37.2 and 57.7 mV.
+   Attempt 4, kept: attempt 3 with 1.4u/0.7u followers. The whole monitor at
+   hot_low then missed one decision at channel 0 (code 0), the same 1 ns fall
+   judged 0.75 ns after the crossing, where the old PA1 had none (signoff sim
+   monitor, extracted core, both). Wider followers bring the level nodes back
+   to 0.49 ns (0.37 ns on the drains), and channels 0 and 3 at hot_low have no
+   fault in 65 decisions each. The followers now drop less, so PA2 carries
+   13.2 instead of 18.3 uA at slow and 0.65 V, and core_latency_ns is 0.850,
+   1.105, 0.662 and 0.824 ns at typ, slow, fast and hot_low (signoff run
+   signoff/core.toml).
+
+   Attempt 3 on the extracted core, each with signoff sim (the rows rerun on
+   attempt 4 are given below): the trip point at hot_low and code 31 lies 0.5
+   to 0.9 mV from the threshold, where the old PA1 found none in its 40 mV
+   search. Latency at 1.2 V is 0.905 ns at worst (slow, code 0, against 0.867
+   ns before) and 1.078 ns at the slow corner's supply. Kickback is at most
+   0.70 mV (fast, code 0, against 0.95 mV before), with the common source
+   moving at most 2.4 mV and each drain at most 31.6 mV between phases. Offset
+   sigma at 0.96 V is 4.43 mV at hot_low (20 samples, from -4.75 to 10.75 mV,
+   every sample measured) and 3.73 mV at typ (20 samples); at typ 50 samples
+   gave 3.45 mV at 0.65 V and 3.42 mV at 0.80 V. The systematic offset with
+   nominal devices is 0.25 mV at typ, slow and hot_low and 0.5 mV at fast at
+   0.65, 0.80 and 0.96 V, the bench's step being 0.25 mV. The supply current
+   at typ rose from 0.143 to 0.180 mA, mostly in the larger sinks and the
+   bleed leg. The current reuse gains 53.8 and 26.0 ps at typ, 88.1 and 68.5
+   ps at fast, 19.0 and 9.4 ps at hot_low and -1.27 and 1.14 ps at slow (0.65
+   and 0.96 V), so the listed miss at slow moved from -0.32 to -1.27 ps. The
+   model's trip window is 14.2 mV at hot_low (model_match_mv -0.05 mV), 13.2
+   mV at ss, 125 C, 1.08 V (slow with --at temp=125) and 15.8 mV at ff, 125 C,
+   1.08 V with bcs passives (fast with --at vdd=1.08), where the schematic
+   crossings had given 37.2 and 57.7 mV.
 
 Mux and ladder
 --------------

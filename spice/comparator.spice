@@ -25,7 +25,7 @@ xload1 vdd drain1 vss rppd w=0.5u l=28u ; 15 kOhm sets the gain, 3.0 to 6.4 over
 xload2 vdd drain2 vss rppd w=0.5u l=28u ; 15 kOhm sets the gain, 3.0 to 6.4 over the corners
 
 * level shift into the second preamplifier
-* The followers drop the PA2 gates by 0.5 to 0.65 V, so PA2 conducts at slow and cold with the PA1 drains near 0.9 V.
+* The followers drop the PA2 gates by 0.44 to 0.6 V, so PA2 conducts at slow and cold with the PA1 drains near 0.9 V.
 xshift1 vdd drain1 level1 vss sg13_lv_nmos w=1.4u l=0.7u ng=1 ; wide enough for a fast level node, 1 um2 for matching
 xshift2 vdd drain2 level2 vss sg13_lv_nmos w=1.4u l=0.7u ng=1 ; wide enough for a fast level node, 1 um2 for matching
 
