@@ -515,7 +515,9 @@ Preamplifier swings. PA1 is a linear stage here: its outputs sit 0.15 to 0.19
 V under vdd at typical with the inputs from 0.96 down to 0.65 V (stack table),
 it gains 4.5 to 4.8 there (hand run), and between clock phases its common
 source moves by at most 2.4 mV and each drain by at most 31.6 mV at every
-corner and at codes 0, 15 and 31 (signoff sim kickback, extracted core). The
+corner and at codes 0, 15 and 31 (signoff sim kickback, extracted core, with
+1u/1u followers; with the kept 1.4u/0.7u followers at most 2.1 and 28.2 mV at
+fast and hot_low). The
 published PA1 instead swings its outputs from vdd down to the PA2 threshold in
 every evaluation. PA2 is clocked as published: its outputs start at 0 V and
 rise towards the latch input threshold (0.52 V at slow, stack table) within

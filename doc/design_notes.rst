@@ -233,15 +233,22 @@ PA1 pair starved hot at low supply (U1)
    diffusion to the input pair's dummy on the same net. Most of the remaining
    bandwidth loss is that.
 
-   Attempt 4, kept: attempt 3 with 1.4u/0.7u followers. The whole monitor at
-   hot_low then missed one decision at channel 0 (code 0), the same 1 ns fall
-   judged 0.75 ns after the crossing, where the old PA1 had none (signoff sim
-   monitor, extracted core, both). Wider followers bring the level nodes back
-   to 0.49 ns (0.37 ns on the drains), and channels 0 and 3 at hot_low have no
-   fault in 65 decisions each. The followers now drop less, so PA2 carries
-   13.2 instead of 18.3 uA at slow and 0.65 V, and core_latency_ns is 0.850,
-   1.105, 0.662 and 0.824 ns at typ, slow, fast and hot_low (signoff run
-   signoff/core.toml).
+   Attempt 4, kept: attempt 3 with 1.4u/0.7u followers. With 1u/1u followers
+   the whole monitor at hot_low had missed one decision at channel 0 (code 0),
+   the same 1 ns fall judged 0.75 ns after the crossing, where the old PA1 had
+   none (signoff sim monitor, extracted core, both). Wider followers bring the
+   level nodes back to 0.49 ns (0.37 ns on the drains), and channels 0 and 3
+   at hot_low have no fault in 65 decisions each. The followers now drop less,
+   so PA2 carries 13.2 instead of 18.3 uA at slow and 0.65 V, and
+   core_latency_ns is 0.850, 1.105, 0.662 and 0.824 ns at typ, slow, fast and
+   hot_low (signoff run signoff/core.toml). Rerun on attempt 4 (signoff sim,
+   extracted core), there is no fault in 65 decisions at channels 0 and 3 at
+   typ, slow, fast and hot_low. Latency at 1.2 V is 0.986 ns at slow and code
+   0 (1.187 ns at the slow corner's supply) and 0.767 ns at hot_low. Kickback
+   is at most 0.64 mV at fast and hot_low, with the common source moving at
+   most 2.1 mV and each drain at most 28.2 mV. Offset sigma at 0.96 V at
+   hot_low is 3.73 mV (20 samples, -7.75 to 6.75 mV, every sample measured).
+   The supply current at typ is 0.180 mA.
 
    Attempt 3 on the extracted core, each with signoff sim (the rows rerun on
    attempt 4 are given below): the trip point at hot_low and code 31 lies 0.5
