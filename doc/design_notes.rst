@@ -248,7 +248,13 @@ PA1 pair starved hot at low supply (U1)
    is at most 0.64 mV at fast and hot_low, with the common source moving at
    most 2.1 mV and each drain at most 28.2 mV. Offset sigma at 0.96 V at
    hot_low is 3.73 mV (20 samples, -7.75 to 6.75 mV, every sample measured).
-   The supply current at typ is 0.180 mA.
+   The supply current at typ is 0.180 mA. The trip point at hot_low and code
+   31 lies 0.5 to 0.9 mV from the threshold. At slow and code 0 the falling
+   and rising ramps give 0.125 and 0.375 mV, but the third run, after a droop
+   from 1.1 V, stops on a timestep too small at its operating point (trouble
+   with node ibias), so trip_error_mv reads not measured there. With the 1u/1u
+   followers the same deck ran through (-0.5 to 0.375 mV). This convergence
+   failure is open.
 
    Attempt 3 on the extracted core, each with signoff sim (the rows rerun on
    attempt 4 are given below): the trip point at hot_low and code 31 lies 0.5
