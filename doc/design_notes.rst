@@ -253,8 +253,9 @@ PA1 pair starved hot at low supply (U1)
    and rising ramps give 0.125 and 0.375 mV, but the third run, after a droop
    from 1.1 V, stops on a timestep too small at its operating point (trouble
    with node ibias), so trip_error_mv reads not measured there. With the 1u/1u
-   followers the same deck ran through (-0.5 to 0.375 mV). This convergence
-   failure is open.
+   followers the same deck ran through (-0.5 to 0.375 mV). At typ and fast,
+   code 0 runs through (-0.25 to 0.375 and 0.75 to 1.625 mV). This convergence
+   failure at slow is open.
 
    Attempt 3 on the extracted core, each with signoff sim (the rows rerun on
    attempt 4 are given below): the trip point at hot_low and code 31 lies 0.5
