@@ -5,19 +5,29 @@
 * bias mirror
 xbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ; mirror unit, 10 uA at 2.5 uA a square
 xtail tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=6 ; six units, 60 uA keeps PA1 fast out of overload
-xsink1 level1 ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; 3.7 to 4.6 uA over the corners, long and large for matching
-xsink2 level2 ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; 3.7 to 4.6 uA over the corners, long and large for matching
+xsink1 level1 ibias vss vss sg13_lv_nmos w=12u l=4u ng=1 ; 13 to 20 uA keeps level1 fast, long for matching
+xsink2 level2 ibias vss vss sg13_lv_nmos w=12u l=4u ng=1 ; 13 to 20 uA keeps level2 fast, long for matching
+
+* bleed bias
+xleg pbias ibias vss vss sg13_lv_nmos w=4.2u l=1u ng=2 ; a mirror unit and 5%, so the pair clears 65 mV hot at 1.08 V
+xpbias pbias pbias vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=2 ; wide for little drop, short for little drain capacitance
 
 * first preamplifier, always on
+* The bleeds carry 15 to 23 uA of each side's 26 to 35 uA, so the loads drop only 0.13 to 0.23 V at
+* the same load resistance. Hot at 1.08 V the pair's source sits near 0.63 V at a 0.96 V input, so the
+* drains must stay above 0.85 V for 50 mV of saturation margin. Hot with a 0.65 V input the bleeds sit
+* up to 60 mV inside triode, which costs about a fifth of the gain there.
 xin1 drain1 inp tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ; 4.2 um2 for offset, short l lowers the common source
 xin2 drain2 inn tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ; 4.2 um2 for offset, short l lowers the common source
-xload1 vdd drain1 vss rppd w=0.5u l=28u ; 15 kOhm, 0.45 V drop leaves the pair saturated at 0.96 V
-xload2 vdd drain2 vss rppd w=0.5u l=28u ; 15 kOhm, 0.45 V drop leaves the pair saturated at 0.96 V
+xbleed1 drain1 pbias vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=4 ; twice the diode, wider or longer ones slow drain1
+xbleed2 drain2 pbias vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=4 ; twice the diode, wider or longer ones slow drain2
+xload1 vdd drain1 vss rppd w=0.5u l=28u ; 15 kOhm sets the gain, 3.0 to 6.4 over the corners
+xload2 vdd drain2 vss rppd w=0.5u l=28u ; 15 kOhm sets the gain, 3.0 to 6.4 over the corners
 
 * level shift into the second preamplifier
-* The followers drop the PA2 gates by about 0.4 V, so PA2 conducts at slow and cold while PA1 keeps its headroom.
-xshift1 vdd drain1 level1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 1 um2 for matching, small gate load on drain1
-xshift2 vdd drain2 level2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 1 um2 for matching, small gate load on drain2
+* The followers drop the PA2 gates by 0.44 to 0.6 V, so PA2 conducts at slow and cold with the PA1 drains near 0.9 V.
+xshift1 vdd drain1 level1 vss sg13_lv_nmos w=1.4u l=0.7u ng=1 ; wide enough for a fast level node, 1 um2 for matching
+xshift2 vdd drain2 level2 vss sg13_lv_nmos w=1.4u l=0.7u ng=1 ; wide enough for a fast level node, 1 um2 for matching
 
 * second preamplifier, clocked
 xswitch2 common2 clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; feeds PA2 and the copies without starving either
