@@ -10,10 +10,14 @@
 * rail level before tstart, ramp end points and length, set between runs
 .param vpre={0.67+0.01*code} vbegin={0.67+0.01*code} vend={0.63+0.01*code} tramp={20*tper}
 
+* The rail starts at vinit and reaches vpre 2 ns later. At slow the operating point with the
+* rail at 1.1 V, above vdd, does not converge, so the run after the fast fall starts lower.
+.param vinit={vpre}
+
 vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
 
 * rail0 carries the ramp, the other rails sit healthy
-vramp railsrc0 0 pwl(0 {vpre} {tstart} {vpre} {tstart+100p} {vbegin} {tstart+tper} {vbegin}
+vramp railsrc0 0 pwl(0 {vinit} 2n {vpre} {tstart} {vpre} {tstart+100p} {vbegin} {tstart+tper} {vbegin}
 + {tstart+tper+tramp} {vend})
 vidle1 railsrc1 0 0.9
 vidle2 railsrc2 0 0.9
@@ -91,6 +95,7 @@ let vbegin = $vfall + 3m
 let vend = $vfall - 3m
 let tramp = 24*$tper
 alterparam vpre = 1.1
+alterparam vinit = $&vbegin
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend
 alterparam tramp = $&tramp
