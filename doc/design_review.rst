@@ -343,3 +343,94 @@ path of the logic was found before the review, by the first timed flow run
        fails when the sum and their sigma differ by more than 30%.
      - model bench at typ (offset_sum_sigma_080_mv beside
        offset_sampled_sigma_080_mv).
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landed monitor, with the comparator and phase_gen drawn and extracted, the
+model, the logic and the flow, was read again with short runs of the
+reviewer's own. Runs on the extracted core at crossings of the
+specification's ranges found U1 on transistors. A fourth sign-off corner,
+hot_low (ff, 1.08 V, 125 C, wcs passives), came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - U1
+     - serious
+     - Hot at low supply the top codes fail. At ff, 125 C, 1.08 V with wcs
+       passives the PA1 loads held the drains about 0.45 V under vdd while
+       the common source rose with the input, so at 0.96 V the pair sat in
+       triode, PA1 gained about 0.6, and the monitor tripped falsely 16 mV
+       above the threshold at code 31.
+     - PMOS bleeds mirrored from ibias carry most of each side's current, so
+       the loads drop only 0.13 to 0.23 V at the same resistance and gain.
+       The followers and their sinks were resized to keep PA2 conducting at
+       slow. Every row now runs at hot_low too.
+     - make stack (the pair's vds minus vdsat at 0.65 and 0.96 V at every
+       corner and crossing, at least 68 mV); own row offset_sigma_hot_low_mv
+       (20 samples at 0.96 V, hot_low); stretch row systematic_offset_mv at
+       0.65, 0.80 and 0.96 V; every locked row at hot_low; make crossings on
+       the extracted core.
+   * - U2
+     - serious
+     - On the drawn phase_gen clkbnew falls 0.37, 0.57 and 0.26 ns after the
+       comparator's clk edge (typ, slow, fast), so at slow the reuse acts
+       after the latch has committed.
+     - none yet: the delay is redesigned on the drawn cell in later work.
+     - not covered yet. The acr bench and its row reuse_gain_ps stay, and
+       the row is listed as unmet at slow.
+   * - U3
+     - serious
+     - The fast-droop bound summed 160 fF on the sense path, while the charge
+       drawn through the 1 kOhm source over a settled step is 290 to 320 fF
+       a volt, so the bound and the switch widths rest on an undercounted
+       load.
+     - none yet: the bound is rebuilt from measured charge in later work.
+     - not covered yet. fast_droop_faults and droop_edge_faults stay listed.
+   * - U4
+     - moderate
+     - The power-up bench could not fail: its rail sat 200 mV above the
+       threshold and vref was up before vdd, so the hold cap was charged
+       first.
+     - The rail sits 15 mV above the threshold, vref rises with vdd (case 0),
+       and a second case brings vref up 1 us before vdd and prints the
+       current it feeds into the tree's n-wells.
+     - powerup bench, both cases, every corner (own row powerup_faults,
+       stretch row powerup_vref_well_current_ua).
+   * - U5
+     - moderate
+     - The event count counted one droop twice when a code or channel change
+       fell inside it, because droop is held low during the mask.
+     - The count's edge detector follows counted captures only.
+     - logic bench case change_inside_one_droop.
+   * - U6
+     - moderate
+     - measure/latency.py took latencies only from cycles with an output
+       change and accepted 8 of 11 decisions.
+     - Every evaluation is judged against the stimulus; a missing, wrong or
+       undecided decision fails the run, and the counts are printed.
+     - tests/test_measure.py, one decision missing and one wrong; latency and
+       core_latency benches.
+   * - U7
+     - minor
+     - The documents overstated the design: the PA1 load comment, the input
+       range of the datasheet, the crossings sentence of the README and the
+       channel change at slow.
+     - Each statement is now taken from a named run.
+     - reading.
+   * - U8
+     - moderate
+     - CI took 28.7 minutes and 170 CPU-minutes at three corners, and a
+       fourth corner adds about a third.
+     - The reference settles about 4.6 times faster (1 pF hold cap, wider
+       switches on tree levels 2 to 5), so the masks are 128 and 96 cycles
+       and the cosim simulates 1.66 us in place of 6.3 us. The trip, latency,
+       model and power-up decks were shortened with the same figures.
+     - CI wall and CPU time of the clean-clone run, in the design notes.
