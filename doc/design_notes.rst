@@ -71,6 +71,25 @@ Latency passed with decisions missing
    measure.acr still takes its latencies from cycles with a change, and
    judges no decision.
 
+Operating point above vdd
+   With the PA1 bleeds the trip deck's third run, which starts with the rail
+   at 1.1 V, above the 1.08 V supply, stopped at slow and code 0 before its
+   transient: gmin and source stepping failed, and the transient operating
+   point gave up on node ibias. The run now starts with the rail at its ramp
+   level and lifts it to 1.1 V within 2 ns, 18 ns before the fast fall. At
+   slow, code 0 the three runs give -0.25 to 0.5 mV, and at hot_low, code 31
+   0.5 to 1.0 mV (signoff sim trip, extracted core).
+
+Current reuse judged without its decisions
+   measure.acr took each copy's latencies only from the cycles in which its
+   output changed, the weakness of the latency measurement (U6). It now
+   judges every evaluation of both copies against the positive input, which
+   the acr deck writes, and fails on a missing, wrong or unchanged decision.
+   At typ the working copy decides in 0.881 and 0.835 ns and the held copy
+   in 1.023 and 0.920 ns at 0.65 and 0.96 V, every decision present (signoff
+   sim acr, typ, extracted core); the earlier measurement gives the same
+   figures from the same record.
+
 Off-channel error
    The first offchannel deck took the error against the output with the off
    rails at the selected rail's level, which cancels the leakage of the off
@@ -341,8 +360,9 @@ PA1 pair starved hot at low supply (U1)
    from 1.1 V, stops on a timestep too small at its operating point (trouble
    with node ibias), so trip_error_mv reads not measured there. With the 1u/1u
    followers the same deck ran through (-0.5 to 0.375 mV). At typ and fast,
-   code 0 runs through (-0.25 to 0.375 and 0.75 to 1.625 mV). This convergence
-   failure at slow is open.
+   code 0 runs through (-0.25 to 0.375 and 0.75 to 1.625 mV). That
+   convergence failure is mended in the trip deck (operating point above
+   vdd, under Benches).
 
    Attempt 3 on the extracted core, each with signoff sim (the rows rerun on
    attempt 4 are given below): the trip point at hot_low and code 31 lies 0.5
@@ -792,7 +812,9 @@ Hot, low supply, top code
    in its 40 mV coarse ramp, with the 5 pF ladder and with the 1 pF ladder
    alike (signoff sim trip, hot_low, code 31, extracted core), so ngspice
    stops on an empty ``alterparam`` and the row reads "not measured". Codes 0
-   and 15 trip 1.0 to 2.75 mV above the threshold there.
+   and 15 trip 1.0 to 2.75 mV above the threshold there. With the PA1 bleeds
+   (U1, under Comparator) code 31 trips 0.5 to 1.0 mV above the threshold at
+   hot_low (signoff sim trip, hot_low, code 31, extracted core).
 
 make sim on a fresh clone
    The sim and bench targets run signoff/pepper_trip.toml, which names the
