@@ -174,8 +174,8 @@ Longer runs are make targets outside CI. Each writes a generated table into
 | `make settle` | `doc/settle.rst` | reference settling from an empty hold cap and after a full-scale code step |
 | `make layout-png` | `doc/layout_*.png` | pictures of the drawn cells |
 | `make netlists` | `spice/ladder.spice` | the generated ladder netlist |
-| `make curves` | `doc/*.png` and tables in `build/curves` | the model at the three corners: trip-probability tables of all 32 codes and 4 channels, and the datasheet's plots |
-| `make stack` | `doc/stack.rst` | operating point of every comparator device at slow and fast, in reset and in evaluation |
+| `make curves` | `doc/*.png` and tables in `build/curves` | the model at the four corners: trip-probability tables of all 32 codes and 4 channels, and the datasheet's plots |
+| `make stack` | `doc/stack.rst` | operating point of every comparator device at slow, fast and hot_low, in reset and in evaluation, and the PA1 pair's headroom at every corner and crossing (schematic) |
 | `make energy` | `doc/energy.rst` | energy a decision by block, with each block on its own supply |
 | `make mux-table` | `doc/mux_sizing.rst` | mux on-resistance at slow and off-channel leakage at fast |
 | `make logic` | | the logic bench and the reset test in Icarus |
