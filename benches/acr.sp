@@ -46,10 +46,10 @@ xload_off trip_load_off trip_off vdd_bench 0 sg13g2_inv_1
 xloadb_off tripb_load_off tripb_off vdd_bench 0 sg13g2_inv_1
 
 .control
-save v(clk_in_on) v(trip_on) v(trip_off)
+save v(clk_in_on) v(srcp) v(trip_on) v(trip_off)
 tran 50p 55n
 set wr_singlescale
 set wr_vecnames
-wrdata acr.txt v(clk_in_on) v(trip_on) v(trip_off)
+wrdata acr.txt v(clk_in_on) v(srcp) v(trip_on) v(trip_off)
 .endc
 .end
