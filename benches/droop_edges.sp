@@ -13,10 +13,12 @@ vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
 * The rail falls from 1.1 V to 20 mV below the threshold, first with a 3 ns edge, then
 * with a 10 ns edge. Each edge passes 10 mV below the threshold at 52.1 and 112.1 ns,
 * just over 0.5 ns before an evaluation starts, so that evaluation must catch it.
+* The rail starts 50 mV above the threshold and reaches 1.1 V in 2 ns, because at slow the
+* operating point with the rail above vdd does not converge.
 .param depth={1.1-vth+0.02}
 .param early={(1.1-vth+0.01)/depth}
 .param start3={52.1n-3n*early} start10={112.1n-10n*early}
-vstim stim 0 pwl(0 1.1 {start3} 1.1 {start3+3n} {vth-0.02} 72n {vth-0.02} 72.1n 1.1
+vstim stim 0 pwl(0 {vth+0.05} 2n 1.1 {start3} 1.1 {start3+3n} {vth-0.02} 72n {vth-0.02} 72.1n 1.1
 + {start10} 1.1 {start10+10n} {vth-0.02} 132n {vth-0.02})
 
 * the other rails sit healthy

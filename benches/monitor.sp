@@ -20,8 +20,10 @@ bclk clk_src 0 v = max(v(clk_free), v(clk_stop))
 * far above the threshold run in the droop bench.
 * At code 31 the healthy level is the top of the pin range, 1.1 V, which lies above vdd at
 * 1.08 V, so every event there starts from it.
+* The rail starts 50 mV above the threshold and reaches that level in 2 ns, because an
+* operating point with the rail above vdd can fail to converge.
 .param vhealthy={channel==3 ? 1.1 : vth+0.05}
-vstim stim 0 pwl(0 {vhealthy} 40n {vhealthy} 70n {vth-0.03} 90n {vth-0.03} 110n {vhealthy}
+vstim stim 0 pwl(0 {vth+0.05} 2n {vhealthy} 40n {vhealthy} 70n {vth-0.03} 90n {vth-0.03} 110n {vhealthy}
 + 131n {vhealthy} 132n {vth-0.02} 160n {vth-0.02} 161n {vhealthy}
 + 270n {vhealthy} 270.1n {vth-0.03} 320n {vth-0.03} 320.1n {vhealthy}
 + 330n {vhealthy} 330.1n {vth+0.015} 350n {vth+0.015} 350.1n {vth-0.015} 370n {vth-0.015}
