@@ -7,7 +7,7 @@ CORNER ?= typ
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest signoff sim bench lock clean layout layout-png rules netlists crossings-config crossings source-impedance offset-corners settle logic flow curves stack energy mux-table results
+.PHONY: all test pytest signoff sim bench lock clean layout layout-png rules netlists crossings-config crossings crossings-model source-impedance offset-corners settle logic flow curves stack energy mux-table results
 
 all: test
 
@@ -107,6 +107,15 @@ crossings: crossings-config layout
 	cat build/crossings.log; \
 	$(PYTHON) doc/tables.py build/crossings doc/crossings.rst --log build/crossings.log --title "Corner crossings" \
 		--about "Every bench of the sign-off configuration, run once at each crossing of process, supply, temperature and passives that the sign-off corners leave out, with the comparator and phase_gen extracted from the drawn layout, and judged by signoff run on crossings/pepper_trip_crossings.toml against the same rows. Rows that the specification sets at one corner are held at every crossing here." || exit $$?; \
+	exit $$status
+
+# the model alone at every crossing, two crossings at a time, each with its own three ngspice runs
+crossings-model: crossings-config layout
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) sim crossings/pepper_trip_crossings.toml model -j 2 --out build/crossings_model > build/crossings_model.log 2>&1 || status=$$?; \
+	cat build/crossings_model.log; \
+	$(PYTHON) doc/tables.py build/crossings_model doc/crossings_model.rst --log build/crossings_model.log --title "Error model at the crossings" \
+		--about "The model bench alone, run once at each crossing of process, supply, temperature and passives that the sign-off corners leave out (signoff sim on crossings/pepper_trip_crossings.toml, comparator and phase_gen extracted from the drawn layout). The same model runs inside make crossings, whose table judges it with every other row." || exit $$?; \
 	exit $$status
 
 source-impedance: layout

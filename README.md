@@ -169,6 +169,7 @@ Longer runs are make targets outside CI. Each writes a generated table into
 | Target | Table | What it runs |
 |---|---|---|
 | `make crossings` | `doc/crossings.rst` | every bench at the six crossings of process, supply, temperature and passives that the sign-off corners leave out, on the extracted core |
+| `make crossings-model` | `doc/crossings_model.rst` | the model bench alone at the six crossings, on the extracted core |
 | `make source-impedance` | `doc/source_impedance.rst` | trip bench at code 15 with the rail source at 500 Ohm and 2 kOhm |
 | `make offset-corners` | `doc/offset_corners.rst` | 20 mismatch samples at 0.65 and 0.96 V at slow and fast |
 | `make settle` | `doc/settle.rst` | reference settling from an empty hold cap and after a full-scale code step |
