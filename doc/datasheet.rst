@@ -160,17 +160,18 @@ Results
 -------
 
 Every figure below is from the clean-clone CI run (``.ci/run`` with an empty
-HOME) on commit 135a6fc, signoff run on signoff/pepper_trip.toml. "Extracted
-core" means that the comparator and phase_gen were simulated from their
-extracted layouts, with mux4, ladder and sr_latch as schematics (only the core
-is drawn); signoff's own table labels such runs "schematic" because three
-cells are not extracted. Every value of every run is in Sign-off results.
-The verdict of that run is SIGNOFF OPEN: every row that fails is on the
-pending list. The planted faults were all caught: the tap of the wrong length
-in the ladder raises the trip window to 40.6 mV at fast, the mask one cycle
-short fails 14 checks of the logic bench, the mux shunts of the wrong polarity
-give -265.8 mV of off-channel error, and the PA1 inputs crossed in the layout
-script fail LVS of the core (signoff run on signoff/core.toml, same CI run).
+HOME) on commit 0026eb6, signoff run on signoff/pepper_trip.toml at the four
+sign-off corners. "Extracted core" means that the comparator and phase_gen
+were simulated from their extracted layouts, with mux4, ladder and sr_latch as
+schematics (only the core is drawn); signoff's own table labels such runs
+"schematic" because three cells are not extracted. Every value of every run
+is in Sign-off results. The verdict of that run is SIGNOFF OPEN: every row
+that fails is on the pending list. The planted faults were all caught: the
+tap of the wrong length in the ladder raises the trip window to 41.9 mV at
+fast, the mask one cycle short fails 17 checks of the logic bench, the mux
+shunts of the wrong polarity give -265.8 mV of off-channel error, and the PA1
+inputs crossed in the layout script fail LVS of the core (signoff run on
+signoff/core.toml, same CI run).
 
 .. list-table::
    :header-rows: 1
@@ -183,37 +184,49 @@ script fail LVS of the core (signoff run on signoff/core.toml, same CI run).
      - Status
    * - Latency, 5 mV overdrive, 1.2 V
      - 1.5 ns (stretch 0.8 ns)
-     - 0.867 ns
+     - 0.986 ns
      - slow, code 0
      - extracted core
      - met, stretch missed
    * - Latency at the corner's own supply (own row)
      - 2.2 ns
-     - 1.037 ns
+     - 1.187 ns
      - slow, code 0
      - extracted core
      - met
    * - Kickback at the mux output
      - 10 mV (stretch 5 mV)
-     - 0.95 mV
-     - fast, code 0
+     - 0.64 mV
+     - fast, code 31
      - extracted core
      - met, stretch met
    * - Offset sigma, 50 samples
      - 5 mV
-     - 3.60 mV
+     - 3.04 mV
      - typ, 0.80 V
      - extracted core
      - met
    * - Offset sigma at 0.65 and 0.96 V, 20 samples (own row)
      - 5 mV
-     - 4.10 mV
+     - 3.14 mV
      - typ, 0.96 V
      - extracted core
      - met
+   * - Offset sigma at 0.96 V, hot_low, 20 samples (own row)
+     - 5 mV
+     - 3.73 mV
+     - hot_low
+     - extracted core
+     - met
+   * - Systematic offset, nominal devices (reported)
+     -  
+     - 0.25 mV (one search step)
+     - every corner, 0.65, 0.80 and 0.96 V
+     - extracted core
+     - reported
    * - Systematic trip error
      - +/-10 mV
-     - +1.88 mV
+     - +1.75 mV
      - fast, code 0
      - extracted core
      - met
@@ -225,31 +238,31 @@ script fail LVS of the core (signoff run on signoff/core.toml, same CI run).
      - met
    * - Supply current, string excluded
      - 0.3 mA
-     - 0.143 mA
+     - 0.180 mA
      - typ
      - extracted core
      - met
    * - Trip window (systematic plus three sigma)
      - 25 mV
-     - 14.01 mV (typ 11.35, slow 10.18)
+     - 14.83 mV (typ 11.13, slow 10.22, hot_low 13.58)
      - fast
      - model
      - met
    * - Model minus transistors at midscale
      - +/-3 mV
-     - -0.072 mV
+     - +0.060 mV
      - typ
      - model and extracted core
      - met
    * - Trip faults of the whole monitor
      - 0
-     - 0
-     - every corner and channel
+     - 1
+     - channel 3 (code 31), every corner
      - extracted core
-     - met
+     - missed, listed
    * - Logic bench failures
      - 0
-     - 0 (8 cases)
+     - 0 (9 cases)
      - no corner
      - logic, Icarus
      - met
@@ -261,13 +274,13 @@ script fail LVS of the core (signoff run on signoff/core.toml, same CI run).
      - met
    * - Setup slack, 5% derate
      - at least 0
-     - 0.2531 ns
+     - 0.2505 ns
      - slow
      - flow, routed
      - met
    * - Hold slack, 5% derate
      - at least 0
-     - 0.1252 ns
+     - 0.1348 ns
      - fast
      - flow, routed
      - met
@@ -280,19 +293,25 @@ script fail LVS of the core (signoff run on signoff/core.toml, same CI run).
    * - Wrong captures under the logic (own row)
      - 0
      - 0 of 99
-     - typ, slow, fast
+     - every corner
      - extracted core with the logic in d_cosim
      - met
-   * - Power-up, wrong captures after vdd settles (own row)
+   * - Power-up, wrong captures after the reset mask (own row)
      - 0
      - 0
-     - every corner
+     - every corner, both cases
      - extracted core
      - met
+   * - Current from vref into the n-wells before vdd (reported)
+     -  
+     - 81.5 uA
+     - fast
+     - extracted core
+     - reported
    * - First decision after a fast droop (own row)
      - 0
      - 3
-     - code 0, every corner
+     - every corner, codes 0 and 31
      - extracted core
      - missed, out of reach, listed
    * - The same falls 1.5 ns after the crossing (own row)
@@ -304,19 +323,19 @@ script fail LVS of the core (signoff run on signoff/core.toml, same CI run).
    * - Falls with 3 and 10 ns edges (own row)
      - 0
      - 2
-     - code 0, typ and slow
+     - code 0 at typ, slow and hot_low
      - extracted core
      - missed, listed
    * - Latency gained by the current reuse (own row)
      - at least 0
-     - -0.32 ps
-     - slow, 0.65 V
+     - -1.52 ps
+     - slow, 0.96 V
      - extracted core
      - missed at slow, listed
    * - Channel change, wrong captures after the third edge (reported)
      -  
-     - 0
-     - typ, slow, fast
+     - 1
+     - slow and hot_low, masked fourth edge
      - extracted core
      - reported
    * - Mux on-resistance at mid-rail (reported)
@@ -328,10 +347,11 @@ script fail LVS of the core (signoff run on signoff/core.toml, same CI run).
 
 Crossings. The sign-off corners leave out six crossings of process, supply,
 temperature and passives (ss and ff at -40 and 125 C with the other supply
-end, and ff, 125 C, 1.32 V with wcs passives). Every bench was run once at
-each of them, on the schematic core, and judged against the same rows
-(``make crossings``, run on commit 5013c52, table in Corner crossings), and
-the model bench alone on commit 5711802 (Error model at the crossings):
+end, ss at -40 C and 1.08 V with bcs passives, ff at 125 C and 1.08 V with bcs
+passives, and ff, 125 C, 1.32 V with wcs passives). Every bench was run once
+at each of them with the comparator and phase_gen extracted, and judged
+against the same rows (``make crossings`` on commit 51e370e, table in Corner
+crossings):
 
 .. list-table::
    :header-rows: 1
@@ -343,23 +363,23 @@ the model bench alone on commit 5711802 (Error model at the crossings):
      - Status
    * - Latency, 5 mV overdrive, 1.2 V
      - 1.5 ns
-     - 0.708 ns
+     - 1.059 ns
      - ss, 125 C, 1.08 V, code 0
      - met
    * - Latency at the crossing's own supply
      - 2.2 ns
-     - 0.868 ns
-     - ss, 125 C, 1.08 V, code 31
+     - 1.241 ns
+     - ss, 125 C, 1.08 V, code 0
      - met
    * - Kickback
      - 10 mV
-     - 1.68 mV
-     - ff, 125 C, 1.32 V, wcs
+     - 0.66 mV
+     - ff, 125 C, 1.32 V, wcs, code 31
      - met
    * - Systematic trip error
      - +/-10 mV
-     - +1.13 mV
-     - ff, 125 C, 1.32 V, wcs
+     - +1.75 mV
+     - ff, 125 C, 1.32 V, wcs, code 0
      - met
    * - Off-channel error
      - +/-1 mV
@@ -368,42 +388,62 @@ the model bench alone on commit 5711802 (Error model at the crossings):
      - met
    * - Supply current
      - 0.3 mA
-     - 0.144 mA
+     - 0.197 mA
      - ff, 125 C, 1.32 V, wcs
      - met
-   * - Trip faults of the whole monitor, power-up
+   * - Trip window (model)
+     - 25 mV
+     - 15.07 mV
+     - ff, 125 C, 1.08 V
+     - met
+   * - Model minus transistors at midscale
+     - +/-3 mV
+     - +0.072 mV
+     - ss, -40 C, 1.08 V, bcs
+     - met
+   * - Trip faults of the whole monitor
+     - 0
+     - 1
+     - channel 3 at five crossings
+     - missed, listed
+   * - Wrong captures under the logic
      - 0
      - 0
      - every crossing
      - met
-   * - Trip window (model)
-     - 25 mV
-     - 57.7 mV
-     - ff, 125 C, 1.08 V, code 31
-     - missed at two crossings, listed
-   * - Model minus transistors at midscale
-     - +/-3 mV
-     - +0.060 mV
-     - ss, 125 C, 1.08 V
+   * - Power-up, wrong captures after the reset mask
+     - 0
+     - 0
+     - every crossing, both cases
      - met
    * - Latency gained by the current reuse
      - at least 0
-     - 0.36 ps
-     - ss, -40 C, 1.32 V
+     - 21.0 ps
+     - ss, -40 C, 1.08 V, bcs, 0.96 V
      - met
    * - First decision after a fast droop
      - 0
      - 3
-     - ss, 125 C, 1.08 V, code 0
+     - most crossings, channels 0 and 3
      - missed, as at the corners
+   * - The same falls 1.5 ns after the crossing
+     - 0
+     - 0
+     - every crossing
+     - met
    * - Falls with 3 and 10 ns edges
      - 0
-     - 1
-     - ss, 125 C, 1.08 V, code 0
+     - 2
+     - code 0 at four crossings
      - missed, as at the corners
 
-No circuit netlist in spice/ has changed since those runs; they were not
-repeated with the extracted core.
+The trip fault of the whole monitor is the 1 ns fall from 1.1 V to 20 mV
+below 0.96 V at code 31, missed by the first evaluation starting 0.5 ns
+after the crossing. The same fall is missed at the four sign-off corners and
+is listed there. The channel change has one wrong capture on the masked
+fourth edge at three crossings (reported row). The current-reuse figures of
+this run were taken with the earlier measurement, which did not judge each
+decision (design notes).
 
 Main curves
 -----------
@@ -433,7 +473,7 @@ the shift from zero is its systematic error.
 
 .. image:: layout_phase_gen.png
 
-The drawn comparator (1969 um2) and phase_gen (1293 um2), from layout/core.py
+The drawn comparator (2765 um2) and phase_gen (1293 um2), from layout/core.py
 with the kit's PCells (``make layout-png``).
 
 Port from 65 nm
@@ -524,17 +564,19 @@ rise towards the latch input threshold (0.52 V at slow, stack table) within
 the first few hundred picoseconds of an evaluation, at rates set by PA1's
 difference.
 
-ACR delay over the corners. clkbnew falls 251, 389 and 185 ps after the
-comparator's clk edge at typ, slow and fast (hand run of phase_gen, design
-notes), against the 0.25 ns of the published timing. The rppd and MIM stage
-sets most of the delay, so the spread follows the passives more than the
-gates.
+ACR delay over the corners. On the schematic phase_gen clkbnew falls 251, 389
+and 185 ps after the comparator's clk edge at typ, slow and fast (hand run of
+phase_gen, design notes), against the 0.25 ns of the published timing. On the
+drawn cell the design review (finding U2) measured 0.37, 0.57 and 0.26 ns, and
+a resistor cut to a third moved slow only to 0.38 ns, so the gates set the
+delay more than the rppd and MIM stage. Bringing the drawn delay near 0.25 ns
+at every corner is open.
 
 What the ACR buys. The acr bench runs two copies of the extracted
 comparator and phase_gen side by side from the same clock, one with the
 current reuse working and one with the reuse switches held open by a kit tie
-cell, at 5 mV of overdrive that flips every decision (CI run on commit
-135a6fc, signoff run):
+cell, at 5 mV of overdrive that flips every decision, and judges every
+decision of both copies (CI run on commit 0026eb6, signoff run):
 
 .. list-table::
    :header-rows: 1
@@ -544,41 +586,55 @@ cell, at 5 mV of overdrive that flips every decision (CI run on commit
      - Latency held off (ns)
      - Gain (ps)
    * - typ, 0.65 V
-     - 0.785
-     - 0.837
-     - 52.4
+     - 0.881
+     - 1.023
+     - 141.7
    * - typ, 0.96 V
-     - 0.751
-     - 0.774
-     - 23.0
+     - 0.835
+     - 0.920
+     - 84.8
    * - slow, 0.65 V
-     - 1.019
-     - 1.018
-     - -0.3
+     - 1.169
+     - 1.185
+     - 16.3
    * - slow, 0.96 V
-     - 0.941
-     - 0.942
-     - 1.2
+     - 1.069
+     - 1.067
+     - -1.5
    * - fast, 0.65 V
-     - 0.612
-     - 0.729
-     - 117.2
+     - 0.679
+     - 0.856
+     - 177.2
    * - fast, 0.96 V
-     - 0.594
-     - 0.683
-     - 88.8
+     - 0.656
+     - 0.801
+     - 145.1
+   * - hot_low, 0.65 V
+     - 0.847
+     - 0.929
+     - 81.9
+   * - hot_low, 0.96 V
+     - 0.816
+     - 0.864
+     - 48.3
 
-The reuse buys 23 to 117 ps where clkbnew arrives before the latch commits,
-and nothing at slow, where it arrives 0.39 ns after the clock edge and the
-copies sit in triode (listed below).
+The reuse buys 48 to 177 ps where clkbnew arrives before the latch commits.
+At slow it buys 16 ps at 0.65 V and nothing at 0.96 V, where clkbnew arrives
+about 0.39 ns after the clock edge (listed below). The gains grew with the
+PA1 bleeds, which slowed the decision of the held copy more than that of the
+working one.
 
 Input range. The published comparator is shown with its inputs near 0.80 V
-at a single supply. Here every row holds with the threshold anywhere from
-0.650 to 0.960 V at the three sign-off corners, and the rails may go from 0.5
-to 1.1 V. The bleeds and followers make this possible: without them PA2 does
-not conduct at slow and cold, or the PA1 pair leaves saturation at the top
-code. At 0.96 V the PA1 pair keeps at least 68 mV between vds and vdsat at
-every corner and crossing, the least at hot_low (stack table).
+at a single supply. Here the threshold rows were run at 0.650, 0.800 and
+0.960 V (codes 0, 15 and 31) and the offset rows at 0.65, 0.80 and 0.96 V, at
+the four sign-off corners (CI run, Results) and at the six crossings
+(``make crossings``), and the rails of the monitor bench go from 0.5 to
+1.1 V. Within that range every row holds except those listed under Unmet and
+listed rows, among them one late decision after a 1 ns fall from 1.1 V at
+code 31. The bleeds and followers make the range possible: without them PA2
+does not conduct at slow and cold, or the PA1 pair leaves saturation at the
+top code. At 0.96 V the PA1 pair keeps at least 68 mV between vds and vdsat
+at every corner and crossing, the least at hot_low (stack table, schematic).
 
 Stack table
 -----------
@@ -631,9 +687,9 @@ Energy a decision
 -----------------
 
 The whole monitor at 200 MHz with the output toggling every cycle, each block
-fed from its own supply source (doc/energy.rst, ``make energy``, comparator and
-phase_gen extracted). Energy a decision is vdd times the mean current times the
-5 ns period.
+fed from its own supply source (doc/energy.rst, ``make energy`` on commit
+94a0504, comparator and phase_gen extracted). Energy a decision is vdd times
+the mean current times the 5 ns period.
 
 .. list-table::
    :header-rows: 1
@@ -643,9 +699,9 @@ phase_gen extracted). Energy a decision is vdd times the mean current times the
      - slow (fJ)
      - fast (fJ)
    * - comparator
-     - 524
-     - 436
-     - 636
+     - 744
+     - 656
+     - 857
    * - phase_gen
      - 237
      - 192
@@ -653,7 +709,7 @@ phase_gen extracted). Energy a decision is vdd times the mean current times the
    * - sr_latch
      - 37
      - 30
-     - 50
+     - 51
    * - ibias pin (10 uA)
      - 60
      - 54
@@ -663,18 +719,20 @@ phase_gen extracted). Energy a decision is vdd times the mean current times the
      - under 0.01
      - 2.8
    * - total from vdd
-     - 858 (143 uA)
-     - 711 (132 uA)
-     - 1064 (161 uA)
+     - 1079 (180 uA)
+     - 932 (173 uA)
+     - 1287 (195 uA)
    * - string, from vref
      - 50
      - 46
      - 54
 
 Most of the comparator's share is PA1's 60 uA tail, which runs in both
-phases. It buys the continuous PA1 that keeps the kickback under 1 mV and
-lets PA1 leave overload quickly after a fast droop. The published comparator
-spends 67 fJ a decision at 500 MHz in 65 nm with a fully dynamic PA1.
+phases, together with the bleed leg and the follower sinks (13 to 20 uA
+each) that the bleeds brought. It buys the continuous PA1 that keeps the
+kickback under 1 mV and lets PA1 leave overload quickly after a fast droop.
+The published comparator spends 67 fJ a decision at 500 MHz in 65 nm with a
+fully dynamic PA1.
 
 Mux sizing
 ----------
@@ -760,18 +818,18 @@ code, sel and en move just after a rising edge and must reach the monitor
 0.5 ns before the falling edge that starts the next decision.
 
 The flow script (``make flow``) takes droop_ctrl through the kit's stock
-OpenROAD flow for ihp-sg13g2 (145 cells after synthesis, 39 flip-flops, a
+OpenROAD flow for ihp-sg13g2 (132 cells after synthesis, 39 flip-flops, a
 99 um square core) and times the routed design at the slow and fast corners
 with a 5% derate. With trip arriving 2.2 ns after the falling edge, 20% of the 5 ns
 period for the other ports and 0.5 ns before the falling edge for code, sel
-and en, the routed design has 0.2531 ns of setup slack at slow, 0.1252 ns of
+and en, the routed design has 0.2505 ns of setup slack at slow, 0.1348 ns of
 hold slack at fast and no routing violation (flow bench, CI run on commit
-135a6fc). The worst setup path is trip's (sta report of the slow corner): an
+0026eb6). The worst setup path is trip's (sta report of the slow corner): an
 input buffer and one AND gate into the droop flip-flop, 0.42 ns, against the
 0.3 ns left of the cycle plus 0.36 ns of clock-tree latency less the
 flip-flop's 0.19 ns setup.
 
-The logic bench runs eight cases against a behavioural model of the monitor
+The logic bench runs nine cases against a behavioural model of the monitor
 that stays unknown for 1.2 times each settling measured on transistors, so a
 mask shorter than that puts an unknown on droop. The cosim bench runs the
 transistor monitor (comparator and phase_gen extracted) under the logic,
@@ -779,14 +837,11 @@ compiled by Icarus inside ngspice's d_cosim, for 1.66 us at each corner:
 reset with its 128-cycle mask, a channel change from a rail 20 mV below
 0.96 V to one 20 mV above, a droop, a full-scale code change from 31 to 0
 with the rail 15 mV above the new threshold while ref falls through it, and
-a droop after the 96-cycle code mask. At typ, slow and fast, 99 captures
-were judged, none was wrong and none of the four droops was missed, in runs
-of 3.0 to 3.2 minutes (signoff sim cosim, extracted core). At hot_low 16 of
-the 99 were wrong, all at code 31 before the code change (the hot, low-supply
-case listed in signoff/pending). With the earlier 5 pF hold cap
-and masks of 640 and 512 cycles the same sequence took 6.3 us, and the CI
-run on commit 135a6fc judged 99 captures with none wrong at typ, slow and
-fast in 12.7 to 14.1 minutes a run.
+a droop after the 96-cycle code mask. At each of the four corners 99
+captures were judged, none was wrong and none of the four droops was missed
+(cosim bench, CI run on commit 0026eb6). With the earlier 5 pF hold cap and
+masks of 640 and 512 cycles the same sequence took 6.3 us and 12.7 to 14.1
+minutes a run in CI, against 1.66 us and about 3 minutes now.
 
 Unmet and listed rows
 ---------------------
@@ -805,34 +860,30 @@ fast_droop_faults (own row, 0 faults)
 
 droop_edge_faults (own row, 0 faults)
   A fall from 1.1 V to 20 mV below 0.65 V with a 3 ns or a 10 ns edge is missed
-  at typ and slow by the first evaluation starting 0.5 ns after the crossing:
+  at typ, slow and hot_low by the first evaluation starting 0.5 ns after the
+  crossing, and at hot_low one such fall to 20 mV below 0.96 V as well:
   the sense node lags the rail by about 65 mV at that slope, the same time
   constant. Three attempts are in the design notes.
 
 reuse_gain_ps (own row, at least 0 ps)
-  The current reuse shortens the latency at typ and fast but not at slow,
-  where clkbnew closes the reuse switches 0.39 ns after the comparator's
+  The current reuse shortens the latency at typ, fast and hot_low but not at
+  slow, where clkbnew closes the reuse switches 0.39 ns after the comparator's
   clock edge, after the latch has committed, and where the copies sit in
   triode (stack table). Three attempts are in the design notes.
+
+function_typ and function (locked rows, 0 faults)
+  With the events at code 31 starting from 1.1 V, the top of the pin range,
+  the monitor bench's 1 ns fall to 20 mV below 0.96 V is missed by the first
+  evaluation starting 0.5 ns after the crossing, one decision of 67 at
+  channel 3, at every corner and at five of the six crossings. The same deck
+  with the comparator simulated from its schematic catches it at slow and
+  hot_low, so the drawn wiring of the comparator, whose PA1 drains now also
+  carry the bleeds, makes the decision late. Channels 0 to 2 have no fault.
+  The rows are not mended yet and no attempt is recorded against them.
 
 latency_stretch_ns (stretch, 0.8 ns)
   Missed on the extracted core at slow and code 0; the wiring on the latch
   nodes and the PA1 drains costs about 0.2 ns there (design notes).
-
-Trip window at hot, low-supply crossings
-  The model's window exceeds 25 mV at two crossings that the sign-off corners
-  leave out, 57.7 mV at ff, 125 C, 1.08 V and 37.2 mV at ss, 125 C, 1.08 V, both at code 31 (doc/crossings_model.rst). At 0.96 V, 125 C and 1.08 V the PA1 pair leaves
-  saturation (at ff its vds is 53 mV against a vdsat of about 195 mV), PA1
-  gains 0.6 instead of about 5, and the offset of PA2, the followers and the
-  latch reaches the input. Lower PA1 loads would restore the headroom there
-  (10 kOhm gives a gain of 2.6 at ff, 125 C, 1.08 V and 0.96 V, hand run) but
-  lower the gain, and so raise the offset, everywhere else. It is not mended
-  and is listed.
-
-Cosim run time
-  The whole circuit under its logic takes 12.7 to 14.1 minutes a corner in
-  the CI run, against the 10 minutes aimed at. Five attempts are in the
-  design notes.
 
 Channel mask at 11 mV of overdrive
   The channel mask rests on changes with 20 mV of overdrive (channel and

@@ -71,6 +71,23 @@ Latency passed with decisions missing
    measure.acr still takes its latencies from cycles with a change, and
    judges no decision.
 
+Late decision at code 31 on the drawn core
+   With the monitor's events at code 31 starting from 1.1 V and the PA1
+   bleeds, the 1 ns fall from 1.1 V to 20 mV below 0.96 V (130 ns event) is
+   missed by the first evaluation starting 0.5 ns after the rail passes 10 mV
+   below the threshold: trip stays low after the evaluation at about
+   132.6 ns, at typ, slow, fast and hot_low (1 fault of 67 each, signoff sim
+   monitor, channel 3, extracted core, and the CI run on commit 0026eb6). The
+   same deck with the comparator and phase_gen simulated from their
+   schematics has no fault at slow and hot_low (signoff sim monitor
+   --schematic), and with the earlier PA1 and the same stimulus slow had no
+   fault either (signoff sim monitor, slow, channel 3, extracted core). The
+   bleeds' drains and their wiring add about 6.6 fF to each PA1 drain, which
+   slows PA1 on the drawn core (attempts under Comparator). The rows
+   function_typ and function are listed as unmet. The redrawn, more compact
+   comparator is the planned fix; nothing has been tried against this case
+   yet.
+
 Operating point above vdd
    With the PA1 bleeds the trip deck's third run, which starts with the rail
    at 1.1 V, above the 1.08 V supply, stopped at slow and code 0 before its
@@ -842,6 +859,16 @@ Crossings on the schematic
 
 Deck run times
 --------------
+
+CI run time at four corners
+   The clean-clone CI run (``.ci/run`` with an empty HOME, eight cores) on
+   commit 0026eb6, the first with the fourth corner hot_low, took 24.6
+   minutes of wall time and 169.0 CPU-minutes (167.9 user and 1.2 system, as
+   ``time`` printed them), against the 30 minutes and 180 CPU-minutes allowed.
+   The specification check of signoff/pepper_trip.toml took about 20 minutes
+   and its three planted faults 331 s. The estimate from single runs below
+   (167 CPU-minutes) was close. On a two-core machine the same work would
+   take about 85 minutes, inside CI's 120.
 
 Wall time of each run in the clean-clone CI run (``.ci/run`` with an empty
 HOME) on commit 135a6fc, with the comparator and phase_gen extracted and up

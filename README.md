@@ -23,55 +23,63 @@ An SR latch holds each decision for the logic. The IP runs from 1.08 to
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`, which calls
-`make test`) on commit 135a6fc, at the three locked corners: typ (tt, 1.20 V,
-27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C,
-bcs passives). Each shows the worst value over its corners and codes or
-channels. "Extracted" means that the comparator and phase_gen were simulated
-from their extracted layouts, with mux4, ladder and sr_latch as schematics
-(only the core is drawn). The verdict of `signoff run signoff/pepper_trip.toml`
-was SIGNOFF OPEN: every row that fails is on the open list. Every value of
-the run is in `doc/results.rst` (`make results`).
+Every figure below comes from the clean-clone CI run (`.ci/run` with an
+empty HOME, which calls `make test`) on commit 0026eb6, at the four locked
+corners: typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast
+(ff, 1.32 V, 125 C, bcs passives) and hot_low (ff, 1.08 V, 125 C, wcs
+passives). Each shows the worst value over its corners and codes or channels.
+"Extracted" means that the comparator and phase_gen were simulated from their
+extracted layouts, with mux4, ladder and sr_latch as schematics (only the
+core is drawn). The verdict of `signoff run signoff/pepper_trip.toml` was
+SIGNOFF OPEN: every row that fails is on the open list. Every value of the
+run is in `doc/results.rst` (`make results`).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Latency, 5 mV overdrive, 1.2 V | 1.5 ns (stretch 0.8 ns) | 0.867 ns | slow, code 0 | extracted | met, stretch missed |
-| Latency at the corner supply (own row) | 2.2 ns | 1.037 ns | slow, code 0 | extracted | met |
-| Kickback at the mux output | 10 mV (stretch 5 mV) | 0.95 mV | fast, code 0 | extracted | met, stretch met |
-| Offset sigma, 50 samples | 5 mV | 3.60 mV | typ, 0.80 V | extracted | met |
-| Offset sigma at 0.65 and 0.96 V, 20 samples (own row) | 5 mV | 4.10 mV | typ, 0.96 V | extracted | met |
-| Systematic trip error | +/-10 mV | +1.88 mV | fast, code 0 | extracted | met |
+| Latency, 5 mV overdrive, 1.2 V | 1.5 ns (stretch 0.8 ns) | 0.986 ns | slow, code 0 | extracted | met, stretch missed |
+| Latency at the corner supply (own row) | 2.2 ns | 1.187 ns | slow, code 0 | extracted | met |
+| Kickback at the mux output | 10 mV (stretch 5 mV) | 0.64 mV | fast, code 31 | extracted | met, stretch met |
+| Offset sigma, 50 samples | 5 mV | 3.04 mV | typ, 0.80 V | extracted | met |
+| Offset sigma at 0.65 and 0.96 V, 20 samples (own row) | 5 mV | 3.14 mV | typ, 0.96 V | extracted | met |
+| Offset sigma at 0.96 V, hot_low, 20 samples (own row) | 5 mV | 3.73 mV | hot_low, 0.96 V | extracted | met |
+| Systematic offset, nominal devices (reported) | | 0.25 mV | every corner, 0.65 to 0.96 V | extracted | reported |
+| Systematic trip error | +/-10 mV | +1.75 mV | fast, code 0 | extracted | met |
 | Off-channel error | +/-1 mV | -0.31 mV | fast | extracted | met |
-| Supply current, string excluded | 0.3 mA | 0.143 mA | typ | extracted | met |
-| Trip window | 25 mV | 14.01 mV | fast | model | met |
-| Model against transistors at midscale | +/-3 mV | -0.072 mV | typ | model, extracted | met |
-| Trip faults of the whole monitor | 0 | 0 | every corner and channel | extracted | met |
+| Supply current, string excluded | 0.3 mA | 0.180 mA | typ | extracted | met |
+| Trip window | 25 mV | 14.83 mV | fast | model | met |
+| Model against transistors at midscale | +/-3 mV | +0.060 mV | typ | model, extracted | met |
+| Trip faults of the whole monitor | 0 | 1 | channel 3 (code 31), every corner | extracted | missed, listed |
 | Logic bench failures, unknowns after reset | 0 | 0 and 0 | no corner | Icarus | met |
-| Setup and hold slack, 5% derate | at least 0 | 0.2531 ns, 0.1252 ns | slow, fast | OpenROAD flow | met |
+| Setup and hold slack, 5% derate | at least 0 | 0.2505 ns, 0.1348 ns | slow, fast | OpenROAD flow | met |
 | Route violations | 0 | 0 | | OpenROAD flow | met |
 | Wrong captures under the logic (own row) | 0 | 0 of 99 | every corner | extracted, d_cosim | met |
-| Power-up, wrong captures after vdd settles (own row) | 0 | 0 | every corner | extracted | met |
-| First decision after a fast droop (own row) | 0 | 3 | code 0, every corner | extracted | missed, out of reach, listed |
+| Power-up, wrong captures after the reset mask (own row) | 0 | 0 | every corner, both cases | extracted | met |
+| First decision after a fast droop (own row) | 0 | 3 | every corner, codes 0 and 31 | extracted | missed, out of reach, listed |
 | The same falls 1.5 ns after the crossing (own row) | 0 | 0 | every corner | extracted | met |
-| Falls with 3 and 10 ns edges (own row) | 0 | 2 | code 0, typ and slow | extracted | missed, listed |
-| Latency gained by the current reuse (own row) | at least 0 | -0.32 ps | slow, 0.65 V | extracted | missed at slow, listed |
+| Falls with 3 and 10 ns edges (own row) | 0 | 2 | code 0 at typ, slow and hot_low | extracted | missed, listed |
+| Latency gained by the current reuse (own row) | at least 0 | -1.52 ps | slow, 0.96 V | extracted | missed at slow, listed |
 
 The drawn core alone (`signoff run signoff/core.toml`, same CI run) has no
-DRC error, matches its schematic in LVS, and passes its own latency row
-(SIGNOFF PASS). The comparator is 1969 um2 and phase_gen 1293 um2. All four
-planted faults are caught: the tap of the wrong length in the ladder raises
-the trip window to 40.6 mV, the capture mask one cycle short fails 14 checks
-of the logic bench, the mux shunts gated by the wrong polarity fail the
-off-channel row, and the PA1 inputs crossed in the layout script fail LVS.
+DRC error, matches its schematic in LVS, and passes its own latency row at
+the four corners (1.105 ns worst, slow, SIGNOFF PASS). The comparator is
+2765 um2 and phase_gen 1293 um2. All four planted faults are caught: the tap
+of the wrong length in the ladder raises the trip window to 41.9 mV at fast,
+the capture mask one cycle short fails 17 checks of the logic bench, the mux
+shunts gated by the wrong polarity give -265.8 mV of off-channel error, and
+the PA1 inputs crossed in the layout script fail LVS. The CI run took
+24.6 minutes and 169 CPU-minutes on eight cores.
 
-The current reuse shortens the latency by 23 to 52 ps at typ and 89 to
-117 ps at fast, and by nothing at slow, where clkbnew arrives after the latch
-has committed. The open items, with the reason for each, are listed in
-`signoff/pending`; besides the three rows above they hold the model's trip
-window at two hot, low-supply crossings.
-The crossings of the corners (`make crossings`, schematic) hold every row
-that the corners hold, except the two droop rows already listed
-(`doc/crossings.rst`).
+The trip fault of the whole monitor is one late decision at code 31, after a
+1 ns fall from 1.1 V (the top of the pin range) to 20 mV below 0.96 V. The
+same deck with the comparator simulated from its schematic catches it, so
+the drawn wiring makes the decision late. The current reuse shortens the
+latency by 48 to 177 ps at typ, fast and hot_low, and by nothing at slow,
+where clkbnew arrives after the latch has committed. The open items, with
+the reason for each, are listed in `signoff/pending`.
+The crossings of the corners (`make crossings` on commit 51e370e, extracted
+core, `doc/crossings.rst`) hold every row that the corners hold, and miss
+the same rows as the corners: the late decision at code 31 at five of the six
+crossings, the fast-droop rows and the falls with slow edges at code 0.
 
 ## Blocks
 
