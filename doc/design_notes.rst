@@ -808,6 +808,25 @@ fourth edge, at ss 125 C 1.08 V. The current reuse gains at every crossing,
 bcs passives, where the lower rppd and MIM values bring clkbnew earlier. That
 agrees with the analysis of the slow corner above.
 
+Crossings on the extracted core
+   ``make crossings`` on commit 51e370e ran every bench at the six crossings
+   with the comparator and phase_gen extracted and the PA1 bleeds in place
+   (26 minutes on eight cores, 206 CPU-minutes, doc/crossings.rst). No run
+   stopped on a convergence failure. The model's trip window is at most
+   15.07 mV (ff, 125 C, 1.08 V, bcs passives), where the schematic
+   crossings had given 57.7 mV, and make crossings-model on commit efa88cb
+   gave the same figures (doc/crossings_model.rst). Latency at 1.2 V reaches
+   1.059 ns and at the crossing's own supply 1.241 ns (ss, 125 C, 1.08 V,
+   code 0), kickback 0.66 mV, the trip error +1.75 mV and the supply current
+   0.197 mA. The misses are those of the sign-off corners: the late decision
+   at code 31 in the monitor bench at five crossings (the note above), the
+   fast-droop row (1 to 3 faults) and the slow-edge falls at code 0 (up to
+   2). The channel change has one wrong capture on the masked fourth edge at
+   ss, 125 C, 1.08 V, ff, 125 C, 1.08 V and ff, 125 C, 1.32 V with wcs
+   passives. The current reuse gains 21 ps or more at every crossing. The
+   crossings ran before the current-reuse measurement began to judge every
+   decision, so those six runs used the earlier measurement.
+
 Hot, low supply, top code
    The model at the crossings (doc/crossings_model.rst) found the trip window
    at 57.7 mV at ff, 125 C, 1.08 V and 37.2 mV at ss, 125 C, 1.08 V, both at
