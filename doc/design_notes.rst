@@ -819,7 +819,8 @@ Crossings on the extracted core
    1.059 ns and at the crossing's own supply 1.241 ns (ss, 125 C, 1.08 V,
    code 0), kickback 0.66 mV, the trip error +1.75 mV and the supply current
    0.197 mA. The misses are those of the sign-off corners: the late decision
-   at code 31 in the monitor bench at five crossings (the note above), the
+   at code 31 in the monitor bench at five crossings (late decision at code
+   31, under Benches), the
    fast-droop row (1 to 3 faults) and the slow-edge falls at code 0 (up to
    2). The channel change has one wrong capture on the masked fourth edge at
    ss, 125 C, 1.08 V, ff, 125 C, 1.08 V and ff, 125 C, 1.32 V with wcs
