@@ -49,7 +49,9 @@ First review
      - ACR current comes from PMOS copies that share gate and source with the
        PA2 inputs, and PA2 uses longer PMOS.
      - operating point at slow with the PA1 outputs forced low (figures in the
-       design notes); latency bench at slow.
+       design notes, taken before the PA1 bleeds and not repeated since);
+       with the bleeds, make stack gives the PA2 current at slow and 0.65 V
+       with its outputs held at 0.3 V (13.2 uA); latency bench at slow.
    * - R4
      - serious
      - At slow and cold a short NMOS switch never conducts between 0.65 and
