@@ -448,8 +448,9 @@ decision (design notes).
 Main curves
 -----------
 
-The curves come from the model bench (``make curves``, which runs it at the
-three corners and writes the trip-probability tables of all 32 codes and
+The curves come from the model bench (``make curves`` on commit 190aa83,
+which runs it at the four corners with the comparator and phase_gen
+extracted, and writes the trip-probability tables of all 32 codes and
 4 channels into build/curves).
 
 .. image:: latency_overdrive.png
@@ -466,7 +467,7 @@ monitor at code 15, rail 1 mV above the threshold.
 
 Probability that a capture finds the rail below the threshold, against the
 rail minus the programmed threshold, for codes 0, 15 and 31 on channel 0 at
-each corner. The width is the offset, tap mismatch and noise of the model, and
+each of the four corners. The width is the offset, tap mismatch and noise of the model, and
 the shift from zero is its systematic error.
 
 .. image:: layout_comparator.png
