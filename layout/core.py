@@ -85,7 +85,7 @@ COMPARATOR_LOADS = {
 # gets two risers, so neither side runs beside a lone supply or tail riser.
 MIRRORED = [("vdd", "vdd"), ("tail", "tail"), ("node1", "node2"), ("charge1", "charge2"),
             ("level1", "level2"), ("drain1", "drain2"), ("foot1", "foot2"), ("reuse1", "reuse2"),
-            ("outp", "outn"), ("inp", "inn")]
+            ("outp", "outn"), ("inp", "inn"), ("ibias", "ibias"), ("pbias", "pbias")]
 COMPARATOR_PORTS = ["inp", "inn", "clk", "clkb", "clkbnew", "ibias", "outp", "outn", "vdd", "vss"]
 COMPARATOR_PROBES = ["tail", "drain1", "drain2", "level1", "level2", "common2", "charge1", "charge2", "node1", "node2",
                      "pbias"]
@@ -163,11 +163,10 @@ def split(sheet, table, name, parts, flip=False):
 
 
 def input_pair(sheet, table, flip):
-    """PA1 pair as D A B B A | B A A B D, each half one diffusion with a dummy finger outside.
+    """PA1 pair as D | A B B A | B A A B | D, each half one diffusion.
 
-    Neighbouring fingers of the two devices share a tail strip. Each dummy sits
-    between two strips of the drain beside it and has its gate on that drain
-    too, because LVS drops a dummy only when drain, gate and source are one net.
+    Neighbouring fingers of the two devices share a tail strip, so each half
+    ends on drain strips. The dummies are separate diffusions tied to vss.
     """
     kind, drain_a, gate_a, tail, w, l, ng = table["xin1"]
     _, drain_b, gate_b, tail_b, w_b, l_b, ng_b = table["xin2"]
@@ -177,18 +176,49 @@ def input_pair(sheet, table, flip):
     halves = []
     for a, b, mirror in ((drain_a, drain_b, False), (drain_b, drain_a, True)):
         gate_of = {drain_a: gate_a, drain_b: gate_b}
-        strips = [a, a, tail, b, tail, a]
-        gates = [a, gate_of[a], gate_of[b], gate_of[b], gate_of[a]]
-        halves.append(mos(sheet, kind, finger * 5, l, 5, strips, gates, flip=flip, mirror=mirror))
+        strips = [a, tail, b, tail, a]
+        gates = [gate_of[a], gate_of[b], gate_of[b], gate_of[a]]
+        halves.append(mos(sheet, kind, finger * 4, l, 4, strips, gates, flip=flip, mirror=mirror))
     return halves
 
 
-def bleeds(sheet, table):
-    """PA1 bleeds and their diode as one diffusion: D 1 1 2 2 P P 2 2 1 1 D.
+def tied_dummy(sheet, kind, w, l, net):
+    """One dummy finger with drain, gate and source joined on Met1, so it needs no lane.
 
-    Each pair of fingers shares its drain strip, so both bleeds have their
-    centroid on the centre line. The end dummies have source, drain and gate
-    on vdd, so they stay off and LVS drops them.
+    Magic gives the whole diffusion of a net to a device whose terminals are
+    all on that net, so a dummy on a signal net loads it with several square
+    microns of junction that are not there. On the ring net that costs nothing.
+    """
+    item = mos(sheet, kind, w, l, 1, [net, net], [net])
+    (left, right), gate = item.terminals[:2], item.terminals[2]
+    width = left.width
+    top = gate.y
+    middle = left.y + w / 2
+    item.add("Metal1", left.x - width / 2, left.y, left.x + width / 2, top)
+    item.add("Metal1", left.x - width / 2, top - 0.26, gate.x + 0.13, top)
+    item.add("Metal1", left.x - width / 2, middle - 0.15, right.x + width / 2, middle + 0.15)
+    item.terminals = []
+    origin = item.bbox()
+    item.tie = (left.x - origin.left, right.x - origin.left, middle - origin.bottom)
+    return item
+
+
+def tie_to_ring(item, region, outward):
+    """Metal1 strap from a placed dummy's outer strip to the ring side beside it."""
+    origin = item.bbox()
+    left, right, middle = (origin.left + item.tie[0], origin.left + item.tie[1], origin.bottom + item.tie[2])
+    if outward < 0:
+        item.add("Metal1", region.inner.left - region.thick / 2, middle - 0.15, left, middle + 0.15)
+    else:
+        item.add("Metal1", right, middle - 0.15, region.inner.right + region.thick / 2, middle + 0.15)
+
+
+def bleeds(sheet, table):
+    """PA1 bleeds and their diode as one diffusion: D 1 1 1 1 P P 2 2 2 2 D.
+
+    The bleeds sit side by side like the loads, so each drain keeps to its own
+    side of the centre line and both share one lane cut in the middle. The end
+    dummies have source, drain and gate on vdd, so they stay off and LVS drops them.
     """
     kind, drain_a, gate, source, w, l, ng = table["xbleed1"]
     _, drain_b, gate_b, source_b, w_b, l_b, ng_b = table["xbleed2"]
@@ -199,7 +229,7 @@ def bleeds(sheet, table):
     if not (same_bleeds and same_diode and ng == 4 and ng_d == 2):
         raise ValueError("the bleed row is drawn for two equal 4-finger bleeds around a 2-finger diode "
                          "of the same finger")
-    drains = [drain_a, drain_b, diode, drain_b, drain_a]
+    drains = [drain_a, drain_a, diode, drain_b, drain_b]
     strips = [source, source]
     for drain in drains:
         strips += [drain, source]
@@ -216,24 +246,38 @@ def comparator(layout):
 
     # loads at the bottom with their drain heads up, next to the pair's drain strips
     load_row = Row([resistors(sheet, load_w, load_l,
-                              [load_top, (load1_bottom, load_top), (load2_bottom, load_top), load_top], 1.4)])
+                              ["vss", (load1_bottom, load_top), (load2_bottom, load_top), "vss"], 1.4)])
 
+    kind, _, _, _, pair_w, pair_l, pair_ng = table["xin1"]
     first_half, second_half = input_pair(sheet, table, flip=False)
-    pair_row = Row([first_half, second_half], gap=0.8)
+    dummies = [tied_dummy(sheet, kind, pair_w / pair_ng, pair_l, "vss") for _ in range(2)]
+    pair_row = Row([dummies[0], first_half, second_half, dummies[1]], gap=0.8)
 
-    # diode in the middle between the bleed leg halves, the sinks either side, the tail halves outside
-    tail_left, tail_right = split(sheet, table, "xtail", 2, flip=True)
+    # The drains of the pair cross the centre line, so each needs its own lane, and
+    # every drop runs on to the far lane to keep both drains alike. The tail strips
+    # are joined on Metal2 across the pair itself, so no tail lane runs beside the drains.
+    pair_region = Region([load_row, pair_row], well=False, ring_net="vss", pairs=MIRRORED,
+                         order={1: [["drain1"], [], ["drain2"]]}, balanced=[1],
+                         inrow={1: ("tail", pair_w / pair_ng / 2)})
+
+    # bleeds and their diode in a small n-well just above the pair
+    bleed_region = Region([Row([bleeds(sheet, table)])], well=True, ring_net="vdd", pairs=MIRRORED, direct=[0],
+                          order={0: [["drain1", "drain2"], [], ["pbias"]]})
+
+    # Diode in the middle between the bleed leg halves, then the followers and
+    # sinks either side, the tail halves outside. The followers sit here, just
+    # above the bleeds, so each drain reaches its follower gate on a short riser.
+    tail_left, tail_right = split(sheet, table, "xtail", 2)
     leg_left, leg_right = split(sheet, table, "xleg", 2, flip=True)
-    bias_row = Row([tail_left, device(sheet, table, "xsink1", flip=True), leg_left,
-                    device(sheet, table, "xbias", flip=True), leg_right,
+    bias_row = Row([tail_left, device(sheet, table, "xsink1", flip=True), device(sheet, table, "xshift1", flip=True),
+                    leg_left, device(sheet, table, "xbias", flip=True), leg_right,
+                    device(sheet, table, "xshift2", flip=True, mirror=True),
                     device(sheet, table, "xsink2", flip=True, mirror=True), tail_right])
 
     # Latch, clear and output devices are mirrored about the centre line, and their
-    # drains face the n-well to keep the latch node risers short. The followers sit at
-    # the ends: placed between the pair halves their wiring left 1.3 to 2.9 mV of
-    # systematic offset in the extracted core, against 0.3 to 0.8 mV here.
-    left = ["xshift1", "xon1", "xlin1", "xln1", "xclear1"]
-    right = ["xclear2", "xln2", "xlin2", "xon2", "xshift2"]
+    # drains face the n-well to keep the latch node risers short.
+    left = ["xon1", "xlin1", "xln1", "xclear1"]
+    right = ["xclear2", "xln2", "xlin2", "xon2"]
     nmos_row = Row([device(sheet, table, name, flip=True) for name in left]
                    + [device(sheet, table, name, flip=True, mirror=True) for name in right])
 
@@ -244,16 +288,19 @@ def comparator(layout):
     latch_row = Row([device(sheet, table, name) for name in ("xop1", "xset1", "xlp1")]
                     + [device(sheet, table, name, mirror=True) for name in ("xlp2", "xset2", "xop2")], gap=0.3)
 
-    lower = Region([load_row, pair_row, bias_row, nmos_row], well=False, ring_net="vss", pairs=MIRRORED)
-    # the bleeds at the foot of the n-well, nearest the PA1 drains
-    bleed_row = Row([bleeds(sheet, table)])
-
-    upper = Region([bleed_row, pa2_row, latch_row], well=True, ring_net="vdd", pairs=MIRRORED)
+    lower = Region([bias_row, nmos_row], well=False, ring_net="vss", pairs=MIRRORED, direct=[0],
+                   order={0: [["drain1", "drain2"], [], ["ibias"], [], ["tail"]]})
+    upper = Region([pa2_row, latch_row], well=True, ring_net="vdd", pairs=MIRRORED)
     centre = 0.0
-    inner = lower.place(centre, 0.0)
-    upper.place(centre, inner.top + REGION_GAP)
-    finish(sheet, [lower, upper], COMPARATOR_PORTS, COMPARATOR_PROBES, widths={"vdd": 0.6, "vss": 0.6},
-           prefer={"vdd": -6.0, "clk": 0.0, "clkb": 0.0, "clkbnew": 0.0, "common2": 0.0, "ibias": 0.0},
+    top = pair_region.place(centre, 0.0).top
+    top = bleed_region.place(centre, top + REGION_GAP).top
+    top = lower.place(centre, top + REGION_GAP).top
+    upper.place(centre, top + REGION_GAP)
+    tie_to_ring(dummies[0], pair_region, -1)
+    tie_to_ring(dummies[1], pair_region, 1)
+    finish(sheet, [pair_region, bleed_region, lower, upper], COMPARATOR_PORTS, COMPARATOR_PROBES,
+           widths={"vdd": 0.6, "vss": 0.6},
+           prefer={"vdd": -6.0, "vss": 0.0, "tail": -4.0, "clk": 0.0, "clkb": 0.0, "clkbnew": 0.0, "common2": 0.0, "pbias": -5.0},
            pairs=MIRRORED)
     return sheet
 

@@ -316,11 +316,22 @@ class Region:
     short. The ring net's lanes run out to the ring sides and land on it.
     """
 
-    def __init__(self, rows, well, ring_net, pairs=()):
+    def __init__(self, rows, well, ring_net, pairs=(), order=None, direct=(), balanced=(), inrow=None):
         self.rows = rows
         self.well = well
         self.ring_net = ring_net
         self.pairs = list(pairs)
+        self.order = order or {}
+        # ring net terminals in these channels (first or last) drop straight onto the ring on Metal1
+        self.direct = set(direct)
+        # In these channels each drop of a paired net runs on to its partner's lane,
+        # so both nets of the pair carry the same Metal1 whichever lane is nearer.
+        self.balanced = set(balanced)
+        # row index: (net, height) puts that net's lane across the row itself, at
+        # that height above its terminals, in place of a lane in a channel
+        self.inrow = dict(inrow or {})
+        self.stubs = []
+        self.drops = []
         self.lanes = []
         # An ntap1 under 1 um wide breaks NBL.a with the nBuLay it draws.
         self.thick = 1.0 if well else 0.6
@@ -331,10 +342,24 @@ class Region:
         for index in range(len(self.rows) + 1):
             below = self.spots(self.rows[index - 1], True) if index > 0 else {}
             above = self.spots(self.rows[index], False) if index < len(self.rows) else {}
+            if index in self.direct:
+                below.pop(self.ring_net, None)
+                above.pop(self.ring_net, None)
+            if index - 1 in self.inrow:
+                below.pop(self.inrow[index - 1][0], None)
+            if index in self.inrow:
+                above.pop(self.inrow[index][0], None)
             shared = {net: below[net] + above[net] for net in below if net in above}
             lower = {net: xs for net, xs in below.items() if net not in shared}
             upper = {net: xs for net, xs in above.items() if net not in shared}
-            channels.append(self.groups(lower) + self.groups(shared) + self.groups(upper))
+            nets = self.groups(lower) + self.groups(shared) + self.groups(upper)
+            if index in self.order:
+                nets = [tuple(group) for group in self.order[index]]
+                found = sorted(net for group in nets for net in group)
+                if found != sorted(set(below) | set(above)):
+                    raise RuntimeError(f"lane order of channel {index} names {found}, "
+                                       f"the channel has {sorted(set(below) | set(above))}")
+            channels.append(nets)
         return channels
 
     @staticmethod
@@ -403,12 +428,30 @@ class Region:
         self.inner = pya.DBox(snap(left - 1.4), bottom, snap(right + 1.4), y)
 
         for index, row in enumerate(self.rows):
+            inner = None
+            if index in self.inrow:
+                net, height = self.inrow[index]
+                first = next(t for item in row.items for t in item.terminals if t.net == net)
+                inner = Lane(net, snap(first.y + (-height if first.up else height)))
+                self.lanes.append(inner)
             for item in row.items:
                 for terminal in item.terminals:
                     channel = index + 1 if terminal.up else index
+                    if inner is not None and terminal.net == inner.net:
+                        inner.vias.append(terminal)
+                        inner.reach(terminal.x)
+                        continue
+                    if channel in self.direct and terminal.net == self.ring_net:
+                        self.drops.append(terminal)
+                        continue
                     lane = lanes_by_channel[channel][terminal.net]
                     lane.vias.append(terminal)
                     lane.reach(terminal.x)
+                    partner = {a: b for a, b in self.pairs + [(b, a) for a, b in self.pairs]}.get(terminal.net)
+                    if channel in self.balanced and partner in lanes_by_channel[channel] and partner != terminal.net:
+                        far = lanes_by_channel[channel][partner].y
+                        if (far - lane.y) * (lane.y - terminal.y) > 0:
+                            self.stubs.append((terminal, far))
         for lane in self.lanes:
             if lane.net == self.ring_net:
                 lane.reach(self.inner.left - self.thick / 2)
@@ -448,6 +491,14 @@ def draw_region(sheet, region):
             for x in (region.inner.left - region.thick / 2, region.inner.right + region.thick / 2):
                 via_pad(sheet, x, lane.y, "Metal1", "Via1", "Metal2")
         sheet.box("Metal2", lane.left - 0.2, lane.y - LANE_WIDTH / 2, lane.right + 0.2, lane.y + LANE_WIDTH / 2)
+    for terminal, far in region.stubs:
+        half = terminal.width / 2
+        sheet.box("Metal1", terminal.x - half, terminal.y, terminal.x + half, far)
+        sheet.box("Metal1", terminal.x - PAD / 2, far - PAD / 2, terminal.x + PAD / 2, far + PAD / 2)
+    for terminal in region.drops:
+        half = terminal.width / 2
+        edge = region.inner.top + region.thick / 2 if terminal.up else region.inner.bottom - region.thick / 2
+        sheet.box("Metal1", terminal.x - half, terminal.y, terminal.x + half, edge)
     ring(sheet, region)
 
 
@@ -518,8 +569,8 @@ def risers(sheet, regions, prefer=None, widths=None, blocked=(), pairs=(), centr
 
     placed = []
 
-    def put(net, x):
-        bottom, top = span(net)
+    def put(net, x, extent=None):
+        bottom, top = extent or span(net)
         width = widths.get(net, RISER_WIDTH)
         riser = Riser(net, x, bottom, top, width)
         placed.append(riser)
@@ -540,9 +591,13 @@ def risers(sheet, regions, prefer=None, widths=None, blocked=(), pairs=(), centr
             if abs(offset) > widths.get(first, RISER_WIDTH) / 2 + SPACE / 2 and \
                free(left, widths.get(first, RISER_WIDTH), *span(first), placed, blocked) and \
                free(right, widths.get(second, RISER_WIDTH), *span(second), placed, blocked):
-                put(first, left)
-                put(second, right)
-                break
+                # both risers of a pair take the span of the two, so they stay mirror images
+                extent = (min(span(first)[0], span(second)[0]), max(span(first)[1], span(second)[1]))
+                if free(left, widths.get(first, RISER_WIDTH), *extent, placed, blocked) and \
+                   free(right, widths.get(second, RISER_WIDTH), *extent, placed, blocked):
+                    put(first, left, extent)
+                    put(second, right, extent)
+                    break
         else:
             raise RuntimeError(f"no mirrored room for {first} and {second}")
 
