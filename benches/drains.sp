@@ -26,18 +26,14 @@ ac dec 40 1e6 1e11
 let input = v(xdut.sense) - v(xdut.ref)
 let gain1 = db(v(xdut.xcmp.drain1)/input)
 let gain2 = db(v(xdut.xcmp.drain2)/input)
-meas ac low1 find gain1 at=1e6
-meas ac low2 find gain2 at=1e6
-let corner1 = low1 - 3
-let corner2 = low2 - 3
-meas ac f1 when gain1=corner1 fall=1
-meas ac f2 when gain2=corner2 fall=1
-let tau1 = 1e9/(2*pi*f1)
-let tau2 = 1e9/(2*pi*f2)
-let gaindc1 = 10^(low1/20)
-let gaindc2 = 10^(low2/20)
-echo "drain1_gain = $&gaindc1"
-echo "drain2_gain = $&gaindc2"
+meas ac drain1_gain_db find gain1 at=1e6
+meas ac drain2_gain_db find gain2 at=1e6
+let corner1 = drain1_gain_db - 3
+let corner2 = drain2_gain_db - 3
+meas ac drain1_corner_hz when gain1=corner1 fall=1
+meas ac drain2_corner_hz when gain2=corner2 fall=1
+let tau1 = 1e9/(2*pi*drain1_corner_hz)
+let tau2 = 1e9/(2*pi*drain2_corner_hz)
 echo "drain1_tau_ns = $&tau1"
 echo "drain2_tau_ns = $&tau2"
 echo "drain_tau_ns = $&tau1"
@@ -48,15 +44,13 @@ tran 20p 14n
 let drains = v(xdut.xcmp.drain1) - v(xdut.xcmp.drain2)
 let levels = v(xdut.xcmp.level1) - v(xdut.xcmp.level2)
 let below = v(xdut.sense) - v(xdut.ref)
-meas tran tsense when below=0 fall=1 from=11n
-meas tran tdrain when drains=0 rise=1 from=11n
-meas tran tlevel when levels=0 rise=1 from=11n
-meas tran apart find drains at=11n
-let drain_delay = 1e9*(tdrain - tsense)
-let level_delay = 1e9*(tlevel - tsense)
-let plateau = 1e3*abs(apart)
+meas tran sense_crossing_s when below=0 fall=1 from=11n
+meas tran drain_crossing_s when drains=0 rise=1 from=11n
+meas tran level_crossing_s when levels=0 rise=1 from=11n
+meas tran plateau_drains_v find drains at=11n
+let drain_delay = 1e9*(drain_crossing_s - sense_crossing_s)
+let level_delay = 1e9*(level_crossing_s - sense_crossing_s)
 
-echo "plateau_drains_mv = $&plateau"
 echo "drain_delay_ns = $&drain_delay"
 echo "level_delay_ns = $&level_delay"
 .endc
