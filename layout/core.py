@@ -85,7 +85,7 @@ COMPARATOR_LOADS = {
 # gets two risers, so neither side runs beside a lone supply or tail riser.
 MIRRORED = [("vdd", "vdd"), ("tail", "tail"), ("node1", "node2"), ("charge1", "charge2"),
             ("level1", "level2"), ("drain1", "drain2"), ("foot1", "foot2"), ("reuse1", "reuse2"),
-            ("outp", "outn"), ("inp", "inn"), ("ibias", "ibias"), ("pbias", "pbias")]
+            ("outp", "outn"), ("inp", "inn"), ("ibias", "ibias"), ("pbias", "pbias"), ("vss", "vss")]
 COMPARATOR_PORTS = ["inp", "inn", "clk", "clkb", "clkbnew", "ibias", "outp", "outn", "vdd", "vss"]
 COMPARATOR_PROBES = ["tail", "drain1", "drain2", "level1", "level2", "common2", "charge1", "charge2", "node1", "node2",
                      "pbias"]
@@ -257,7 +257,7 @@ def comparator(layout):
     # every drop runs on to the far lane to keep both drains alike. The tail strips
     # are joined on Metal2 across the pair itself, so no tail lane runs beside the drains.
     pair_region = Region([load_row, pair_row], well=False, ring_net="vss", pairs=MIRRORED,
-                         order={1: [["drain1"], [], ["drain2"]]}, balanced=[1],
+                         order={1: [["drain1"], [], ["drain2"]]}, balanced={1: ["drain1", "drain2"]},
                          inrow={1: ("tail", pair_w / pair_ng / 2)})
 
     # bleeds and their diode in a small n-well just above the pair
@@ -289,8 +289,12 @@ def comparator(layout):
                     + [device(sheet, table, name, mirror=True) for name in ("xlp2", "xset2", "xop2")], gap=0.3)
 
     lower = Region([bias_row, nmos_row], well=False, ring_net="vss", pairs=MIRRORED, direct=[0],
-                   order={0: [["drain1", "drain2"], [], ["ibias"], [], ["tail"]]})
-    upper = Region([pa2_row, latch_row], well=True, ring_net="vdd", pairs=MIRRORED)
+                   order={0: [["drain1", "drain2"], [], ["ibias"], [], ["tail"]],
+                          1: [["level1", "level2"], ["pbias"], ["vdd"], ["vss"], ["ibias"], [],
+                              ["node2"], ["charge1", "clk", "charge2"], ["node1"]]},
+                   balanced={1: ["node1", "node2", "charge1", "charge2"]})
+    upper = Region([pa2_row, latch_row], well=True, ring_net="vdd", pairs=MIRRORED,
+                   order={2: [["node1"], ["clkb"], ["node2"], []]}, balanced={2: ["node1", "node2"]})
     centre = 0.0
     top = pair_region.place(centre, 0.0).top
     top = bleed_region.place(centre, top + REGION_GAP).top
@@ -300,7 +304,7 @@ def comparator(layout):
     tie_to_ring(dummies[1], pair_region, 1)
     finish(sheet, [pair_region, bleed_region, lower, upper], COMPARATOR_PORTS, COMPARATOR_PROBES,
            widths={"vdd": 0.6, "vss": 0.6},
-           prefer={"vdd": -6.0, "vss": 0.0, "tail": -4.0, "clk": 0.0, "clkb": 0.0, "clkbnew": 0.0, "common2": 0.0, "pbias": -5.0},
+           prefer={"vdd": -6.0, "vss": -8.0, "tail": -4.0, "clk": 0.0, "clkb": 0.0, "clkbnew": 0.0, "common2": 0.0, "pbias": -5.0},
            pairs=MIRRORED)
     return sheet
 

@@ -316,7 +316,7 @@ class Region:
     short. The ring net's lanes run out to the ring sides and land on it.
     """
 
-    def __init__(self, rows, well, ring_net, pairs=(), order=None, direct=(), balanced=(), inrow=None):
+    def __init__(self, rows, well, ring_net, pairs=(), order=None, direct=(), balanced=None, inrow=None):
         self.rows = rows
         self.well = well
         self.ring_net = ring_net
@@ -324,9 +324,9 @@ class Region:
         self.order = order or {}
         # ring net terminals in these channels (first or last) drop straight onto the ring on Metal1
         self.direct = set(direct)
-        # In these channels each drop of a paired net runs on to its partner's lane,
-        # so both nets of the pair carry the same Metal1 whichever lane is nearer.
-        self.balanced = set(balanced)
+        # channel: nets whose drops all run on to the farthest lane of those nets
+        # there, so partners carry the same Metal1 and cross the same lanes
+        self.balanced = dict(balanced or {})
         # row index: (net, height) puts that net's lane across the row itself, at
         # that height above its terminals, in place of a lane in a channel
         self.inrow = dict(inrow or {})
@@ -447,9 +447,10 @@ class Region:
                     lane = lanes_by_channel[channel][terminal.net]
                     lane.vias.append(terminal)
                     lane.reach(terminal.x)
-                    partner = {a: b for a, b in self.pairs + [(b, a) for a, b in self.pairs]}.get(terminal.net)
-                    if channel in self.balanced and partner in lanes_by_channel[channel] and partner != terminal.net:
-                        far = lanes_by_channel[channel][partner].y
+                    group = self.balanced.get(channel, ())
+                    if terminal.net in group:
+                        ys = [lanes_by_channel[channel][net].y for net in group]
+                        far = max(ys) if terminal.up else min(ys)
                         if (far - lane.y) * (lane.y - terminal.y) > 0:
                             self.stubs.append((terminal, far))
         for lane in self.lanes:
