@@ -402,6 +402,95 @@ PA1 pair starved hot at low supply (U1)
    1.08 V with bcs passives (fast with --at vdd=1.08), where the schematic
    crossings had given 37.2 and 57.7 mV.
 
+Slow drains on the drawn core (V1)
+   The drains bench measures how fast PA1 follows the rail on the whole
+   monitor at code 31 (channel 3). An AC run with the rail at the threshold
+   gives each drain's time constant from its response to the comparator's
+   own differential input (sense minus ref), so the sense path is left out.
+   A transient then drops the rail in 1 ns from 1.1 V to 20 mV below the
+   threshold, 1.5 ns before an evaluation, as the monitor bench does at
+   130 ns, and prints how long after the sense node crosses ref the drains
+   and the level nodes cross. A corner takes about 7 s. Its own row
+   drain_tau_ns holds each drain to 0.25 ns at every corner.
+
+   The AC figures are lower than the 0.35 to 0.52 ns that the design review
+   fitted to the monitor's waveforms, because that fit also holds the sense
+   path and the overload, but they give the same ratio between drawn and
+   schematic drains (about 2.2 before the fix). The delays agree with the
+   review's. Figures below are drain1 and drain2 time constants, then the
+   delays of the drains and of the level nodes after the sense node crosses
+   ref (signoff sim drains, every corner; "before" is the layout of commit
+   a89fb3e, "after" commit a3f24f3, "schematic" is --schematic, the same on
+   both since the circuit did not change).
+
+   ======== =============== =============== =============== ============= =============
+   Corner   tau before, ns  tau after, ns   tau schematic   delays before delays after
+   ======== =============== =============== =============== ============= =============
+   typ      0.316, 0.340    0.206, 0.233    0.140, 0.154    0.467, 0.642  0.297, 0.443
+   slow     0.352, 0.371    0.225, 0.248    0.150, 0.162    0.489, 0.626  0.296, 0.413
+   fast     0.269, 0.304    0.180, 0.216    0.127, 0.147    0.402, 0.665  0.256, 0.488
+   hot_low  0.309, 0.340    0.204, 0.238    0.143, 0.161    0.438, 0.703  0.293, 0.522
+   ======== =============== =============== =============== ============= =============
+
+   On the schematic the delays are 0.186 and 0.293 ns (typ), 0.166 and 0.271
+   (slow), 0.166 and 0.351 (fast) and 0.192 and 0.374 ns (hot_low). The DC
+   gain of each drain is unchanged (2.45 and 2.32 at typ). drain2 is the
+   slower drain everywhere, because it follows inp only through the tail.
+
+   Cause. Each drain carried 13.0 and 14.0 fF of wiring (5.0 and 6.0 fF of it
+   to vdd), and Magic gave the pair's end dummies, whose gate, drain and
+   source sat on a drain, the whole n+ diffusion of that net once more (as
+   6.04 and 5.37 um2, ps 71 and 62 um) on top of what the real fingers
+   carry. Taking the two dummies out of the slow extracted netlist by hand
+   moved the time constants from 0.352 and 0.371 to 0.273 and 0.304 ns, and
+   removing the drains' wiring as well brought them to 0.141 and 0.174 ns
+   (hand runs of the drains deck). The fix is in the layout (PA1 drain
+   wiring, under Layout): 7.4 fF a drain now, with no false diffusion.
+
+   Result. The whole monitor at channel 3 now catches the 1 ns fall from
+   1.1 V at typ and slow (0 faults of 67 each, signoff sim monitor,
+   extracted core, commit a3f24f3). At fast it still misses that one
+   evaluation (1 of 67, the evaluation at 132.59 ns), and so does the
+   schematic core (signoff sim monitor --schematic, fast, channel 3), so that
+   miss is the circuit's and not the drawing's. The sense node crosses ref
+   only about 0.05 ns before that evaluation starts, and on the schematic
+   the level nodes follow 0.351 ns later at fast. At hot_low the extracted
+   core misses it too (1 of 67, the evaluation at 132.61 ns), while the
+   first redrawn core (commit a8bf616) caught it with 2.75 mV of systematic
+   offset that favoured a trip, so the drawn core is within a millivolt or
+   two of catching it there. The drains still lag the schematic's by about
+   0.1 ns at every corner, all of it wiring: with the drains' wiring removed
+   by hand from the hot_low extraction the drain delay is 0.193 ns against
+   0.192 ns on the schematic (hand run of the drains deck).
+
+   Attempt, PA2 row turned over (not kept). With the PA2 gates facing down,
+   the level risers end 8 um lower and carry 4.6 in place of 5.3 fF, and the
+   level delay at hot_low fell from 0.522 to 0.506 ns, but the charge nodes
+   grew from 4.7 to 5.8 fF, core_latency_ns rose from 1.032 to 1.062 ns at
+   slow, and the monitor at hot_low still missed the same evaluation
+   (signoff sim monitor, hot_low, channel 3, extracted core, uncommitted tree
+   of branch pa1).
+
+   Attempt, overload clamp (schematic only, not kept). Two diode-connected
+   PMOS (2u/0.13u) between the drains, one each way: at fast the plateau
+   difference fell from 395 to 336 mV, but the drains slowed from 0.127 and
+   0.147 to 0.164 and 0.184 ns and the level delay rose from 0.351 to
+   0.420 ns; at slow the clamp never conducted (488 mV on the plateau) and
+   still slowed the drains to 0.199 and 0.210 ns (signoff sim drains
+   --schematic). A diode's threshold lies near the overload swing itself, so
+   it loads the drains before it bounds anything. A clamp that acts at about
+   0.1 V needs a bias that follows the drains' common mode, and none is
+   drawn, so gain, offset, kickback and latency are unchanged by this work.
+
+   Attempt, faster level nodes (not kept). Sinks of 24u/4u in two fingers
+   (twice the current, schematic) moved the level delay only from 0.351 to
+   0.328 ns at fast and from 0.374 to 0.360 ns at hot_low, so the level nodes
+   lag by the followers' small-signal time constant rather than by the sinks'
+   slew. Drawing the 12u/4u sinks in two fingers, which halves their drain
+   diffusion, widened the bias row and lengthened the level lanes (5.3 to
+   6.6 fF): the extracted level delay rose from 0.490 to 0.505 ns (fast) and
+   from 0.523 to 0.538 ns (hot_low).
+
 Mux and ladder
 --------------
 
@@ -604,6 +693,72 @@ Extracted core in the monitor
    gained at most 20 ps at slow (hand runs), so shorter latch and PA1 wiring is
    the next step for the stretch row. Figures from the CI run on commit 27833e9
    against the schematic runs named above.
+
+PA1 drain wiring
+   The pair is drawn D | ABBA | BAAB | D. Each half is one diffusion of four
+   fingers that ends on drain strips, and each dummy is a finger on its own
+   diffusion, its drain, gate and source joined on Metal1 and strapped to
+   the vss ring, so no lane carries it and LVS drops it. A dummy must never
+   sit on a signal net, because Magic gives a device whose terminals are all
+   on one net the whole diffusion of that net.
+
+   The bleeds and their diode left the foot of the PMOS well for a small
+   n-well of their own just above the pair, drawn side by side like the
+   loads (D 1 1 1 1 P P 2 2 2 2 D), so each bleed drain keeps to its side
+   and both share one lane cut at the centre. Their vdd strips drop straight
+   onto the ring. The followers moved from the latch NMOS row into the bias
+   row beside their sinks, just above the bleed well, so each drain riser
+   runs 22 um from the lane under the pair to the follower gates, where it
+   ran about 40 um to the bleeds before. The tail strips of each pair half
+   are joined on Metal2 across the pair itself, so the lane under the pair
+   carries only the two drains.
+
+   The drains cross the centre line there, so each needs its own lane, and
+   every drain drop there runs on to the far lane (a Metal1 stub), so both
+   drains carry the same Metal1 whichever lane is nearer. The lane order of
+   that channel and of the bias row's channels is given by hand in
+   layout/core.py, with an empty lane between a drain lane and the tail,
+   ibias or pbias lane. pbias, ibias and vss now have mirrored pairs of
+   risers, and the two risers of a pair take the span of both. Each drain
+   carries 7.4 fF of wiring (1.8 fF to vdd, 1.6 to 1.7 fF to vss, 1.2 to
+   1.3 fF to the tail and 1.15 fF between the drains) against 13.0 and
+   14.0 fF before. The comparator grew from 2765 to 3423 um2, and
+   core_latency_ns fell from 0.850, 1.105, 0.662 and 0.824 ns to 0.807,
+   1.032, 0.630 and 0.788 ns at typ, slow, fast and hot_low (signoff run
+   signoff/core.toml, SIGNOFF PASS, commit a3f24f3).
+
+   Wiring capacitance of each mirrored pair, extracted (signoff run
+   signoff/core.toml), before on commit a89fb3e and after on commit a3f24f3:
+
+   ================= ================ ================
+   Nets              before, fF       after, fF
+   ================= ================ ================
+   drain1, drain2    13.00, 14.03     7.41, 7.42
+   level1, level2    7.25, 7.43       5.32, 5.31
+   node1, node2      8.74, 8.87       8.54, 8.71
+   charge1, charge2  6.03, 6.01       4.75, 4.70
+   foot1, foot2      1.17, 1.18       1.21, 1.20
+   reuse1, reuse2    1.51, 1.51       1.73, 1.73
+   outp, outn        5.13, 5.68       4.49, 4.48
+   inp, inn          3.18, 4.20       3.05, 3.23
+   ================= ================ ================
+
+Latch partners after the bias row change
+   Moving the followers and the tail changed the bias row's channels, and
+   the first redrawn core had 2.25, 1.25, 3.75 and 2.75 mV of systematic
+   offset at typ, slow, fast and hot_low (signoff sim offset --samples 0,
+   commit a8bf616), against 0.25 mV before. Averaging each coupling with its
+   mirror in the extracted netlist by hand took fast from 3.75 mV to 0, and
+   averaging only the couplings among charge1, charge2, node1 and node2 to
+   0.25 mV. node1's lane crossed the centre just above the charge lane, so
+   charge1 and node1 shared 1.26 fF against 1.02 fF for charge2 and node2.
+   The charge lanes now sit between the two node lanes, in one lane with
+   clk, every node and charge drop there and under the PMOS latch runs on
+   to the farthest of those lanes, and an empty lane keeps ibias off the
+   node lanes. The systematic offset is 0.25 mV at every corner and at
+   0.65, 0.80 and 0.96 V (the bench's step, signoff sim offset --samples 0,
+   commit a3f24f3). Note that the offset still moves by a millivolt for
+   0.1 fF between the charge and node partners.
 
 Own rule script
    Our LU.b measurement first built the reach of the ties as a Minkowski sum
