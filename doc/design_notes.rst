@@ -449,7 +449,8 @@ Slow drains on the drawn core (V1)
 
    Result. The whole monitor at channel 3 now catches the 1 ns fall from
    1.1 V at typ and slow (0 faults of 67 each, signoff sim monitor,
-   extracted core, commit a3f24f3). At fast it still misses that one
+   extracted core, commit a3f24f3), and channels 0 to 2 at typ have no
+   fault either (65 decisions each). At fast it still misses that one
    evaluation (1 of 67, the evaluation at 132.59 ns), and so does the
    schematic core (signoff sim monitor --schematic, fast, channel 3), so that
    miss is the circuit's and not the drawing's. The sense node crosses ref
@@ -461,7 +462,27 @@ Slow drains on the drawn core (V1)
    two of catching it there. The drains still lag the schematic's by about
    0.1 ns at every corner, all of it wiring: with the drains' wiring removed
    by hand from the hot_low extraction the drain delay is 0.193 ns against
-   0.192 ns on the schematic (hand run of the drains deck).
+   0.192 ns on the schematic (hand run of the drains deck). The monitor at
+   hot_low catches the fall when either the drains' wiring or the level
+   nodes' wiring is removed by hand from the extracted netlist, but not with
+   30% less drain wiring (hand runs of the monitor deck, hot_low, channel
+   3). The droop bench at hot_low, channel 3 shows the same split: the
+   extracted core misses the 1 ns fall from 1.1 V and the two 100 ps falls
+   (3 faults), the schematic core misses only the 100 ps falls (2 faults,
+   signoff sim droop, with and without --schematic, commit a3f24f3).
+
+   With the new drains, latency at 1.2 V is 0.930 ns at slow and 0.731 ns at
+   hot_low (code 0), and 1.116 and 0.821 ns at the corner supply (signoff
+   sim latency, slow and hot_low), against 0.986 and 1.187 ns at slow in the
+   CI run on commit 0026eb6. Kickback is at most 0.70 mV (fast, code 0),
+   0.64 mV at hot_low and 0.42 mV at slow, with the common source moving at
+   most 2.0 mV and each drain at most 18.9 mV between phases (signoff sim
+   kickback). The current reuse gains 106.2 and 56.3 ps at typ, 149.9 and
+   120.3 ps at fast, 56.2 and 29.7 ps at hot_low and 1.31 and 0.71 ps at slow
+   (0.65 and 0.96 V, signoff sim acr), so it no longer slows the slow corner.
+   Offset sigma at 0.96 V at hot_low is 3.90 mV (20 samples, signoff sim
+   offset --samples 20), against 3.73 mV before. Every run in this
+   paragraph is on commit a3f24f3, extracted core.
 
    Attempt, PA2 row turned over (not kept). With the PA2 gates facing down,
    the level risers end 8 um lower and carry 4.6 in place of 5.3 fF, and the
@@ -470,6 +491,18 @@ Slow drains on the drawn core (V1)
    slow, and the monitor at hot_low still missed the same evaluation
    (signoff sim monitor, hot_low, channel 3, extracted core, uncommitted tree
    of branch pa1).
+
+   Attempt, latch NMOS row above the PMOS well (not kept). With the latch
+   NMOS in a p-region of their own above the PMOS well, the bias row sits
+   right under the PA2 row. With the PA2 row turned over as well the level
+   nodes carry 3.7 fF, the level delay at hot_low is 0.494 ns and
+   core_latency_ns is 0.792, 1.018, 0.616 and 0.772 ns at typ, slow, fast and
+   hot_low, every partner pair within 0.02 fF and the systematic offset
+   0.25 mV at typ and 0.75 mV at fast (after the charge lanes were put
+   between the node lanes there too). The monitor at hot_low still missed
+   the same evaluation (signoff sim monitor, hot_low, channel 3, extracted
+   core, uncommitted tree of branch pa1), so the gain did not pay for a
+   second round of every run.
 
    Attempt, overload clamp (schematic only, not kept). Two diode-connected
    PMOS (2u/0.13u) between the drains, one each way: at fast the plateau
