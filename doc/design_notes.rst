@@ -419,9 +419,10 @@ Slow drains on the drawn core (V1)
    schematic drains (about 2.2 before the fix). The delays agree with the
    review's. Figures below are drain1 and drain2 time constants, then the
    delays of the drains and of the level nodes after the sense node crosses
-   ref (signoff sim drains, every corner; "before" is the layout of commit
-   a89fb3e, "after" commit a3f24f3, "schematic" is --schematic, the same on
-   both since the circuit did not change).
+   ref, from signoff sim drains at every corner. "Before" is the layout of
+   commit a89fb3e and "after" that of commit a3f24f3. "Schematic" is the same
+   bench with --schematic, which is the same for both because the circuit
+   did not change.
 
    ======== =============== =============== =============== ============= =============
    Corner   tau before, ns  tau after, ns   tau schematic   delays before delays after
@@ -508,7 +509,7 @@ Slow drains on the drawn core (V1)
    PMOS (2u/0.13u) between the drains, one each way: at fast the plateau
    difference fell from 395 to 336 mV, but the drains slowed from 0.127 and
    0.147 to 0.164 and 0.184 ns and the level delay rose from 0.351 to
-   0.420 ns; at slow the clamp never conducted (488 mV on the plateau) and
+   0.420 ns. At slow the clamp never conducted (488 mV on the plateau) and
    still slowed the drains to 0.199 and 0.210 ns (signoff sim drains
    --schematic). A diode's threshold lies near the overload swing itself, so
    it loads the drains before it bounds anything. A clamp that acts at about
