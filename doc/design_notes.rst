@@ -481,8 +481,9 @@ Slow drains on the drawn core (V1)
    kickback). The current reuse gains 106.2 and 56.3 ps at typ, 149.9 and
    120.3 ps at fast, 56.2 and 29.7 ps at hot_low and 1.31 and 0.71 ps at slow
    (0.65 and 0.96 V, signoff sim acr), so it no longer slows the slow corner.
-   Offset sigma at 0.96 V at hot_low is 3.90 mV (20 samples, signoff sim
-   offset --samples 20), against 3.73 mV before. Every run in this
+   Offset sigma at 0.96 V is 3.90 mV at hot_low and 3.41 mV at typ (20
+   samples each, signoff sim offset --samples 20), against 3.73 and 3.14 mV
+   before. Every run in this
    paragraph is on commit a3f24f3, extracted core.
 
    Attempt, PA2 row turned over (not kept). With the PA2 gates facing down,
