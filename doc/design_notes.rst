@@ -483,7 +483,7 @@ Slow drains on the drawn core (V1)
    (0.65 and 0.96 V, signoff sim acr), so it no longer slows the slow corner.
    Offset sigma at 0.96 V is 3.90 mV at hot_low and 3.41 mV at typ (20
    samples each, signoff sim offset --samples 20), against 3.73 and 3.14 mV
-   before. Every run in this
+   in the CI run on commit 0026eb6. Every run in this
    paragraph is on commit a3f24f3, extracted core.
 
    Attempt, PA2 row turned over (not kept). With the PA2 gates facing down,
