@@ -13,6 +13,7 @@ BELOW = 65
 TAPS = 32
 ABOVE = 4
 LEVELS = 5
+HOLD_SIDE = 44.7
 
 
 def code_buffers():
@@ -85,7 +86,7 @@ def tree():
     inputs = [f"tap{n}" for n in range(TAPS)]
     for level in range(1, LEVELS + 1):
         count = len(inputs) // 2
-        outputs = [f"level{level}_{n}" for n in range(count)] if level < LEVELS else ["held"]
+        outputs = [f"level{level}_{n}" for n in range(count)] if level < LEVELS else ["picked"]
         body = tree_level(level, inputs, outputs)
         if level == 1:
             body[0] += (" $ 0.5 um conducts best at low signal; when off its gate sits below"
@@ -108,16 +109,11 @@ def tree():
     return lines
 
 
-def hold_and_replica():
+def replica_and_hold():
     return [
-        "* hold cap",
-        "xhold held vss cap_cmim w=25.8u l=25.8u $ 1 pF, small for fast settling; the charge"
-        " a fast droop draws moves ref by about 1 mV",
-        "",
         "* replica of the sense path",
-        "* A unit resistor and an always-on copy of a mux channel give inn the impedance that inp",
-        "* sees at the trip point, so common-mode kicks during evaluation cancel.",
-        f"xreplica_r held replica_in vss {UNIT} $ same unit as the string, about the 1 kOhm"
+        "* A unit resistor and an always-on copy of a mux channel, as in the sense path.",
+        f"xreplica_r picked replica_in vss {UNIT} $ same unit as the string, about the 1 kOhm"
         " rail source",
         "xreplica_tg1n replica_in vdd replica_mid vss sg13_lv_nmos w=8u l=0.5u ng=2 $ mux channel"
         " sizes throughout",
@@ -126,6 +122,13 @@ def hold_and_replica():
         "xreplica_tg2p replica_mid vss ref vdd sg13_lv_pmos w=28u l=0.2u ng=4",
         "xreplica_shunt replica_mid vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ kept off, it"
         " loads replica_mid as the mux shunt does",
+        "",
+        "* hold cap",
+        "* It sits on ref, next to inn, because the inn device's charge after a deep droop came",
+        "* back through the replica's resistance as a spike of several millivolts when the cap",
+        "* sat behind it.",
+        f"xhold ref vss cap_cmim w={HOLD_SIDE}u l={HOLD_SIDE}u $ 3 pF keeps ref within 2 mV after"
+        " a deep droop; more lengthens the masks",
     ]
 
 
@@ -139,7 +142,7 @@ def netlist():
         *string(),
         "",
         *tree(),
-        *hold_and_replica(),
+        *replica_and_hold(),
         ".ends ladder",
     ]
     return "\n".join(lines) + "\n"
