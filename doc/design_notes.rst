@@ -205,6 +205,39 @@ Offset search range
    left it. It now starts at 64 mV and takes nine steps, so it spans
    +-128 mV and still ends at 0.25 mV, for two more short trials a sample.
 
+Deep droops
+   No bench took the rail more than 30 mV under the threshold, so the charge
+   that the inn device holds in deep triode never reached ref in a judged
+   decision (V2). The monitor deck now ends with droops to 0.70 and 0.50 V
+   on its watched channel, each held for 20 ns and ended by a 3 ns return to
+   11 mV above the threshold, and runs 458 ns in place of 395 ns. Each
+   return ends 1.5 ns before an evaluation starts. At 0.5 ns the sense node
+   still lags a 3 ns return by tens of millivolts, which is the mux path
+   that the droop-edge bench already judges, so only the later evaluation
+   shows what the droop left on ref. Every channel gets the same droops, so
+   the four codes are covered in the same runs. Channels 0 to 2 now judge 78
+   decisions and channel 3 judges 80, and the post script asks for 78.
+
+   The droop deck gets the same droops after its fast falls, with 1 ns
+   returns. The first two returns end 0.5 ns before an evaluation starts and
+   the last two 1.5 ns before one, so each of the two rows judges a return
+   at its own time. Each fall into a droop passes the threshold more than
+   4 ns before the next evaluation, so the falls are no close call. The deck
+   runs 343 ns in place of 225 ns and judges 67 or 68 decisions (61 or 62 at
+   1.5 ns), and the post script asks for 66 and 60.
+
+Reference after a rail move
+   measure.reference reads ref at the start of the first evaluation that
+   starts 0.5 ns or more after each rail move of the droop deck (13 moves:
+   the fast falls, the rises back to 1.1 V, and the falls and returns of the
+   deep droops) and takes its distance from the mean of ref at the
+   evaluation starts between 20 and 50 ns, while the rail stands at 1.0 V.
+   The own row droop_reference_error_mv holds the largest distance to 2 mV.
+   The still mean lies within a few tenths of a millivolt of the tap (the
+   kicks of the clocked comparator, see the settling target above), so the
+   figure is what the rail's moves leave on ref. A move cut short by the
+   next one before an evaluation starts is not read.
+
 Comparator
 ----------
 
