@@ -493,6 +493,69 @@ Hold cap and code-change settling
    1772.3 ns before. The masks are those plus at least 20%: RESET_MASK is
    128 cycles (640 ns) and CODE_MASK 96 cycles (480 ns).
 
+Reference after a deep droop (V2)
+   With the 1 pF hold cap behind the replica, a deep droop moved ref far
+   from its tap. In the droop deck with the deep droops (signoff sim droop,
+   extracted core, on the uncommitted tree of branch droop at a89fb3e), ref
+   at hot_low, channel 3 fell 3.4 to 3.8 mV as the rail fell to 0.70 or
+   0.50 V and stood 11.5 mV high at the evaluation 0.6 ns after the 1 ns
+   return from 0.50 V. At typ, channel 0 the 100 ps falls from 1.0 and
+   1.1 V, which turn the inn device on from off, left ref 4.9 mV low, and the
+   rises back to 1.1 V left it 6.7 mV high. The charge reaches the hold cap
+   through the replica (a unit resistor and a mux channel, about 2.6 kOhm),
+   so while it flows ref sits above the hold cap node by the drop across the
+   replica (10 mV at the peak after the return from 0.50 V), and the rest is
+   the charge on the 1 pF, which the tree and the string drain in tens of
+   nanoseconds. A larger cap in the same place only shrinks the second part.
+
+   Each attempt below changed only the hold capacitance and where it sits,
+   with the same droop deck (signoff sim droop on copies of that tree,
+   extracted core). The figure is reference_error_mv, the largest distance
+   from the still value over the 13 moves.
+
+   ============================== ================== =============
+   Hold capacitance               hot_low, channel 3 typ, channel 0
+   ============================== ================== =============
+   1 pF behind the replica        11.50 mV           6.73 mV
+   3 pF behind the replica        9.34 mV            6.92 mV
+   1 pF behind, 1 pF on ref       4.17 mV            1.89 mV
+   1 pF behind, 2 pF on ref       2.45 mV            1.43 mV
+   1 pF behind, 3 pF on ref       1.69 mV            not run
+   3 pF on ref, none behind       1.92 mV            1.35 mV
+   ============================== ================== =============
+
+   A cap on ref takes the charge where it enters, so no drop across the
+   replica reaches inn, and what is left is the charge over the whole
+   capacitance. The hold cap is now 3 pF of MIM on ref, with the replica
+   between the tree and the cap. That is the smallest of these that holds
+   2 mV at hot_low, the worst corner, and a cap behind the replica buys less
+   than the same cap on ref, so none is kept there. Every figure of the
+   droop deck with this ladder is under Fast droop.
+
+   Since inn now sits on the cap, it no longer sees the rail source's
+   impedance, and the common-mode kick of each evaluation reaches inp alone
+   (R2). With the continuously biased PA1 that kick is under 1 mV at the mux
+   output, and the trip error moved by no step of the bench: 1.25 to
+   1.75 mV at fast, code 0, and 0.5 to 1.0 mV at hot_low, code 31 (signoff
+   sim trip, extracted core, commit 299ed26), against the same ranges in the
+   CI run on commit 0026eb6. The replica now only adds about 2.6 kOhm to a
+   path of about 50 kOhm, and could go.
+
+   The cost is settling. At slow, code 0 ref now needs 1327.5 ns to settle
+   from an empty cap and 972.3 ns after a step from code 31, against 502.5
+   and 387.3 ns (signoff sim offline/settle.toml settle, slow, code 0,
+   schematic, commit 299ed26; the settling deck now runs 2.5 us). These two
+   runs were the worst of the ten corners and crossings before, and the
+   other 38 runs of make settle were not repeated, so doc/settle.rst still
+   holds the 1 pF figures. With 20% on top the masks are RESET_MASK 320
+   cycles (1.6 us) and CODE_MASK 240 cycles (1.2 us). The logic bench passes
+   with them (9 cases, 0 failures, 0 unknowns after reset, make logic) and
+   the planted short channel mask still fails 17 checks. The cosim deck now
+   simulates 3.34 us in place of 1.66 us and the power-up deck 352 cycles
+   in place of 160, so both take about twice the CPU time. A PA1 clamp that
+   keeps the inn device out of deep triode would cut the charge, and with it
+   the cap and the masks.
+
 Fast droop
 ----------
 
