@@ -537,7 +537,7 @@ Reference after a deep droop (V2)
    (R2). With the continuously biased PA1 that kick is under 1 mV at the mux
    output, and the trip error moved by no step of the bench: 1.25 to
    1.75 mV at fast, code 0, and 0.5 to 1.0 mV at hot_low, code 31 (signoff
-   sim trip, extracted core, commit 299ed26), against the same ranges in the
+   sim trip, extracted core, commit 8639f2b), against the same ranges in the
    CI run on commit 0026eb6. The replica now only adds about 2.6 kOhm to a
    path of about 50 kOhm, and could go.
 
@@ -638,6 +638,63 @@ Slow-edge attempts
    so the comparator is not what holds the decision back. Swapping source and
    drain of the mux PMOS, so that the smaller junction faces the sense node,
    moved it by 1 mV. None was kept.
+
+Deep-droop returns
+   The droop deck's four returns from 0.70 and 0.50 V to 11 mV above the
+   threshold are missed at 0.5 ns on both cores: at code 31 both returns at
+   every corner, at code 0 the one from 0.50 V. The sense node is the cause.
+   At hot_low, channel 3 it still sits 39 mV under the rail (0.932 against
+   0.971 V) when the evaluation 0.6 ns after the return from 0.50 V starts,
+   which is the time constant of the mux path that bounds the fast falls,
+   and ref is within 1.3 mV of its still value there (3 pF hold cap on ref,
+   signoff sim droop, hot_low, channel 3, extracted core, commit f095857).
+   Judged 1.5 ns after, the returns that end 1.5 ns before an evaluation are
+   caught on the schematic core at every corner, and the one from 0.50 V is
+   missed on the extracted core at fast and hot_low, channel 3. There the
+   sense node has passed ref 0.3 ns before the evaluation and leads it by
+   4.7 mV (hot_low) and 4.9 mV (fast) when it starts, with ref 1.9 and
+   1.3 mV above its still value, so the drawn PA1 is still in overload from
+   the droop (V1). fast_droop_late_faults is therefore missed at those two
+   corners by the comparator, not by the sense path.
+
+Schematic against extracted core (V3)
+   A miss is put down to the sense path only when the schematic core misses
+   it too. Both benches ran at the four corners on channels 0 and 3 with the
+   3 pF hold cap on ref: the extracted core before the PA1 drain rework
+   (commit f095857) and after it (merge commit 6fc8adc, layout rebuilt), and
+   the schematic core (signoff sim --schematic, commit 5fe8078 for droop and
+   6fc8adc for droop_edges; the rework changed no schematic). Each cell gives
+   the misses at 0.5 ns. The falls are the 100 ps falls from 1.0 and 1.1 V
+   (F1.0, F1.1), the 1 ns fall from 1.1 V (F1n) and the returns from 0.70
+   and 0.50 V ending 0.5 ns (R.70, R.50) or 1.5 ns (L.50) before an
+   evaluation. The late row misses exactly the L.50 entries.
+
+   ======== ======= ======================== ======================== ========================
+   Bench    Channel Extracted, before rework Extracted, after rework  Schematic
+   ======== ======= ======================== ======================== ========================
+   droop    0       F1.0 F1.1 F1n R.50,      the same, every corner   the same, every corner
+                    every corner
+   droop    3       typ: F1.0 F1.1 F1n R.70  typ, slow: F1.1 R.70     typ, slow, hot_low: F1.1
+                    R.50; slow: F1.1 R.70    R.50; hot_low: F1.1 R.70 R.70 R.50; fast: F1.0
+                    R.50; fast, hot_low:     R.50 L.50; fast: F1.1    F1.1 R.70 R.50
+                    F1.0 F1.1 F1n R.70 R.50  F1n R.70 R.50 L.50
+                    L.50
+   edges    0       not rerun                3 ns fall at typ, slow,  3 ns fall at typ, slow,
+                                             hot_low                  hot_low
+   edges    3       not rerun                none                     none
+   ======== ======= ======================== ======================== ========================
+
+   So the sense path owns the 100 ps falls, the 1 ns fall at code 0, the
+   returns judged at 0.5 ns and the 3 ns fall at code 0. The drawn
+   comparator still owns two misses that the schematic catches: the 1 ns
+   fall from 1.1 V at code 31 at fast (0.5 ns) and the return from 0.50 V at
+   code 31 at fast and hot_low (1.5 ns). At fast, code 31 the schematic
+   misses the 100 ps fall from 1.0 V that the extracted core catches. After
+   the rework the 10 ns fall at code 0 and the code 31 falls of the edge
+   bench are caught, where the CI run on commit 0026eb6 missed them. The
+   reference row holds at every run: at most 1.93 mV after the rework
+   (hot_low, channel 3), 1.92 mV before it and 1.88 mV on the schematic
+   core.
 
 Layout
 ------
