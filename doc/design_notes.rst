@@ -217,6 +217,13 @@ Deep droops
    shows what the droop left on ref. Every channel gets the same droops, so
    the four codes are covered in the same runs. Channels 0 to 2 now judge 78
    decisions and channel 3 judges 80, and the post script asks for 78.
+   With the 3 pF hold cap on ref (Mux and ladder, reference after a deep
+   droop) no deep droop was misread on any channel at any corner, and the
+   only fault left was the 1 ns fall at code 31 at typ, fast and hot_low
+   (signoff sim monitor, four channels, extracted core, commit 8639f2b).
+   After the PA1 drain rework channel 3 has no fault at any corner (signoff
+   sim monitor, channel 3, extracted core, merge commit 6fc8adc). Channels 0
+   to 2 were not rerun after the rework.
 
    The droop deck gets the same droops after its fast falls, with 1 ns
    returns. The first two returns end 0.5 ns before an evaluation starts and
@@ -529,8 +536,21 @@ Reference after a deep droop (V2)
    capacitance. The hold cap is now 3 pF of MIM on ref, with the replica
    between the tree and the cap. That is the smallest of these that holds
    2 mV at hot_low, the worst corner, and a cap behind the replica buys less
-   than the same cap on ref, so none is kept there. Every figure of the
-   droop deck with this ladder is under Fast droop.
+   than the same cap on ref, so none is kept there. With the drawn core
+   after the PA1 drain rework the row reads as below (signoff sim droop,
+   extracted core, merge commit 6fc8adc), and 1.91 mV at the crossing ff,
+   125 C, 1.08 V with bcs passives, channel 3 (signoff sim on
+   crossings/pepper_trip_crossings.toml, same commit). The other crossings
+   were not run.
+
+   ======= ========= =========
+   Corner  Channel 0 Channel 3
+   ======= ========= =========
+   typ     1.33 mV   1.21 mV
+   slow    1.25 mV   1.00 mV
+   fast    1.33 mV   1.26 mV
+   hot_low 1.18 mV   1.93 mV
+   ======= ========= =========
 
    Since inn now sits on the cap, it no longer sees the rail source's
    impedance, and the common-mode kick of each evaluation reaches inp alone
