@@ -223,7 +223,18 @@ Deep droops
    (signoff sim monitor, four channels, extracted core, commit 8639f2b).
    After the PA1 drain rework channel 3 has no fault at any corner (signoff
    sim monitor, channel 3, extracted core, merge commit 6fc8adc). Channels 0
-   to 2 were not rerun after the rework.
+   to 2 were not rerun after the rework. Note that these droops do not
+   catch the fault they were added for: with the old ladder (1 pF behind the
+   replica) and the same deck, channel 3 misreads no deep droop at hot_low
+   or typ either, and the only fault is again the 1 ns fall (signoff sim
+   monitor on a copy of commit 5fe8078 with the ladder of commit a89fb3e,
+   extracted core before the rework). A 3 ns return gives the inn charge
+   time to reach the hold cap and decay before the evaluation 1.5 ns later.
+   The droop deck's 1 ns returns and its reference row are what hold V2.
+   A run of either deck now takes 80
+   to 107 s with other runs on the machine, against 50 to 59 s for the old
+   droop deck in the CI run on commit 135a6fc, so the droop deck costs CI
+   about half as much again and the monitor deck about a sixth more.
 
    The droop deck gets the same droops after its fast falls, with 1 ns
    returns. The first two returns end 0.5 ns before an evaluation starts and
@@ -572,7 +583,16 @@ Reference after a deep droop (V2)
    with them (9 cases, 0 failures, 0 unknowns after reset, make logic) and
    the planted short channel mask still fails 17 checks. The cosim deck now
    simulates 3.34 us in place of 1.66 us and the power-up deck 352 cycles
-   in place of 160, so both take about twice the CPU time. A PA1 clamp that
+   in place of 160, so both take about twice the CPU time. At slow the
+   cosim judged 99 captures with none wrong and no droop missed, in 425 s
+   with one other run on the machine against 204 s before (signoff sim
+   cosim, slow, extracted core, merge commit 6fc8adc). The power-up deck at
+   slow judged 32 captures after the mask in both cases with none wrong, in
+   155 and 176 s (signoff sim powerup, slow, same commit), and its other
+   corners were not run. The masks widen the logic's counter to 9 bits, and
+   the routed logic keeps 0.2385 ns of setup slack at slow and 0.1303 ns of
+   hold slack at fast with no route violation (make flow, NUM_CORES=2, same
+   commit). A PA1 clamp that
    keeps the inn device out of deep triode would cut the charge, and with it
    the cap and the masks.
 
