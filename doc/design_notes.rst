@@ -227,14 +227,10 @@ Deep droops
    catch the fault they were added for: with the old ladder (1 pF behind the
    replica) and the same deck, channel 3 misreads no deep droop at hot_low
    or typ either, and the only fault is again the 1 ns fall (signoff sim
-   monitor on a copy of commit 5fe8078 with the ladder of commit a89fb3e,
+   monitor on a copy of commit f095857 with the ladder of commit a89fb3e,
    extracted core before the rework). A 3 ns return gives the inn charge
    time to reach the hold cap and decay before the evaluation 1.5 ns later.
    The droop deck's 1 ns returns and its reference row are what hold V2.
-   A run of either deck now takes 80
-   to 107 s with other runs on the machine, against 50 to 59 s for the old
-   droop deck in the CI run on commit 135a6fc, so the droop deck costs CI
-   about half as much again and the monitor deck about a sixth more.
 
    The droop deck gets the same droops after its fast falls, with 1 ns
    returns. The first two returns end 0.5 ns before an evaluation starts and
@@ -243,6 +239,11 @@ Deep droops
    4 ns before the next evaluation, so the falls are no close call. The deck
    runs 343 ns in place of 225 ns and judges 67 or 68 decisions (61 or 62 at
    1.5 ns), and the post script asks for 66 and 60.
+
+   A run of either deck now takes 80 to 107 s with other runs on the
+   machine, against 50 to 59 s for the old droop deck in the CI run on
+   commit 135a6fc, so the droop deck costs CI about half as much again and
+   the monitor deck about a sixth more.
 
 Reference after a rail move
    measure.reference reads ref at the start of the first evaluation that
@@ -592,9 +593,9 @@ Reference after a deep droop (V2)
    corners were not run. The masks widen the logic's counter to 9 bits, and
    the routed logic keeps 0.2385 ns of setup slack at slow and 0.1303 ns of
    hold slack at fast with no route violation (make flow, NUM_CORES=2, same
-   commit). A PA1 clamp that
-   keeps the inn device out of deep triode would cut the charge, and with it
-   the cap and the masks.
+   commit), against 0.2505 and 0.1348 ns in the CI run on commit 0026eb6.
+   A PA1 clamp that keeps the inn device out of deep triode would cut the
+   charge, and with it the cap and the masks.
 
 Fast droop
 ----------
