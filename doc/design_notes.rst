@@ -684,7 +684,7 @@ Deep-droop returns
    The droop deck's four returns from 0.70 and 0.50 V to 11 mV above the
    threshold are missed at 0.5 ns on both cores: at code 31 both returns at
    every corner, at code 0 the one from 0.50 V. The sense node is the cause.
-   At hot_low, channel 3 it still sits 39 mV under the rail (0.932 against
+   At hot_low, channel 3 it still sits 38 mV under the rail (0.933 against
    0.971 V) when the evaluation 0.6 ns after the return from 0.50 V starts,
    which is the time constant of the mux path that bounds the fast falls,
    and ref is within 1.3 mV of its still value there (3 pF hold cap on ref,
