@@ -205,6 +205,58 @@ Offset search range
    left it. It now starts at 64 mV and takes nine steps, so it spans
    +-128 mV and still ends at 0.25 mV, for two more short trials a sample.
 
+Deep droops
+   No bench took the rail more than 30 mV under the threshold, so the charge
+   that the inn device holds in deep triode never reached ref in a judged
+   decision (V2). The monitor deck now ends with droops to 0.70 and 0.50 V
+   on its watched channel, each held for 20 ns and ended by a 3 ns return to
+   11 mV above the threshold, and runs 458 ns in place of 395 ns. Each
+   return ends 1.5 ns before an evaluation starts. At 0.5 ns the sense node
+   still lags a 3 ns return by tens of millivolts, which is the mux path
+   that the droop-edge bench already judges, so only the later evaluation
+   shows what the droop left on ref. Every channel gets the same droops, so
+   the four codes are covered in the same runs. Channels 0 to 2 now judge 78
+   decisions and channel 3 judges 80, and the post script asks for 78.
+   With the 3 pF hold cap on ref (Mux and ladder, reference after a deep
+   droop) no deep droop was misread on any channel at any corner, and the
+   only fault left was the 1 ns fall at code 31 at typ, fast and hot_low
+   (signoff sim monitor, four channels, extracted core, commit 8639f2b).
+   After the PA1 drain rework channel 3 has no fault at any corner (signoff
+   sim monitor, channel 3, extracted core, merge commit 6fc8adc). Channels 0
+   to 2 were not rerun after the rework. Note that these droops do not
+   catch the fault they were added for: with the old ladder (1 pF behind the
+   replica) and the same deck, channel 3 misreads no deep droop at hot_low
+   or typ either, and the only fault is again the 1 ns fall (signoff sim
+   monitor on a copy of commit f095857 with the ladder of commit a89fb3e,
+   extracted core before the rework). A 3 ns return gives the inn charge
+   time to reach the hold cap and decay before the evaluation 1.5 ns later.
+   The droop deck's 1 ns returns and its reference row are what hold V2.
+
+   The droop deck gets the same droops after its fast falls, with 1 ns
+   returns. The first two returns end 0.5 ns before an evaluation starts and
+   the last two 1.5 ns before one, so each of the two rows judges a return
+   at its own time. Each fall into a droop passes the threshold more than
+   4 ns before the next evaluation, so the falls are no close call. The deck
+   runs 343 ns in place of 225 ns and judges 67 or 68 decisions (61 or 62 at
+   1.5 ns), and the post script asks for 66 and 60.
+
+   A run of either deck now takes 80 to 107 s with other runs on the
+   machine, against 50 to 59 s for the old droop deck in the CI run on
+   commit 135a6fc, so the droop deck costs CI about half as much again and
+   the monitor deck about a sixth more.
+
+Reference after a rail move
+   measure.reference reads ref at the start of the first evaluation that
+   starts 0.5 ns or more after each rail move of the droop deck (13 moves:
+   the fast falls, the rises back to 1.1 V, and the falls and returns of the
+   deep droops) and takes its distance from the mean of ref at the
+   evaluation starts between 20 and 50 ns, while the rail stands at 1.0 V.
+   The own row droop_reference_error_mv holds the largest distance to 2 mV.
+   The still mean lies within a few tenths of a millivolt of the tap (the
+   kicks of the clocked comparator, see the settling target above), so the
+   figure is what the rail's moves leave on ref. A move cut short by the
+   next one before an evaluation starts is not read.
+
 Comparator
 ----------
 
@@ -584,6 +636,91 @@ Hold cap and code-change settling
    1772.3 ns before. The masks are those plus at least 20%: RESET_MASK is
    128 cycles (640 ns) and CODE_MASK 96 cycles (480 ns).
 
+Reference after a deep droop (V2)
+   With the 1 pF hold cap behind the replica, a deep droop moved ref far
+   from its tap. In the droop deck with the deep droops (signoff sim droop,
+   extracted core, on the uncommitted tree of branch droop at a89fb3e), ref
+   at hot_low, channel 3 fell 3.4 to 3.8 mV as the rail fell to 0.70 or
+   0.50 V and stood 11.5 mV high at the evaluation 0.6 ns after the 1 ns
+   return from 0.50 V. At typ, channel 0 the 100 ps falls from 1.0 and
+   1.1 V, which turn the inn device on from off, left ref 4.9 mV low, and the
+   rises back to 1.1 V left it 6.7 mV high. The charge reaches the hold cap
+   through the replica (a unit resistor and a mux channel, about 2.6 kOhm),
+   so while it flows ref sits above the hold cap node by the drop across the
+   replica (10 mV at the peak after the return from 0.50 V), and the rest is
+   the charge on the 1 pF, which the tree and the string drain in tens of
+   nanoseconds. A larger cap in the same place only shrinks the second part.
+
+   Each attempt below changed only the hold capacitance and where it sits,
+   with the same droop deck (signoff sim droop on copies of that tree,
+   extracted core). The figure is reference_error_mv, the largest distance
+   from the still value over the 13 moves.
+
+   ============================== ================== =============
+   Hold capacitance               hot_low, channel 3 typ, channel 0
+   ============================== ================== =============
+   1 pF behind the replica        11.50 mV           6.73 mV
+   3 pF behind the replica        9.34 mV            6.92 mV
+   1 pF behind, 1 pF on ref       4.17 mV            1.89 mV
+   1 pF behind, 2 pF on ref       2.45 mV            1.43 mV
+   1 pF behind, 3 pF on ref       1.69 mV            not run
+   3 pF on ref, none behind       1.92 mV            1.35 mV
+   ============================== ================== =============
+
+   A cap on ref takes the charge where it enters, so no drop across the
+   replica reaches inn, and what is left is the charge over the whole
+   capacitance. The hold cap is now 3 pF of MIM on ref, with the replica
+   between the tree and the cap. That is the smallest of these that holds
+   2 mV at hot_low, the worst corner, and a cap behind the replica buys less
+   than the same cap on ref, so none is kept there. With the drawn core
+   after the PA1 drain rework the row reads as below (signoff sim droop,
+   extracted core, merge commit 6fc8adc), and 1.91 mV at the crossing ff,
+   125 C, 1.08 V with bcs passives, channel 3 (signoff sim on
+   crossings/pepper_trip_crossings.toml, same commit). The other crossings
+   were not run.
+
+   ======= ========= =========
+   Corner  Channel 0 Channel 3
+   ======= ========= =========
+   typ     1.33 mV   1.21 mV
+   slow    1.25 mV   1.00 mV
+   fast    1.33 mV   1.26 mV
+   hot_low 1.18 mV   1.93 mV
+   ======= ========= =========
+
+   Since inn now sits on the cap, it no longer sees the rail source's
+   impedance, and the common-mode kick of each evaluation reaches inp alone
+   (R2). With the continuously biased PA1 that kick is under 1 mV at the mux
+   output, and the trip error moved by no step of the bench: 1.25 to
+   1.75 mV at fast, code 0, and 0.5 to 1.0 mV at hot_low, code 31 (signoff
+   sim trip, extracted core, commit 8639f2b), against the same ranges in the
+   CI run on commit 0026eb6. The replica now only adds about 2.6 kOhm to a
+   path of about 50 kOhm, and could go.
+
+   The cost is settling. At slow, code 0 ref now needs 1327.5 ns to settle
+   from an empty cap and 972.3 ns after a step from code 31, against 502.5
+   and 387.3 ns (signoff sim offline/settle.toml settle, slow, code 0,
+   schematic, commit 299ed26; the settling deck now runs 2.5 us). These two
+   runs were the worst of the ten corners and crossings before, and the
+   other 38 runs of make settle were not repeated, so doc/settle.rst still
+   holds the 1 pF figures. With 20% on top the masks are RESET_MASK 320
+   cycles (1.6 us) and CODE_MASK 240 cycles (1.2 us). The logic bench passes
+   with them (9 cases, 0 failures, 0 unknowns after reset, make logic) and
+   the planted short channel mask still fails 17 checks. The cosim deck now
+   simulates 3.34 us in place of 1.66 us and the power-up deck 352 cycles
+   in place of 160, so both take about twice the CPU time. At slow the
+   cosim judged 99 captures with none wrong and no droop missed, in 425 s
+   with one other run on the machine against 204 s before (signoff sim
+   cosim, slow, extracted core, merge commit 6fc8adc). The power-up deck at
+   slow judged 32 captures after the mask in both cases with none wrong, in
+   155 and 176 s (signoff sim powerup, slow, same commit), and its other
+   corners were not run. The masks widen the logic's counter to 9 bits, and
+   the routed logic keeps 0.2385 ns of setup slack at slow and 0.1303 ns of
+   hold slack at fast with no route violation (make flow, NUM_CORES=2, same
+   commit), against 0.2505 and 0.1348 ns in the CI run on commit 0026eb6.
+   A PA1 clamp that keeps the inn device out of deep triode would cut the
+   charge, and with it the cap and the masks.
+
 Fast droop
 ----------
 
@@ -666,6 +803,63 @@ Slow-edge attempts
    so the comparator is not what holds the decision back. Swapping source and
    drain of the mux PMOS, so that the smaller junction faces the sense node,
    moved it by 1 mV. None was kept.
+
+Deep-droop returns
+   The droop deck's four returns from 0.70 and 0.50 V to 11 mV above the
+   threshold are missed at 0.5 ns on both cores: at code 31 both returns at
+   every corner, at code 0 the one from 0.50 V. The sense node is the cause.
+   At hot_low, channel 3 it still sits 38 mV under the rail (0.933 against
+   0.971 V) when the evaluation 0.6 ns after the return from 0.50 V starts,
+   which is the time constant of the mux path that bounds the fast falls,
+   and ref is within 1.3 mV of its still value there (3 pF hold cap on ref,
+   signoff sim droop, hot_low, channel 3, extracted core, commit f095857).
+   Judged 1.5 ns after, the returns that end 1.5 ns before an evaluation are
+   caught on the schematic core at every corner, and the one from 0.50 V is
+   missed on the extracted core at fast and hot_low, channel 3. There the
+   sense node has passed ref 0.3 ns before the evaluation and leads it by
+   4.7 mV (hot_low) and 4.9 mV (fast) when it starts, with ref 1.9 and
+   1.3 mV above its still value, so the drawn PA1 is still in overload from
+   the droop (V1). fast_droop_late_faults is therefore missed at those two
+   corners by the comparator, not by the sense path.
+
+Schematic against extracted core (V3)
+   A miss is put down to the sense path only when the schematic core misses
+   it too. Both benches ran at the four corners on channels 0 and 3 with the
+   3 pF hold cap on ref: the extracted core before the PA1 drain rework
+   (commit f095857) and after it (merge commit 6fc8adc, layout rebuilt), and
+   the schematic core (signoff sim --schematic, commit 5fe8078 for droop and
+   6fc8adc for droop_edges; the rework changed no schematic). Each cell gives
+   the misses at 0.5 ns. The falls are the 100 ps falls from 1.0 and 1.1 V
+   (F1.0, F1.1), the 1 ns fall from 1.1 V (F1n) and the returns from 0.70
+   and 0.50 V ending 0.5 ns (R.70, R.50) or 1.5 ns (L.50) before an
+   evaluation. The late row misses exactly the L.50 entries.
+
+   ======== ======= ======================== ======================== ========================
+   Bench    Channel Extracted, before rework Extracted, after rework  Schematic
+   ======== ======= ======================== ======================== ========================
+   droop    0       F1.0 F1.1 F1n R.50,      the same, every corner   the same, every corner
+                    every corner
+   droop    3       typ: F1.0 F1.1 F1n R.70  typ, slow: F1.1 R.70     typ, slow, hot_low: F1.1
+                    R.50; slow: F1.1 R.70    R.50; hot_low: F1.1 R.70 R.70 R.50; fast: F1.0
+                    R.50; fast, hot_low:     R.50 L.50; fast: F1.1    F1.1 R.70 R.50
+                    F1.0 F1.1 F1n R.70 R.50  F1n R.70 R.50 L.50
+                    L.50
+   edges    0       not rerun                3 ns fall at typ, slow,  3 ns fall at typ, slow,
+                                             hot_low                  hot_low
+   edges    3       not rerun                none                     none
+   ======== ======= ======================== ======================== ========================
+
+   So the sense path owns the 100 ps falls, the 1 ns fall at code 0, the
+   returns judged at 0.5 ns and the 3 ns fall at code 0. The drawn
+   comparator still owns two misses that the schematic catches: the 1 ns
+   fall from 1.1 V at code 31 at fast (0.5 ns) and the return from 0.50 V at
+   code 31 at fast and hot_low (1.5 ns). At fast, code 31 the schematic
+   misses the 100 ps fall from 1.0 V that the extracted core catches. After
+   the rework the 10 ns fall at code 0 and the code 31 falls of the edge
+   bench are caught, where the CI run on commit 0026eb6 missed them. The
+   reference row holds at every run: at most 1.93 mV after the rework
+   (hot_low, channel 3), 1.92 mV before it and 1.88 mV on the schematic
+   core.
 
 Layout
 ------
