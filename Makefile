@@ -7,7 +7,7 @@ CORNER ?= typ
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest signoff sim bench lock clean layout layout-png rules netlists crossings-config crossings crossings-model source-impedance offset-corners settle logic flow curves stack energy mux-table results
+.PHONY: all test pytest signoff sim bench lock clean layout layout-png rules netlists crossings-config crossings crossings-model source-impedance offset-corners spread settle logic flow curves stack energy mux-table results
 
 all: test
 
@@ -70,23 +70,26 @@ curves: layout
 # use the schematics for their device names, the energy table the drawn core.
 stack:
 	@mkdir -p build; status=0; \
+	git describe --always --dirty > build/stack.commit; \
 	$(SIGNOFF) sim offline/datasheet.toml stack --corner slow,fast,hot_low,typ,ss_125c_1v08,ff_m40c_1v32,ff_125c_1v08,ss_m40c_1v32,ss_m40c_1v08_bcs,ff_125c_1v32_wcs --schematic -j 2 --out build/stack > build/stack.log 2>&1 || status=$$?; \
 	head -c 2000 build/stack.log; echo; \
-	$(PYTHON) doc/datasheet.py stack build/stack doc/stack.rst --log build/stack.log || exit $$?; \
+	$(PYTHON) doc/datasheet.py stack build/stack doc/stack.rst --log build/stack.log --commit build/stack.commit || exit $$?; \
 	exit $$status
 
 energy: layout
 	@mkdir -p build; status=0; \
-	$(SIGNOFF) sim offline/datasheet.toml energy --corner typ,slow,fast -j 2 --out build/energy > build/energy.log 2>&1 || status=$$?; \
+	git describe --always --dirty > build/energy.commit; \
+	$(SIGNOFF) sim offline/datasheet.toml energy --corner typ,slow,fast,hot_low -j 2 --out build/energy > build/energy.log 2>&1 || status=$$?; \
 	cat build/energy.log; \
-	$(PYTHON) doc/datasheet.py energy build/energy doc/energy.rst --log build/energy.log || exit $$?; \
+	$(PYTHON) doc/datasheet.py energy build/energy doc/energy.rst --log build/energy.log --commit build/energy.commit || exit $$?; \
 	exit $$status
 
 mux-table:
 	@mkdir -p build; status=0; \
+	git describe --always --dirty > build/mux_table.commit; \
 	$(SIGNOFF) sim offline/datasheet.toml mux_table --corner slow,fast --schematic -j 2 --out build/mux_table > build/mux_table.log 2>&1 || status=$$?; \
 	cat build/mux_table.log; \
-	$(PYTHON) doc/datasheet.py mux build/mux_table doc/mux_sizing.rst --log build/mux_table.log || exit $$?; \
+	$(PYTHON) doc/datasheet.py mux build/mux_table doc/mux_sizing.rst --log build/mux_table.log --commit build/mux_table.commit || exit $$?; \
 	exit $$status
 
 # generated netlists
@@ -94,7 +97,8 @@ netlists:
 	$(PYTHON) spice/ladder.py
 
 # Runs outside CI whose tables are kept in doc/, failures too. Each table is written before
-# the target passes on signoff's exit status.
+# the target passes on signoff's exit status, and names the commit recorded before its runs started;
+# the generators refuse a table whose checkout changed while it ran.
 JOBS ?= 3
 
 # rerun after every change to the benches or rows of signoff/pepper_trip.toml
@@ -103,42 +107,58 @@ crossings-config:
 
 crossings: crossings-config layout
 	@mkdir -p build; status=0; \
+	git describe --always --dirty > build/crossings.commit; \
 	$(SIGNOFF) run crossings/pepper_trip_crossings.toml -j $(JOBS) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; \
-	$(PYTHON) doc/tables.py build/crossings doc/crossings.rst --log build/crossings.log --title "Corner crossings" \
+	$(PYTHON) doc/tables.py build/crossings doc/crossings.rst --log build/crossings.log --commit build/crossings.commit --title "Corner crossings" \
 		--about "Every bench of the sign-off configuration, run once at each crossing of process, supply, temperature and passives that the sign-off corners leave out, with the comparator and phase_gen extracted from the drawn layout, and judged by signoff run on crossings/pepper_trip_crossings.toml against the same rows. Rows that the specification sets at one corner are held at every crossing here." || exit $$?; \
 	exit $$status
 
 # the model alone at every crossing, two crossings at a time, each with its own three ngspice runs
 crossings-model: crossings-config layout
 	@mkdir -p build; status=0; \
+	git describe --always --dirty > build/crossings_model.commit; \
 	$(SIGNOFF) sim crossings/pepper_trip_crossings.toml model -j 2 --out build/crossings_model > build/crossings_model.log 2>&1 || status=$$?; \
 	cat build/crossings_model.log; \
-	$(PYTHON) doc/tables.py build/crossings_model doc/crossings_model.rst --log build/crossings_model.log --title "Error model at the crossings" \
+	$(PYTHON) doc/tables.py build/crossings_model doc/crossings_model.rst --log build/crossings_model.log --commit build/crossings_model.commit --title "Error model at the crossings" \
 		--about "The model bench alone, run once at each crossing of process, supply, temperature and passives that the sign-off corners leave out (signoff sim on crossings/pepper_trip_crossings.toml, comparator and phase_gen extracted from the drawn layout). The same model runs inside make crossings, whose table judges it with every other row." || exit $$?; \
 	exit $$status
 
 source-impedance: layout
 	@mkdir -p build; status=0; \
+	git describe --always --dirty > build/source_impedance.commit; \
 	$(SIGNOFF) sim signoff/pepper_trip.toml trip --at code=15 --at rsrc=500,2000 -j $(JOBS) --out build/source_impedance > build/source_impedance.log 2>&1 || status=$$?; \
 	cat build/source_impedance.log; \
-	$(PYTHON) doc/tables.py build/source_impedance doc/source_impedance.rst --log build/source_impedance.log --title "Trip error against source impedance" \
+	$(PYTHON) doc/tables.py build/source_impedance doc/source_impedance.rst --log build/source_impedance.log --commit build/source_impedance.commit --title "Trip error against source impedance" \
 		--about "The trip bench at code 15 (0.80 V) with the rail source at 500 Ohm and at 2 kOhm in place of 1 kOhm, at the typ, slow and fast corners (signoff sim). The replica path in the ladder matches a 1 kOhm source, so these runs show how much of the common-mode kick it still cancels when the source differs." || exit $$?; \
 	exit $$status
 
 offset-corners: layout
 	@mkdir -p build; status=0; \
+	git describe --always --dirty > build/offset_corners.commit; \
 	$(SIGNOFF) sim signoff/pepper_trip.toml offset --corner slow,fast --samples 20 --at vcm=0.65,0.96 -j $(JOBS) --out build/offset_corners > build/offset_corners.log 2>&1 || status=$$?; \
 	cat build/offset_corners.log; \
-	$(PYTHON) doc/tables.py build/offset_corners doc/offset_corners.rst --log build/offset_corners.log --title "Offset at the slow and fast corners" \
+	$(PYTHON) doc/tables.py build/offset_corners doc/offset_corners.rst --log build/offset_corners.log --commit build/offset_corners.commit --title "Offset at the slow and fast corners" \
 		--about "The offset bench with 20 fixed-seed mismatch samples at a common mode of 0.65 and of 0.96 V, at the slow and fast corners (signoff sim). The sign-off rows take the offset sigma at typical only." || exit $$?; \
+	exit $$status
+
+# 20 mismatch samples of the whole monitor's falling trip point at hot_low, codes 23 and 31, two runs
+# at a time, then the model at hot_low, and their sigmas side by side (about 40 minutes)
+spread: layout
+	@mkdir -p build; status=0; \
+	git describe --always --dirty > build/spread.commit; \
+	$(SIGNOFF) sim offline/spread.toml trip --corner hot_low -j 2 --out build/spread > build/spread.log 2>&1 || status=$$?; \
+	$(SIGNOFF) sim offline/spread.toml model --corner hot_low --out build/spread_model >> build/spread.log 2>&1 || status=$$?; \
+	cat build/spread.log; echo "runs started on commit $$(cat build/spread.commit)"; \
+	$(PYTHON) -m model.spread build/spread/spec/values.csv build/spread_model/spec/model/hot_low/model.json || exit $$?; \
 	exit $$status
 
 settle:
 	@mkdir -p build; status=0; \
+	git describe --always --dirty > build/settle.commit; \
 	$(SIGNOFF) sim offline/settle.toml settle -j $(JOBS) --out build/settle > build/settle.log 2>&1 || status=$$?; \
 	cat build/settle.log; \
-	$(PYTHON) doc/tables.py build/settle doc/settle.rst --log build/settle.log --title "Reference settling" \
+	$(PYTHON) doc/tables.py build/settle doc/settle.rst --log build/settle.log --commit build/settle.commit --title "Reference settling" \
 		--about "The ladder with the clocked comparator on ref (signoff sim on offline/settle.toml): the time until ref, read at each evaluation start, stays within 0.5 mV of its settled value, after power-up with an empty hold cap and after a full-scale code step, at codes 0 and 31, at the four sign-off corners and six crossings. These times set the logic's reset and code-change masks." || exit $$?; \
 	exit $$status
 

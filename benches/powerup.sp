@@ -9,10 +9,12 @@
 
 * case 0: vref rises with vdd, so the hold cap starts empty
 * case 1: vref is up 1 us before vdd rises, and feeds the tree's n-wells through the tap junctions
+* case 2: as case 0 with the rail below the threshold, so ref rising from empty reads it healthy
 .param code=15 case=0
 .param tper={1/fclk}
 .param trise=100n
-.param tvdd={case*1u}
+.param tvdd={case == 1 ? 1u : 0}
+.param side={case == 2 ? -1 : 1}
 
 * supplies and bias
 vsup vdd 0 pwl(0 0 {tvdd+1p} 0 {tvdd+trise} {vdd})
@@ -34,8 +36,8 @@ xtie_en en vdd_bench 0 sg13g2_tiehi
 
 * rails
 * The rails come from elsewhere on the die, so they are up from the start. The watched one is
-* healthy by only 15 mV, the others sit at 0.9 V.
-vrail0 railsrc0 0 {0.65+0.01*code+0.015}
+* 15 mV from the threshold, the others sit at 0.9 V.
+vrail0 railsrc0 0 {0.65+0.01*code+0.015*side}
 vrail1 railsrc1 0 0.9
 vrail2 railsrc2 0 0.9
 vrail3 railsrc3 0 0.9

@@ -4,6 +4,10 @@
 .include $ROOT/benches/fixture.inc
 
 .param code=15 channel=0
+
+* ramps=1 stops after the falling ramps, for mismatch samples of the falling trip point alone
+.param ramps=3
+vprobe_ramps probe_ramps 0 {ramps}
 .param tper={1/fclk}
 .param tstart={4*tper}
 
@@ -24,7 +28,7 @@ vidle2 railsrc2 0 0.9
 vidle3 railsrc3 0 0.9
 
 .control
-save v(trip) v(railsrc0) v(xdut.ref) v(probe_tper) v(probe_vth) v(probe_vdd)
+save v(trip) v(railsrc0) v(xdut.ref) v(probe_tper) v(probe_vth) v(probe_vdd) v(probe_ramps)
 
 * The trip point is the rail at the start of the first evaluation that
 * decided the other way, and ref is read at that instant too. Each tran
@@ -36,6 +40,8 @@ let tper = v(probe_tper)[0]
 let half = v(probe_vdd)[0]/2
 let tfrom = 5*tper
 let vth = v(probe_vth)[0]
+let ramps = v(probe_ramps)[0]
+set ramps = $&ramps
 set tper = $&tper
 set half = $&half
 set tfrom = $&tfrom
@@ -64,7 +70,9 @@ let trip_error_mv = (vfall - $vth)*1000
 let ref_error_mv = (reffall - $vth)*1000
 echo "trip_error_mv = $&trip_error_mv"
 echo "ref_error_mv = $&ref_error_mv"
+echo "trip_fall_error_mv = $&trip_error_mv"
 set vfall = $&vfall
+if $ramps > 1
 
 * The rising trip point lies within a fraction of a millivolt of the falling one, so the
 * rising fine ramp covers 2 mV either side of vfall and needs no coarse ramp of its own.
@@ -109,5 +117,6 @@ let trip_error_mv = (vafter - $vth)*1000
 let ref_error_mv = (refafter - $vth)*1000
 echo "trip_error_mv = $&trip_error_mv"
 echo "ref_error_mv = $&ref_error_mv"
+end
 .endc
 .end

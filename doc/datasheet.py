@@ -110,8 +110,11 @@ def size_text(size):
 
 # document
 
+RECORDED = None
+
+
 def header(generator_run, title, about):
-    return tables.header("doc/datasheet.py", generator_run, title, about)
+    return tables.header("doc/datasheet.py", generator_run, title, about, RECORDED)
 
 
 def failure_lines(failures, corners):
@@ -283,7 +286,7 @@ def stack_document(folder, log, schematic):
 
 # energy
 
-ENERGY_CORNERS = ("typ", "slow", "fast")
+ENERGY_CORNERS = ("typ", "slow", "fast", "hot_low")
 ENERGY_BLOCKS = (("mux", "mux4"), ("ladder", "ladder"), ("comparator", "comparator"),
                  ("phase_gen", "phase_gen"), ("sr_latch", "sr_latch"), ("bias", "ibias pin"))
 ENERGY_SUPPLY_TOLERANCE = 0.005
@@ -420,7 +423,11 @@ def main(argv=None):
     parser.add_argument("target", type=pathlib.Path)
     parser.add_argument("--log", type=pathlib.Path, required=True, help="what signoff printed")
     parser.add_argument("--schematic", type=pathlib.Path, help="the block's subcircuit, for device sizes")
+    parser.add_argument("--commit", type=pathlib.Path,
+                        help="file with git describe --always --dirty, written before the runs started")
     args = parser.parse_args(argv)
+    global RECORDED
+    RECORDED = args.commit
 
     if args.table == "stack":
         lines, failures = stack_document(args.folder, args.log, args.schematic or ROOT / "spice/comparator.spice")

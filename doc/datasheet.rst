@@ -87,7 +87,8 @@ Pins
    * - vref
      - input
      - 1.0 V
-     - reference for the string, which draws about 10 uA from it
+     - reference for the string, which draws about 10 uA from it with vdd
+       up, and about 92 uA in all while vdd is at 0 V (power-up order below)
    * - ibias
      - input
      - 10 uA
@@ -104,6 +105,43 @@ Pins
      - supply
      - 1.08 to 1.32 V
      -
+
+Power-up order
+~~~~~~~~~~~~~~
+
+vref should rise with vdd or after it. While vdd is at 0 V the PMOS switches
+of the ladder's tree have their n-wells at 0 V, so the tap junctions conduct
+and a vref that is already up feeds the n-wells through them. Measured as the
+current that vref supplies over the last 100 ns before vdd rises, less the
+string's own current once vdd is up, this is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extra vref current before vdd (uA)
+     - String current with vdd up (uA)
+   * - typ
+     - 39.3
+     - 10.0
+   * - slow
+     - 20.2
+     - 9.2
+   * - fast
+     - 81.5
+     - 10.9
+   * - hot_low
+     - 69.9
+     - 9.0
+
+The extra current is the CI run on commit 0026eb6 (powerup_vref_well_current_ua,
+case 1 of the power-up bench, extracted core); the string currents are the
+runs of that bench recorded in the design notes (Benches, reference current
+into the n-wells). A reference that comes up first must therefore supply
+about 92 uA at fast until vdd is up. In either order the monitor reads right
+from the first capture after the logic's reset mask (powerup_faults), and
+the hold cap then starts either empty or charged by the tap junctions, which
+the reset mask covers.
 
 The control block droop_ctrl sits beside the monitor in the digital domain.
 

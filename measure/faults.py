@@ -9,6 +9,10 @@ accepted. A trip output that is not within 30% of a rail at the capture edge is
 a fault whenever the decision is judged. With --supply, only the captures after
 the supply has come within --band of --vdd for good are judged (power-up), and
 --mask leaves out as many captures after that as the logic throws away after reset.
+With --reference as well, each judged capture whose evaluation started before the
+reference, read at every evaluation start, stayed within --settle-band of its final value
+is counted as unsettled, so a mask shorter than the reference's settling fails even where
+the rail is too far from the threshold for a wrong decision to show it.
 """
 
 import argparse
@@ -23,6 +27,10 @@ from measure import MeasureError, column, crossings, fail, read_table, supply
 MARGIN = 0.010
 LOOKBACK = 0.5e-9
 LEVEL_BAND = 0.3
+# the band that the logic's masks are sized for
+SETTLE_BAND = 0.5e-3
+# evaluation starts at the end of the record that give the reference's final value
+FINAL_SAMPLES = 16
 
 
 def expectation(time, rail, start, threshold, lookback=LOOKBACK):
@@ -98,6 +106,33 @@ def unmasked(time, clock, vdd, settle, count):
     return rises[int(count)]
 
 
+def reference_settled(time, reference, clock, vdd, band=SETTLE_BAND, final=FINAL_SAMPLES):
+    """Start of the first evaluation from which the reference, read at each evaluation
+    start, stays within band of its mean over the last final evaluation starts."""
+    starts = crossings(time, clock, vdd / 2, "fall")
+    if starts.size < 2 * final:
+        raise MeasureError(f"{starts.size} evaluations in the record, fewer than {2 * final}")
+    values = np.interp(starts, time, reference)
+    tail = values[-final:]
+    if np.ptp(tail) > band:
+        raise MeasureError(f"the reference still moves by {np.ptp(tail) * 1e3:.3f} mV over the last "
+                           f"{final} evaluations, so it has not settled by the end")
+    outside = np.nonzero(np.abs(values - np.mean(tail)) > band)[0]
+    return starts[0] if outside.size == 0 else starts[outside[-1] + 1]
+
+
+def unsettled(time, clock, vdd, start, settled_at):
+    """Captures at or after start whose evaluation began before settled_at."""
+    falls = crossings(time, clock, vdd / 2, "fall")
+    rises = crossings(time, clock, vdd / 2, "rise")
+    count = 0
+    for capture in rises[rises >= start]:
+        earlier = falls[falls < capture]
+        if earlier.size and earlier[-1] < settled_at:
+            count += 1
+    return count
+
+
 def judge(time, rail, clock, trip, threshold, vdd, start=None, lookback=LOOKBACK):
     """Return (faults, judged, details) for one waveform.
 
@@ -145,8 +180,14 @@ def main(argv=None):
                         "judged: a count, FILE:PARAMETER of the RTL, or the name of a column")
     parser.add_argument("--lookback", type=float, default=LOOKBACK,
                         help="time in seconds the rail must stay past the margin before an evaluation")
+    parser.add_argument("--reference", help="the reference column: with --mask, count the judged "
+                        "captures taken before it settles")
+    parser.add_argument("--settle-band", type=float, default=SETTLE_BAND,
+                        help="band in volts around the reference's final value")
     parser.add_argument("--prefix", default="", help="put before each figure's name")
     args = parser.parse_args(argv)
+    if not args.settle_band > 0:
+        parser.error("--settle-band must be positive")
     if not args.lookback > 0:
         parser.error("--lookback must be positive")
     try:
@@ -166,6 +207,15 @@ def main(argv=None):
                 print(f"first_judged_ns = {start * 1e9:.3f}")
         elif args.mask is not None:
             raise MeasureError("--mask counts from the settled supply, so it needs --supply")
+        late = None
+        if args.reference is not None:
+            if args.mask is None:
+                raise MeasureError("--reference is judged against the mask, so it needs --mask")
+            clock = column(names, data, args.clock)
+            settled_at = reference_settled(data[:, 0], column(names, data, args.reference), clock, vdd,
+                                           args.settle_band)
+            print(f"reference_settled_ns = {settled_at * 1e9:.3f}")
+            late = unsettled(data[:, 0], clock, vdd, start, settled_at)
         faults, judged, details = judge(
             data[:, 0], column(names, data, args.rail), column(names, data, args.clock),
             column(names, data, args.trip), threshold, vdd, start, args.lookback)
@@ -179,6 +229,8 @@ def main(argv=None):
               f"trip {level:.3f} V at {capture * 1e9:.2f} ns")
     print(f"{args.prefix}decisions_judged = {judged}")
     print(f"{args.prefix}trip_faults = {faults}")
+    if late is not None:
+        print(f"{args.prefix}unsettled_captures = {late}")
     return 0
 
 

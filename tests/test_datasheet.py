@@ -75,17 +75,29 @@ def test_mux_table_known_answer(tmp_path):
 
 
 def test_energy_known_answer(tmp_path):
-    log = write_runs(tmp_path, "energy", {corner: energy_figures() for corner in ("typ", "slow", "fast")})
+    runs = {corner: energy_figures() for corner in ("typ", "slow", "fast")}
+    runs["hot_low"] = energy_figures(comparator=70.0)
+    runs["hot_low"]["supply_current_ua"] = 113.1
+    log = write_runs(tmp_path, "energy", runs)
     target = tmp_path / "energy.rst"
     assert datasheet.main(["energy", str(tmp_path), str(target), "--log", str(log)]) == 0
     text = target.read_text()
-    assert "   * - total from vdd\n     - 126\n     - 756\n" in text
+    assert "   * - total from vdd\n     - 126\n     - 756\n     - 126\n     - 756\n     - 126\n     - 756\n     - 113\n" in text
+    assert "hot_low (uA)" in text
+    assert "   * - comparator\n     - 82.9\n     - 497\n     - 82.9\n     - 497\n     - 82.9\n     - 497\n     - 70\n     - 420\n" in text
     assert "string, from vref" in text
 
 
+def test_energy_without_hot_low_fails(tmp_path):
+    log = write_runs(tmp_path, "energy", {corner: energy_figures() for corner in ("typ", "slow", "fast")})
+    target = tmp_path / "energy.rst"
+    assert datasheet.main(["energy", str(tmp_path), str(target), "--log", str(log)]) == 1
+    assert "The hot_low run failed" in target.read_text()
+
+
 def test_energy_blocks_that_miss_the_supply_fail(tmp_path):
-    log = write_runs(tmp_path, "energy", {"typ": energy_figures(comparator=60.0),
-                                          "slow": energy_figures(), "fast": energy_figures()})
+    log = write_runs(tmp_path, "energy", {"typ": energy_figures(comparator=60.0), "slow": energy_figures(),
+                                          "fast": energy_figures(), "hot_low": energy_figures()})
     target = tmp_path / "energy.rst"
     assert datasheet.main(["energy", str(tmp_path), str(target), "--log", str(log)]) == 1
     assert "The typ run failed" in target.read_text()

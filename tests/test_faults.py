@@ -285,3 +285,52 @@ def test_command_line_with_mask(tmp_path, time, capsys):
     assert faults.main(args + ["--mask", "100"]) == 1
     no_supply = args[:-2] + ["--mask", "3"]
     assert faults.main(no_supply) == 1
+
+
+# captures taken while the reference still settles
+
+def reference_wave(time, settle_at, step=0.02):
+    """A reference 20 mV high that drops into its final value at settle_at."""
+    return np.where(time < settle_at, THRESHOLD + step, THRESHOLD)
+
+
+def test_reference_settles_at_the_first_evaluation_inside_the_band(time):
+    # evaluations start at 2.5 ns + n 5 ns; the reference lands at 50 ns, so the one at 52.5 ns
+    settled_at = faults.reference_settled(time, reference_wave(time, 50e-9), clock_wave(time), VDD, final=8)
+    assert settled_at == pytest.approx(52.5e-9, abs=20e-12)
+    with pytest.raises(MeasureError):
+        faults.reference_settled(time, THRESHOLD + 1e-3 * time / time[-1] * 40, clock_wave(time), VDD, final=8)
+    with pytest.raises(MeasureError):
+        faults.reference_settled(time, reference_wave(time, 50e-9), clock_wave(time), VDD, final=30)
+
+
+def test_unsettled_counts_captures_whose_evaluation_began_early(time):
+    # captures at 100, 105, ... ns belong to evaluations from 97.5 ns on
+    assert faults.unsettled(time, clock_wave(time), VDD, 100e-9, 112.5e-9) == 3
+    assert faults.unsettled(time, clock_wave(time), VDD, 115e-9, 112.5e-9) == 0
+    assert faults.unsettled(time, clock_wave(time), VDD, 100e-9, 50e-9) == 0
+
+
+def test_command_line_with_reference(tmp_path, time, capsys):
+    levels = [0.85] * 40
+    table = tmp_path / "powerup.txt"
+    write_table(table, time[::10], {
+        "v(stim)": rail_steps(time, levels)[::10],
+        "v(clk)": clock_wave(time)[::10],
+        "v(trip)": trip_from_decisions(time, [False] * 40)[::10],
+        "v(vdd)": supply_ramp(time)[::10],
+        "v(ref)": reference_wave(time, 120e-9)[::10],
+    })
+    args = [str(table), "--rail", "v(stim)", "--clock", "v(clk)", "--trip", "v(trip)",
+            "--threshold", "0.8", "--vdd", "1.2", "--expect", "10", "--supply", "v(vdd)",
+            "--reference", "v(ref)"]
+    # the supply settles at 99 ns; the reference is in its band from the evaluation at 122.5 ns
+    assert faults.main(args + ["--mask", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "reference_settled_ns = 122.5" in out
+    assert "trip_faults = 0" in out
+    assert "unsettled_captures = 3" in out
+    assert faults.main(args + ["--mask", "5"]) == 0
+    assert "unsettled_captures = 0" in capsys.readouterr().out
+    assert faults.main(args) == 1
+    assert faults.main(args[:-1] + ["v(absent)", "--mask", "2"]) == 1

@@ -51,3 +51,20 @@ def test_missing_or_garbled_output_fails(tmp_path):
     with pytest.raises(SystemExit):
         tables.main([str(folder), str(target), "--title", "T", "--about", "A."])
     assert not target.exists()
+
+
+def test_recorded_commit_is_named_and_a_moved_tree_refused(tmp_path):
+    recorded = tmp_path / "run.commit"
+    recorded.write_text(tables.describe() + "\n")
+    target = tmp_path / "out.rst"
+    assert tables.main([str(CASES), str(target), "--title", "T", "--about", "A.", "--commit", str(recorded)]) == 0
+    name = tables.describe().removesuffix("-dirty")
+    assert f"on commit {name}" in target.read_text().splitlines()[0]
+    recorded.write_text("0000000\n")
+    with pytest.raises(SystemExit, match="started on 0000000"):
+        tables.main([str(CASES), str(tmp_path / "other.rst"), "--title", "T", "--about", "A.",
+                     "--commit", str(recorded)])
+    recorded.write_text("")
+    with pytest.raises(SystemExit, match="holds no commit"):
+        tables.main([str(CASES), str(tmp_path / "other.rst"), "--title", "T", "--about", "A.",
+                     "--commit", str(recorded)])

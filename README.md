@@ -142,11 +142,20 @@ the transistors'. The datasheet is `doc/datasheet.rst`.
 | sel1, sel0 | input | CMOS | channel select |
 | en | input | CMOS | mux enable, low opens every channel |
 | code4 to code0 | input | CMOS | threshold 0.650 V + 10 mV x code |
-| vref | input | 1.0 V | reference for the string, which draws about 10 uA from it |
+| vref | input | 1.0 V | reference for the string, which draws about 10 uA from it with vdd up; raise it with vdd or after it (see below) |
 | ibias | input | 10 uA | bias current into the comparator |
 | clk | input | CMOS | 200 MHz clock, high is reset, the falling edge starts a decision |
 | trip, tripb | output | CMOS | trip is high while the last decision found the rail below the threshold |
 | vdd, vss | supply | 1.08 to 1.32 V | |
+
+Power-up order. vref must rise with vdd or after it. While vdd is at 0 V the
+tap junctions of the ladder's switch tree conduct into its n-wells, so a vref
+that is already up supplies 20 to 81.5 uA (slow to fast) on top of the
+string's 10 uA until vdd rises: 39.3 uA at typ, 20.2 uA at slow, 81.5 uA at
+fast and 69.9 uA at hot_low in the CI run on commit 0026eb6
+(powerup_vref_well_current_ua, extracted core). A reference that cannot
+supply about 92 uA (fast) must therefore wait for vdd. Either order leaves the
+monitor right once the logic's reset mask ends (powerup_faults).
 
 ## Running it
 
@@ -180,6 +189,7 @@ Longer runs are make targets outside CI. Each writes a generated table into
 | `make crossings-model` | `doc/crossings_model.rst` | the model bench alone at the six crossings, on the extracted core |
 | `make source-impedance` | `doc/source_impedance.rst` | trip bench at code 15 with the rail source at 500 Ohm and 2 kOhm |
 | `make offset-corners` | `doc/offset_corners.rst` | 20 mismatch samples at 0.65 and 0.96 V at slow and fast |
+| `make spread` | | 20 mismatch samples of the whole monitor's falling trip point at hot_low at codes 23 and 31, beside the model's sigma there |
 | `make settle` | `doc/settle.rst` | reference settling from an empty hold cap and after a full-scale code step |
 | `make layout-png` | `doc/layout_*.png` | pictures of the drawn cells |
 | `make netlists` | `spice/ladder.spice` | the generated ladder netlist |
