@@ -22,7 +22,9 @@ vbench vdd_bench 0 pwl(0 0 {tvdd+1p} 0 {tvdd+trise} {vdd})
 vsrc_ref vref 0 pwl(0 0 {trise} {vref})
 isrc_bias vdd ibias pwl(0 0 {tvdd+1p} 0 {tvdd+trise} {ibias})
 
-vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
+* The clock starts with vdd, since its inverters sit unpowered before that; tvdd is a whole
+* number of periods, so the phase against vdd's rise is as in the other cases.
+vclk clk_src 0 pulse({vdd} 0 {tvdd+tper/2} 50p 50p {tper/2-50p} {tper})
 
 * pins from kit tie cells on the rising supply, code 15 on channel 0
 xtie_code0 code0 vdd_bench 0 sg13g2_tiehi

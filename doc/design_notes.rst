@@ -176,6 +176,40 @@ Power-up bench that could not fail
    runs 672 cycles after vdd rises, so a shorter reset mask can take the
    run down to the mask plus 32 cycles.
 
+Power-up cases that can fail
+   The power-up bench above could still pass with a reset mask far too short.
+   From an empty hold cap ref rises from below, so the healthy rail of case 0
+   reads right at once, and in case 1 ref comes down from its pre-charged
+   level within 15 mV of its tap after at most 19 captures at typ. We added
+   case 2, case 0 with the rail 15 mV below the threshold (0.785 V at code 15),
+   which must read "below" from the first capture that the logic keeps, and
+   measure.faults now also reads ref at every evaluation start and counts the
+   kept captures that start before ref stays within 0.5 mV of its final value
+   (row powerup_unsettled_captures, the band that the masks are sized for).
+   With RESET_MASK at 128 cycles all three cases give 0 wrong and 0 unsettled
+   captures at typ, slow, fast and hot_low (signoff sim powerup at the four
+   corners, cases 0 to 2, extracted core, on the uncommitted tree of branch
+   ci after commit 6b347d9). Ref settles 203 to 319 ns after vdd in cases 0
+   and 2 (fast to slow) and 178 to 228 ns in case 1, so 36 to 64 cycles.
+
+   The same runs judged with a shorter mask (measure.faults on their
+   powerup.txt with ``--mask N`` in place of the RTL's count) show what each
+   case catches. At typ, case 1 reads 15 wrong captures with no mask, 5 with
+   10 and none from 20, while its unsettled count is 40, 30, 20, 10 and 5 for
+   masks of 0, 10, 20, 30 and 35 and 0 from 40. Case 2 reads 25, 15 and 5
+   wrong captures with masks of 0, 10 and 20, none from 30, and 1 unsettled
+   capture with a mask of 50, none from 51. At slow case 1 fails with a mask
+   of 39 (1 unsettled capture) and passes with 40. Every case therefore fails
+   on a reset mask shorter than the settling that it measures, and the margin
+   of RESET_MASK over the worst of these runs is 64 cycles. The settling from
+   an empty cap at code 0, which sized the mask (make settle), is longer.
+
+   The clock of the bench now starts with vdd, since its kit inverters sit
+   unpowered before that. Case 1 at slow gave the same figures as before the
+   change (20.19 uA into the n-wells, ref settled at 1297.7 ns, 12 wrong and
+   40 unsettled captures with no mask) and took 95.5 CPU seconds against
+   103.3 (signoff sim powerup, slow, case 1, one run at a time).
+
 Reference current into the n-wells
    With vref up and vdd at 0 V, the tap junctions of the tree pass current
    from vref into the n-wells. Over the last 100 ns before vdd rises vref
