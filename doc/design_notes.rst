@@ -689,6 +689,66 @@ Model run time
    trip search 39 s, the three kickback runs 40 s and the latency run 22 s
    (slow).
 
+Whole-monitor spread at hot_low
+   The model's sigma is its comparator offset sum with the tap and noise
+   terms, and the sum is checked against mismatch samples at typ only. The
+   design review found the whole monitor spreading more at hot_low: a
+   falling trip error sigma of 5.4 mV at code 23 and 5.5 mV at code 31 over
+   20 samples, against a model sum of 4.1 mV and 3.73 mV for the comparator
+   alone at 0.96 V. To chase the difference the trip deck now also prints
+   trip_fall_error_mv once a run, and with ``ramps=1`` it stops after the
+   falling ramps. ``make spread`` runs 20 samples at codes 23 and 31 at
+   hot_low (offline/spread.toml) and the model at hot_low, and prints their
+   sigmas side by side (model/spread.py).
+
+   All runs below are signoff sim on offline/spread.toml at hot_low, code 23,
+   falling ramps only, extracted core, on commit 6b347d9 or the uncommitted
+   tree after it (the trip deck was the same). Each set of kit mismatch
+   flags draws its own devices, so each row is an independent draw.
+
+   ====================================================== ======= ========= ========
+   Run                                                    Samples Sigma, mV Mean, mV
+   ====================================================== ======= ========= ========
+   every device mismatched, seeds 1 to 20                 20      5.36      +1.28
+   every device mismatched, ``--seed 2``                  40      4.31      +1.87
+   both together                                          60      4.65      +1.67
+   mux4 without mismatch (mm_ok=0 on every device)        20      3.88      -0.36
+   mux4 mismatched in the selected channel only           20      3.75      -0.33
+   ====================================================== ======= ========= ========
+
+   The first row repeats the review's figure exactly, since the seeds are the
+   same. The second draw of 40 gives 4.31 mV, and the 60 together 4.65 mV,
+   whose 95% interval for a normal population is 3.9 to 5.7 mV. A sigma from
+   20 samples lies within 0.69 to 1.32 times the true one in 95% of draws,
+   so 5.36 mV is at the top of that range for a monitor of about 4.1 mV.
+   We then looked for a term in the paths around the comparator:
+
+   - Static sense error of the mux alone with the rails behind 1 kOhm (one
+     operating point, 20 samples): -0.31 mV nominal, sigma 0.015 mV. The
+     off channels' leakage does not spread.
+   - Ref at the decision, read in the same trip runs: sigma 0.31 and 0.33 mV
+     in the two draws, inside the model's tap term of 0.47 mV, so the hold
+     cap, tree and replica add nothing beyond it.
+   - Falling against rising trip point (all three ramps, ``--seed 2``, first
+     20 samples): sigma 4.38 falling, 4.37 rising, 4.37 for their mean and
+     0.11 mV for their difference. The offset bench averages both
+     directions and the trip rows take the falling one, but the hysteresis
+     does not spread.
+   - Mux4 without mismatch, or with it in the selected channel only: 3.88
+     and 3.75 mV, both within the range of the full draws.
+
+   No path term reaches a millivolt, and the full draws bracket the model's
+   4.1 mV. We therefore carry no new term: the 3.9 mV that seemed to be
+   missing came from the draw of seeds 1 to 20, and the model's window
+   covers the transistors' spread within the sampling error of 60 samples.
+   Every one of the 60 falling trip errors lies between -7.4 and +11.9 mV,
+   inside the model's window of 13.58 mV at hot_low (clean-clone CI run on
+   commit 0026eb6). The pooled sigma of 4.65 mV is 13% above the model's
+   offset and tap terms (4.13 mV), which 60 samples cannot tell from zero.
+   If a later draw keeps the monitor above the model, the off channels and
+   the decoder (whose mismatch the two mux runs removed) are where to look
+   next, although their static share is nil.
+
 Logic
 -----
 
@@ -1026,3 +1086,50 @@ CPU time for four corners
    to cut is mostly in decks and rows that must stay as they are: the
    monitor and power-up decks, the offset samples and the tap fault's four
    model runs take 54 of the 139 CPU-minutes.
+
+Tap fault on a short bench
+   The planted tap fault (one unit of the bottom segment ten times too long)
+   was aimed at trip_window_mv, so signoff reran the whole model at the four
+   corners for it, about 30 CPU-minutes of the clean-clone CI run. It now
+   aims at tap_error_mv, a row of its own on benches/taps.sp: the ladder
+   alone with a PA1-sized input device on ref, one operating point a code,
+   printing the largest error of the 32 outputs against 0.650 V + 10 mV x
+   code. Its limit of 2 mV is the tap share of the systematic trip error
+   budget in the architecture. The built ladder gives -0.017, -0.004, +0.809
+   and +0.508 mV at typ, slow, fast and hot_low (signoff sim taps at each
+   corner, on commit 6b347d9), the worst being the tree's leakage at 125 C.
+   With the fault the row reads 27.0 to 27.8 mV at the four corners
+   (``signoff run signoff/pepper_trip.toml --only faults`` on commit
+   6b347d9, which also showed the mux shunt fault at -265.8 mV). The patch
+   itself is unchanged, and the model's window still moves with it. A run of
+   the tap deck takes 3.7 CPU seconds at slow, so the fault costs about 15
+   seconds in place of about 30 minutes, and the row itself adds as much to
+   the specification check.
+
+Deck times after the tap bench
+   Each deck changed here was run alone at slow with ``signoff sim`` under
+   ``/usr/bin/time``, one run at a time, before (commit a89fb3e) and after.
+   The machine was shared with other work, so a few seconds either way are
+   noise.
+
+   =========== =============================== ============ ============
+   Deck        Run                             CPU s before CPU s after
+   =========== =============================== ============ ============
+   taps        slow, all 32 codes              none         3.7
+   powerup     slow, case 1                    103.3        95.5
+   trip        slow, code 15                   100.7        98.1
+   =========== =============================== ============ ============
+
+   The power-up deck's third case adds one run a corner, about 80 to 95 CPU
+   seconds each (the twelve runs of cases 0 to 2 at the four corners took
+   1100 CPU seconds together, signoff sim powerup on the uncommitted tree of
+   branch ci after commit 6b347d9). The trip deck only gained a probe source
+   and the trip_fall_error_mv line, and CI runs it with all three ramps.
+
+   Against the clean-clone CI run of 204 CPU-minutes, the tap fault saves
+   about 30 and the third power-up case and the tap row add about 6, so the
+   same machine would give about 180 CPU-minutes, and the earlier run of
+   169 about 145. The aim of 150 on a run like the slower one is not reached
+   by these changes alone, and the deep droops and drain deck that are being
+   added cost more. This estimate is from single runs; the next clean-clone
+   CI run measures it.
