@@ -138,10 +138,13 @@ The extra current is the CI run on commit 0026eb6 (powerup_vref_well_current_ua,
 case 1 of the power-up bench, extracted core); the string currents are the
 runs of that bench recorded in the design notes (Benches, reference current
 into the n-wells). A reference that comes up first must therefore supply
-about 92 uA at fast until vdd is up. In either order the monitor reads right
-from the first capture after the logic's reset mask (powerup_faults), and
-the hold cap then starts either empty or charged by the tap junctions, which
-the reset mask covers.
+about 92 uA at fast until vdd is up. In either order the hold cap starts
+either empty or charged by the tap junctions, and ref is within 0.5 mV of
+its tap 178 to 319 ns after vdd has settled, well inside the logic's reset
+mask of 640 ns. From the first capture that the logic keeps, the monitor
+reads a rail 15 mV above or below the threshold right at every corner (rows
+powerup_faults and powerup_unsettled_captures, signoff sim powerup at the
+four corners, extracted core, on the tree of commit 3464ae3).
 
 The control block droop_ctrl sits beside the monitor in the digital domain.
 
@@ -765,6 +768,9 @@ the mean current times the 5 ns period.
      - 50
      - 46
      - 54
+
+``make energy`` now runs hot_low as well; the table above is still the
+three-corner run.
 
 Most of the comparator's share is PA1's 60 uA tail, which runs in both
 phases, together with the bleed leg and the follower sinks (13 to 20 uA

@@ -1124,7 +1124,9 @@ Deck times after the tap bench
    seconds each (the twelve runs of cases 0 to 2 at the four corners took
    1100 CPU seconds together, signoff sim powerup on the uncommitted tree of
    branch ci after commit 6b347d9). The trip deck only gained a probe source
-   and the trip_fall_error_mv line, and CI runs it with all three ramps.
+   and the trip_fall_error_mv line, and CI runs it with all three ramps; it
+   printed the same figures before and after (trip error 0 and 0.25 mV,
+   ref 0.79997 V at the falling trip point).
 
    Against the clean-clone CI run of 204 CPU-minutes, the tap fault saves
    about 30 and the third power-up case and the tap row add about 6, so the
