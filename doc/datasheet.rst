@@ -144,7 +144,7 @@ its tap 178 to 319 ns after vdd has settled, well inside the logic's reset
 mask of 640 ns. From the first capture that the logic keeps, the monitor
 reads a rail 15 mV above or below the threshold right at every corner (rows
 powerup_faults and powerup_unsettled_captures, signoff sim powerup at the
-four corners, extracted core, on the tree of commit 3464ae3).
+four corners, extracted core, on the tree later committed as 3464ae3).
 
 The control block droop_ctrl sits beside the monitor in the digital domain.
 

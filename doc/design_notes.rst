@@ -701,34 +701,49 @@ Whole-monitor spread at hot_low
    hot_low (offline/spread.toml) and the model at hot_low, and prints their
    sigmas side by side (model/spread.py).
 
-   All runs below are signoff sim on offline/spread.toml at hot_low, code 23,
-   falling ramps only, extracted core, on commit 6b347d9 or the uncommitted
-   tree after it (the trip deck was the same). Each set of kit mismatch
-   flags draws its own devices, so each row is an independent draw.
+   All runs below are signoff sim on offline/spread.toml at hot_low, falling
+   ramps only, extracted core, on commit 6b347d9 or the uncommitted tree
+   after it (the trip deck was the same). The mux runs set the kit's
+   mismatch flag (mm_ok=0) on devices of a copy of spice/mux4.spice. Each
+   set of flags draws its own devices, so each row is an independent draw,
+   except that codes 23 and 31 share their seeds.
 
-   ====================================================== ======= ========= ========
-   Run                                                    Samples Sigma, mV Mean, mV
-   ====================================================== ======= ========= ========
-   every device mismatched, seeds 1 to 20                 20      5.36      +1.28
-   every device mismatched, ``--seed 2``                  40      4.31      +1.87
-   both together                                          60      4.65      +1.67
-   mux4 without mismatch (mm_ok=0 on every device)        20      3.88      -0.36
-   mux4 mismatched in the selected channel only           20      3.75      -0.33
-   ====================================================== ======= ========= ========
+   ========================================================= ==== ======= ========= ========
+   Run                                                       Code Samples Sigma, mV Mean, mV
+   ========================================================= ==== ======= ========= ========
+   every device mismatched, seeds 1 to 20                    23   20      5.36      +1.28
+   every device mismatched, ``--seed 2``                     23   40      4.31      +1.87
+   both together                                             23   60      4.65      +1.67
+   every device mismatched, seeds 1 to 20                    31   20      5.49      +1.19
+   every device mismatched, ``--seed 2``                     31   20      4.40      +0.94
+   both together                                             31   40      4.91      +1.06
+   mux4 without mismatch                                     23   20      3.88      -0.36
+   mux4 mismatched in the selected channel only              23   20      3.75      -0.33
+   ========================================================= ==== ======= ========= ========
 
-   The first row repeats the review's figure exactly, since the seeds are the
-   same. The second draw of 40 gives 4.31 mV, and the 60 together 4.65 mV,
-   whose 95% interval for a normal population is 3.9 to 5.7 mV. A sigma from
-   20 samples lies within 0.69 to 1.32 times the true one in 95% of draws,
-   so 5.36 mV is at the top of that range for a monitor of about 4.1 mV.
+   The model at hot_low on the same tree (signoff sim model, hot_low) gives
+   an offset sum of 4.11 and 4.13 mV at codes 23 and 31, tap terms of 0.32
+   and 0.19 mV and a noise estimate of 0.40 mV, so 4.14 and 4.15 mV in all
+   and 4.12 and 4.13 mV without the noise, which the samples do not carry.
+   Its window there is 13.58 mV, as in the CI run. ``make spread`` reads
+   the first draw at both codes and prints 5.36 and 5.49 mV against 4.14
+   and 4.15 mV, covered at code 23 and not at code 31, where the model falls
+   short of the 0.76 of the sampled sigma that 20 samples allow by 0.02 mV.
+
+   The first rows repeat the review's figures exactly, since the seeds are
+   the same. The second draw gives 4.31 and 4.40 mV. A sigma from 20
+   samples lies within 0.69 to 1.32 times the true one in 95% of draws, so
+   the first draw sits at the top of that range for a monitor of about
+   4.1 mV, and the pooled 4.65 mV (60 samples, 95% interval 3.9 to 5.7 mV)
+   and 4.91 mV (40 samples, 4.0 to 6.3 mV) both hold the model's figure.
    We then looked for a term in the paths around the comparator:
 
    - Static sense error of the mux alone with the rails behind 1 kOhm (one
      operating point, 20 samples): -0.31 mV nominal, sigma 0.015 mV. The
      off channels' leakage does not spread.
    - Ref at the decision, read in the same trip runs: sigma 0.31 and 0.33 mV
-     in the two draws, inside the model's tap term of 0.47 mV, so the hold
-     cap, tree and replica add nothing beyond it.
+     in the two draws, against the model's tap term of 0.32 mV at code 23,
+     so the hold cap, tree and replica add nothing beyond it.
    - Falling against rising trip point (all three ramps, ``--seed 2``, first
      20 samples): sigma 4.38 falling, 4.37 rising, 4.37 for their mean and
      0.11 mV for their difference. The offset bench averages both
@@ -737,15 +752,16 @@ Whole-monitor spread at hot_low
    - Mux4 without mismatch, or with it in the selected channel only: 3.88
      and 3.75 mV, both within the range of the full draws.
 
-   No path term reaches a millivolt, and the full draws bracket the model's
-   4.1 mV. We therefore carry no new term: the 3.9 mV that seemed to be
-   missing came from the draw of seeds 1 to 20, and the model's window
-   covers the transistors' spread within the sampling error of 60 samples.
-   Every one of the 60 falling trip errors lies between -7.4 and +11.9 mV,
-   inside the model's window of 13.58 mV at hot_low (clean-clone CI run on
-   commit 0026eb6). The pooled sigma of 4.65 mV is 13% above the model's
-   offset and tap terms (4.13 mV), which 60 samples cannot tell from zero.
-   If a later draw keeps the monitor above the model, the off channels and
+   No path term reaches a millivolt, so we carry no new term in the model.
+   The 3.9 mV that seemed to be missing came mostly from the draw of seeds
+   1 to 20. Every one of the 100 falling trip errors lies between -7.9 and
+   +11.9 mV, inside the model's window of 13.58 mV at hot_low. The pooled
+   sigmas are still 13 and 19% above the model's offset and tap terms at
+   codes 23 and 31, which these samples cannot tell from zero but which
+   would take 2.1 to 2.8 mV in quadrature if real, and the mean falling trip
+   error is 1.1 to 1.7 mV against a model systematic of 0.85 and 0.75 mV.
+   A draw of a few hundred samples would settle it (about 45 CPU seconds a
+   sample). If it keeps the monitor above the model, the off channels and
    the decoder (whose mismatch the two mux runs removed) are where to look
    next, although their static share is nil.
 

@@ -6,13 +6,15 @@ import re
 import sys
 from pathlib import Path
 
+from scipy.stats import chi2
+
 from model import ModelError
 from model.curves import load
 
-# 20 samples give a sigma with about 16% of sampling error, so the model must reach the
-# sampled sigma less twice that to cover it.
+# The model covers the samples when its sigma reaches the sampled one divided by the upper
+# 97.5% bound of a sigma drawn from 20 samples of a normal population (1.32).
 SAMPLES = 20
-COVER = 1 - 2 / (2 * (SAMPLES - 1)) ** 0.5
+COVER = ((SAMPLES - 1) / chi2.ppf(0.975, SAMPLES - 1)) ** 0.5
 
 WHERE = re.compile(r"code=(\d+)(?:\.0)?\b")
 
@@ -52,7 +54,7 @@ def compare(sigmas, means, parameters, channel=0):
         sampled_sigma = sigmas[code] * 1e-3
         lines.append({"code": code, "sampled_sigma": sampled_sigma, "sampled_mean": means.get(code, float("nan")) * 1e-3,
                       "model_sigma": case["sigma"], "offset": case["sigma_offset"], "tap": case["sigma_tap"],
-                      "noise": case["sigma_noise"], "paths": case.get("sigma_paths", 0.0),
+                      "noise": case["sigma_noise"],
                       "covers": case["sigma"] >= COVER * sampled_sigma})
     return lines
 
@@ -73,11 +75,11 @@ def main(argv=None):
         return 1
     print(f"corner {corner}: {SAMPLES} samples against the model, which covers them when its sigma "
           f"reaches {COVER:.2f} of theirs")
-    print("code  sampled sigma  sampled mean  model sigma  offset  tap  noise  paths  (mV)")
+    print("code  sampled sigma  sampled mean  model sigma  offset  tap  noise  (mV)")
     for line in lines:
         print(f"{line['code']:4d}  {line['sampled_sigma'] * 1e3:13.2f}  {line['sampled_mean'] * 1e3:12.2f}  "
               f"{line['model_sigma'] * 1e3:11.2f}  {line['offset'] * 1e3:6.2f}  {line['tap'] * 1e3:4.2f}  "
-              f"{line['noise'] * 1e3:5.2f}  {line['paths'] * 1e3:5.2f}  {'covered' if line['covers'] else 'NOT covered'}")
+              f"{line['noise'] * 1e3:5.2f}  {'covered' if line['covers'] else 'NOT covered'}")
     return 0 if all(line["covers"] for line in lines) else 1
 
 

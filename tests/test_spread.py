@@ -17,7 +17,7 @@ def values_file(path, sigmas, means):
 
 def model_file(path, sigmas):
     cases = [{"code": code, "channel": channel, "sigma": sigmas.get(code, 4e-3), "sigma_offset": 4e-3,
-              "sigma_tap": 0.5e-3, "sigma_noise": 0.4e-3, "sigma_paths": 0.0}
+              "sigma_tap": 0.5e-3, "sigma_noise": 0.4e-3}
              for code in range(32) for channel in range(4)]
     path.write_text(json.dumps({"corner": "hot_low", "cases": cases}))
     return path
@@ -31,7 +31,8 @@ def test_sampled_values_are_read_by_code(tmp_path):
 
 def test_cover_takes_the_right_code(tmp_path, capsys):
     values = values_file(tmp_path / "values.csv", {23: 5.4, 31: 3.0}, {23: 1.3, 31: 1.2})
-    # code 23 is covered, code 31 is not: the model's sigma there is 2.0 mV against 3.0 sampled
+    # code 23 is covered, code 31 is not: the model's sigma there is 2.0 mV against 3.0 sampled,
+    # which needs at least 3.0 / 1.32 = 2.28 mV
     model = model_file(tmp_path / "model.json", {23: 5.0e-3, 31: 2.0e-3})
     assert spread.main([str(values), str(model)]) == 1
     out = capsys.readouterr().out
@@ -39,8 +40,9 @@ def test_cover_takes_the_right_code(tmp_path, capsys):
     assert "NOT covered" in out.splitlines()[-1]
     model = model_file(tmp_path / "model.json", {23: 2.0e-3, 31: 5.0e-3})
     assert spread.main([str(values), str(model)]) == 1
-    model = model_file(tmp_path / "model.json", {23: 5.0e-3, 31: 3.0e-3})
+    model = model_file(tmp_path / "model.json", {23: 5.0e-3, 31: 2.4e-3})
     assert spread.main([str(values), str(model)]) == 0
+    assert spread.COVER == pytest.approx(0.76, abs=0.005)
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
