@@ -728,7 +728,7 @@ Whole-monitor spread at hot_low
    Its window there is 13.58 mV, as in the CI run. ``make spread`` reads
    the first draw at both codes and prints 5.36 and 5.49 mV against 4.14
    and 4.15 mV, covered at code 23 and not at code 31, where the model falls
-   short of the 0.76 of the sampled sigma that 20 samples allow by 0.02 mV.
+   short of the 0.76 of the sampled sigma that 20 samples allow by 0.03 mV.
 
    The first rows repeat the review's figures exactly, since the seeds are
    the same. The second draw gives 4.31 and 4.40 mV. A sigma from 20
@@ -758,7 +758,7 @@ Whole-monitor spread at hot_low
    +11.9 mV, inside the model's window of 13.58 mV at hot_low. The pooled
    sigmas are still 13 and 19% above the model's offset and tap terms at
    codes 23 and 31, which these samples cannot tell from zero but which
-   would take 2.1 to 2.8 mV in quadrature if real, and the mean falling trip
+   would take 2.2 to 2.7 mV in quadrature if real, and the mean falling trip
    error is 1.1 to 1.7 mV against a model systematic of 0.85 and 0.75 mV.
    A draw of a few hundred samples would settle it (about 45 CPU seconds a
    sample). If it keeps the monitor above the model, the off channels and
