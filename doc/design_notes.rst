@@ -765,6 +765,12 @@ Whole-monitor spread at hot_low
    the decoder (whose mismatch the two mux runs removed) are where to look
    next, although their static share is nil.
 
+   With the comparator of branch pa1 (its commit 00f974e merged into this
+   branch for one run, layout rebuilt, the merge not kept) the first draw at
+   code 23 gives 4.41 mV and a mean of -0.70 mV (20 samples, same target
+   and seeds). The redrawn comparator changes the extracted devices, so the
+   draw is not the same one, and the model has not been rerun on it.
+
 Logic
 -----
 
