@@ -176,6 +176,40 @@ Power-up bench that could not fail
    runs 672 cycles after vdd rises, so a shorter reset mask can take the
    run down to the mask plus 32 cycles.
 
+Power-up cases that can fail
+   The power-up bench above could still pass with a reset mask far too short.
+   From an empty hold cap ref rises from below, so the healthy rail of case 0
+   reads right at once, and in case 1 ref comes down from its pre-charged
+   level within 15 mV of its tap after at most 19 captures at typ. We added
+   case 2, case 0 with the rail 15 mV below the threshold (0.785 V at code 15),
+   which must read "below" from the first capture that the logic keeps, and
+   measure.faults now also reads ref at every evaluation start and counts the
+   kept captures that start before ref stays within 0.5 mV of its final value
+   (row powerup_unsettled_captures, the band that the masks are sized for).
+   With RESET_MASK at 128 cycles all three cases give 0 wrong and 0 unsettled
+   captures at typ, slow, fast and hot_low (signoff sim powerup at the four
+   corners, cases 0 to 2, extracted core, on the uncommitted tree of branch
+   ci after commit 6b347d9). Ref settles 203 to 319 ns after vdd in cases 0
+   and 2 (fast to slow) and 178 to 228 ns in case 1, so 36 to 64 cycles.
+
+   The same runs judged with a shorter mask (measure.faults on their
+   powerup.txt with ``--mask N`` in place of the RTL's count) show what each
+   case catches. At typ, case 1 reads 15 wrong captures with no mask, 5 with
+   10 and none from 20, while its unsettled count is 40, 30, 20, 10 and 5 for
+   masks of 0, 10, 20, 30 and 35 and 0 from 40. Case 2 reads 25, 15 and 5
+   wrong captures with masks of 0, 10 and 20, none from 30, and 1 unsettled
+   capture with a mask of 50, none from 51. At slow case 1 fails with a mask
+   of 39 (1 unsettled capture) and passes with 40. Every case therefore fails
+   on a reset mask shorter than the settling that it measures, and the margin
+   of RESET_MASK over the worst of these runs is 64 cycles. The settling from
+   an empty cap at code 0, which sized the mask (make settle), is longer.
+
+   The clock of the bench now starts with vdd, since its kit inverters sit
+   unpowered before that. Case 1 at slow gave the same figures as before the
+   change (20.19 uA into the n-wells, ref settled at 1297.7 ns, 12 wrong and
+   40 unsettled captures with no mask) and took 95.5 CPU seconds against
+   103.3 (signoff sim powerup, slow, case 1, one run at a time).
+
 Reference current into the n-wells
    With vref up and vdd at 0 V, the tap junctions of the tree pass current
    from vref into the n-wells. Over the last 100 ns before vdd rises vref
@@ -1039,6 +1073,88 @@ Model run time
    trip search 39 s, the three kickback runs 40 s and the latency run 22 s
    (slow).
 
+Whole-monitor spread at hot_low
+   The model's sigma is its comparator offset sum with the tap and noise
+   terms, and the sum is checked against mismatch samples at typ only. The
+   design review found the whole monitor spreading more at hot_low: a
+   falling trip error sigma of 5.4 mV at code 23 and 5.5 mV at code 31 over
+   20 samples, against a model sum of 4.1 mV and 3.73 mV for the comparator
+   alone at 0.96 V. To chase the difference the trip deck now also prints
+   trip_fall_error_mv once a run, and with ``ramps=1`` it stops after the
+   falling ramps. ``make spread`` runs 20 samples at codes 23 and 31 at
+   hot_low (offline/spread.toml) and the model at hot_low, and prints their
+   sigmas side by side (model/spread.py).
+
+   All runs below are signoff sim on offline/spread.toml at hot_low, falling
+   ramps only, extracted core, on commit 6b347d9 or the uncommitted tree
+   after it (the trip deck was the same). The mux runs set the kit's
+   mismatch flag (mm_ok=0) on devices of a copy of spice/mux4.spice. Each
+   set of flags draws its own devices, so each row is an independent draw,
+   except that codes 23 and 31 share their seeds.
+
+   ========================================================= ==== ======= ========= ========
+   Run                                                       Code Samples Sigma, mV Mean, mV
+   ========================================================= ==== ======= ========= ========
+   every device mismatched, seeds 1 to 20                    23   20      5.36      +1.28
+   every device mismatched, ``--seed 2``                     23   40      4.31      +1.87
+   both together                                             23   60      4.65      +1.67
+   every device mismatched, seeds 1 to 20                    31   20      5.49      +1.19
+   every device mismatched, ``--seed 2``                     31   20      4.40      +0.94
+   both together                                             31   40      4.91      +1.06
+   mux4 without mismatch                                     23   20      3.88      -0.36
+   mux4 mismatched in the selected channel only              23   20      3.75      -0.33
+   ========================================================= ==== ======= ========= ========
+
+   The model at hot_low on the same tree (signoff sim model, hot_low) gives
+   an offset sum of 4.11 and 4.13 mV at codes 23 and 31, tap terms of 0.32
+   and 0.19 mV and a noise estimate of 0.40 mV, so 4.14 and 4.15 mV in all
+   and 4.12 and 4.13 mV without the noise, which the samples do not carry.
+   Its window there is 13.58 mV, as in the CI run. ``make spread`` reads
+   the first draw at both codes and prints 5.36 and 5.49 mV against 4.14
+   and 4.15 mV, covered at code 23 and not at code 31, where the model falls
+   short of the 0.76 of the sampled sigma that 20 samples allow by 0.03 mV.
+
+   The first rows repeat the review's figures exactly, since the seeds are
+   the same. The second draw gives 4.31 and 4.40 mV. A sigma from 20
+   samples lies within 0.69 to 1.32 times the true one in 95% of draws, so
+   the first draw sits at the top of that range for a monitor of about
+   4.1 mV, and the pooled 4.65 mV (60 samples, 95% interval 3.9 to 5.7 mV)
+   and 4.91 mV (40 samples, 4.0 to 6.3 mV) both hold the model's figure.
+   We then looked for a term in the paths around the comparator:
+
+   - Static sense error of the mux alone with the rails behind 1 kOhm (one
+     operating point, 20 samples): -0.31 mV nominal, sigma 0.015 mV. The
+     off channels' leakage does not spread.
+   - Ref at the decision, read in the same trip runs: sigma 0.31 and 0.33 mV
+     in the two draws, against the model's tap term of 0.32 mV at code 23,
+     so the hold cap, tree and replica add nothing beyond it.
+   - Falling against rising trip point (all three ramps, ``--seed 2``, first
+     20 samples): sigma 4.38 falling, 4.37 rising, 4.37 for their mean and
+     0.11 mV for their difference. The offset bench averages both
+     directions and the trip rows take the falling one, but the hysteresis
+     does not spread.
+   - Mux4 without mismatch, or with it in the selected channel only: 3.88
+     and 3.75 mV, both within the range of the full draws.
+
+   No path term reaches a millivolt, so we carry no new term in the model.
+   The 3.9 mV that seemed to be missing came mostly from the draw of seeds
+   1 to 20. Every one of the 100 falling trip errors lies between -7.9 and
+   +11.9 mV, inside the model's window of 13.58 mV at hot_low. The pooled
+   sigmas are still 13 and 19% above the model's offset and tap terms at
+   codes 23 and 31, which these samples cannot tell from zero but which
+   would take 2.2 to 2.7 mV in quadrature if real, and the mean falling trip
+   error is 1.1 to 1.7 mV against a model systematic of 0.85 and 0.75 mV.
+   A draw of a few hundred samples would settle it (about 45 CPU seconds a
+   sample). If it keeps the monitor above the model, the off channels and
+   the decoder (whose mismatch the two mux runs removed) are where to look
+   next, although their static share is nil.
+
+   With the comparator of branch pa1 (its commit 00f974e merged into this
+   branch for one run, layout rebuilt, the merge not kept) the first draw at
+   code 23 gives 4.41 mV and a mean of -0.70 mV (20 samples, same target
+   and seeds). The redrawn comparator changes the extracted devices, so the
+   draw is not the same one, and the model has not been rerun on it.
+
 Logic
 -----
 
@@ -1376,3 +1492,52 @@ CPU time for four corners
    to cut is mostly in decks and rows that must stay as they are: the
    monitor and power-up decks, the offset samples and the tap fault's four
    model runs take 54 of the 139 CPU-minutes.
+
+Tap fault on a short bench
+   The planted tap fault (one unit of the bottom segment ten times too long)
+   was aimed at trip_window_mv, so signoff reran the whole model at the four
+   corners for it, about 30 CPU-minutes of the clean-clone CI run. It now
+   aims at tap_error_mv, a row of its own on benches/taps.sp: the ladder
+   alone with a PA1-sized input device on ref, one operating point a code,
+   printing the largest error of the 32 outputs against 0.650 V + 10 mV x
+   code. Its limit of 2 mV is the tap share of the systematic trip error
+   budget in the architecture. The built ladder gives -0.017, -0.004, +0.809
+   and +0.508 mV at typ, slow, fast and hot_low (signoff sim taps at each
+   corner, on commit 6b347d9), the worst being the tree's leakage at 125 C.
+   With the fault the row reads 27.0 to 27.8 mV at the four corners
+   (``signoff run signoff/pepper_trip.toml --only faults`` on commit
+   6b347d9, which also showed the mux shunt fault at -265.8 mV). The patch
+   itself is unchanged, and the model's window still moves with it. A run of
+   the tap deck takes 3.7 CPU seconds at slow, so the fault costs about 15
+   seconds in place of about 30 minutes, and the row itself adds as much to
+   the specification check.
+
+Deck times after the tap bench
+   Each deck changed here was run alone at slow with ``signoff sim`` under
+   ``/usr/bin/time``, one run at a time, before (commit a89fb3e) and after.
+   The machine was shared with other work, so a few seconds either way are
+   noise.
+
+   =========== =============================== ============ ============
+   Deck        Run                             CPU s before CPU s after
+   =========== =============================== ============ ============
+   taps        slow, all 32 codes              none         3.7
+   powerup     slow, case 1                    103.3        95.5
+   trip        slow, code 15                   100.7        98.1
+   =========== =============================== ============ ============
+
+   The power-up deck's third case adds one run a corner, about 80 to 95 CPU
+   seconds each (the twelve runs of cases 0 to 2 at the four corners took
+   1100 CPU seconds together, signoff sim powerup on the uncommitted tree of
+   branch ci after commit 6b347d9). The trip deck only gained a probe source
+   and the trip_fall_error_mv line, and CI runs it with all three ramps; it
+   printed the same figures before and after (trip error 0 and 0.25 mV,
+   ref 0.79997 V at the falling trip point).
+
+   Against the clean-clone CI run of 204 CPU-minutes, the tap fault saves
+   about 30 and the third power-up case and the tap row add about 6, so the
+   same machine would give about 180 CPU-minutes, and the earlier run of
+   169 about 145. The aim of 150 on a run like the slower one is not reached
+   by these changes alone, and the deep droops and drain deck that are being
+   added cost more. This estimate is from single runs; the next clean-clone
+   CI run measures it.
