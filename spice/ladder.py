@@ -115,9 +115,10 @@ def replica_and_hold():
         "* A unit resistor and an always-on copy of a mux channel, as in the sense path.",
         f"xreplica_r picked replica_in vss {UNIT} $ same unit as the string, about the 1 kOhm"
         " rail source",
-        "xreplica_tg1n replica_in vdd replica_mid vss sg13_lv_nmos w=8u l=0.5u ng=2 $ mux channel"
-        " sizes throughout",
-        "xreplica_tg1p replica_in vss replica_mid vdd sg13_lv_pmos w=28u l=0.2u ng=4",
+        "xreplica_tg1n replica_in vdd replica_mid vss sg13_lv_nmos w=8u l=0.5u ng=2 $ the mux channel's"
+        " sizes, with the PMOS length it had before",
+        "xreplica_tg1p replica_in vss replica_mid vdd sg13_lv_pmos w=28u l=0.2u ng=4 $ 0.2 um kept,"
+        " since with the hold cap on ref this copy is only a series resistance",
         "xreplica_tg2n replica_mid vdd ref vss sg13_lv_nmos w=2u l=0.5u ng=1",
         "xreplica_tg2p replica_mid vss ref vdd sg13_lv_pmos w=28u l=0.2u ng=4",
         "xreplica_shunt replica_mid vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ kept off, it"
