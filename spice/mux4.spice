@@ -48,7 +48,7 @@ xctl3_p ctl3 ctlb3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * channel 0
 * At ss, 1.08 V, -40 C the NMOS stops conducting above about 0.6 V, so the PMOS alone
 * carries 0.65 to 0.96 V. Sizes come from the switch sizing table in the datasheet.
-xtg1n0 in0 ctl0 mid0 vss sg13_lv_nmos w=8u l=0.5u ng=2 $ 0.5 um conducts best at low signal, keeps 0.54 V near 4.5 kOhm; its leakage goes to the shunt
+xtg1n0 in0 ctl0 mid0 vss sg13_lv_nmos w=8u l=0.5u ng=2 $ 0.5 um conducts best at low signal, keeps 0.54 V near 6 kOhm; its leakage goes to the shunt
 xtg1p0 in0 ctlb0 mid0 vdd sg13_lv_pmos w=28u l=0.13u ng=4 $ a third less charge than 0.2 um for 10% more resistance at 0.65 V; 28 um keeps the channel near 1.75 kOhm
 xtg2n0 mid0 ctl0 out vss sg13_lv_nmos w=2u l=0.5u ng=1 $ narrow, since when off it leaks about 36 nA a um into out at ff, 125 C
 xtg2p0 mid0 ctlb0 out vdd sg13_lv_pmos w=28u l=0.13u ng=4 $ as the first PMOS; off, its gate sits above the signal, so it hardly leaks
