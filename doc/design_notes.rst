@@ -589,6 +589,15 @@ Mux switch sizing
    28/0.2 PMOS at the output side: 1.61 kOhm at 0.65 V at slow and 73 nA of
    leakage a channel at fast (hand runs, table in the datasheet when written).
 
+   The PMOS length was later cut from 0.2 to 0.13 um at the same 28 um. The
+   resistance a micron at 0.65 V at slow is nearly flat in length (2.33 kOhm at
+   0.2 um and 2.56 kOhm at 0.13 um for a 10 um device), while the charge the
+   device draws at 0.96 V at fast falls by a third (31.8 to 21.1 fF for 10 um),
+   hand runs of single devices. The channel reads 1.75 kOhm at 0.65 V at slow
+   (5.92 kOhm at 0.54 V, reported) and the off-channel error at fast is
+   -0.27 mV (signoff sim mux, slow, and offchannel, fast, commit 3e494ff). The
+   reason is the sense path's charge (Fast droop, charge on the sense path).
+
 Tap error at fast
    Junction leakage of the tree PMOS flows into the string and lifts code 0.
    With 4 um PMOS at every level it was 0.62 mV at fast (hand run). With the
@@ -776,6 +785,47 @@ Bound
    with more gate drive at 0.65 V at slow (a boosted gate) would, and that is a
    change of architecture. The row stays printed as unmet with its best
    figure, 3 faults at code 0 and 1 at code 31.
+
+Charge on the sense path (U3)
+   The bound above summed about 160 fF of node capacitance. The charge deck
+   (benches/sense_charge.sp, ``signoff sim offline/datasheet.toml
+   sense_charge``) measures it instead. It holds the clock in reset, lets the
+   rail of channel 3 fall from 1.1 V to 0.94 V in 1 ns and integrates the rail
+   source's current over the settled fall, less the settled current, because
+   hot the off channels leak about 240 nA through the source. It then splits
+   the charge with an ammeter at the comparator input and with the mux
+   devices' own capacitances from the model, averaged over five operating
+   points on the step. PSP reports the gate overlap apart from the intrinsic
+   capacitance, and the first split, which left the overlap out, missed a
+   quarter of the total. With it the parts sum to the measured total within
+   1.3%, and within 5% at hot_low after the change below. Figures are in fF a
+   volt, extracted core, before (PMOS 0.2 um, commit 47139eb) and after (PMOS
+   0.13 um, commit 0128e63).
+
+   ============================== ===== ===== ===== ======= ===== =======
+   Part                           typ   slow  fast  hot_low fast  hot_low
+                                  0.2   0.2   0.2   0.2     0.13  0.13
+   ============================== ===== ===== ===== ======= ===== =======
+   Measured total                 292.4 299.4 310.5 299.8   250.2 230.4
+   On channel, gates              145.7 143.0 170.3 147.9   118.3 95.8
+   On channel, junctions and body 42.9  45.3  43.0  46.1    34.8  36.7
+   Off output gates, overlap      36.5  36.7  36.2  38.0    36.2  38.0
+   Off output gates, junctions    23.5  25.6  22.0  24.6    21.9  24.5
+   Comparator input               38.7  43.7  34.1  42.3    34.1  42.3
+   Wire                           5     5     5     5       5     5
+   ============================== ===== ===== ===== ======= ===== =======
+
+   So U3's 290 to 320 fF a volt holds, and half of it is the gates of the
+   selected channel. At fast and 0.96 V each 28/0.2 PMOS drew 86 fF (42 fF
+   intrinsic, 26 fF of overlap, 18 fF of junction) and the 8/0.5 NMOS 42 fF,
+   since at 1.32 V it is partly on there (hand run of the same operating
+   points). At the top code the channel is only 0.18 to 0.24 kOhm (slow and
+   fast, 0.96 V), so the time constant is nearly the 1 kOhm source times the
+   whole charge, and only less charge shortens it. A shorter PMOS does that
+   for little resistance (Mux and ladder, mux switch sizing). Narrowing the
+   PMOS is bounded by the 2 kOhm at 0.65 V at slow, and moving width between
+   the rail side and the output side gains under 2% at equal resistance by
+   the same figures, so neither was run.
 
 Second rows
    The same falls are judged at the first evaluation starting 1.5 ns or more
