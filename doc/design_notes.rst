@@ -796,36 +796,37 @@ Charge on the sense path (U3)
    the charge with an ammeter at the comparator input and with the mux
    devices' own capacitances from the model, averaged over five operating
    points on the step. PSP reports the gate overlap apart from the intrinsic
-   capacitance, and the first split, which left the overlap out, missed a
-   quarter of the total. With it the parts sum to the measured total within
-   1.3%, and within 5% at hot_low after the change below. Figures are in fF a
-   volt, extracted core, before (PMOS 0.2 um, commit 47139eb) and after (PMOS
-   0.13 um, commit 0128e63).
+   capacitance, and the first split, which left the overlap out, missed about
+   a third of the total. With it the parts sum to the measured total within
+   1.3%, and within 5% at hot_low after the change below. Each cell gives fF a
+   volt before (PMOS 0.2 um, commit 47139eb) and after (PMOS 0.13 um, commit
+   3e494ff), extracted core.
 
-   ============================== ===== ===== ===== ======= ===== =======
-   Part                           typ   slow  fast  hot_low fast  hot_low
-                                  0.2   0.2   0.2   0.2     0.13  0.13
-   ============================== ===== ===== ===== ======= ===== =======
-   Measured total                 292.4 299.4 310.5 299.8   250.2 230.4
-   On channel, gates              145.7 143.0 170.3 147.9   118.3 95.8
-   On channel, junctions and body 42.9  45.3  43.0  46.1    34.8  36.7
-   Off output gates, overlap      36.5  36.7  36.2  38.0    36.2  38.0
-   Off output gates, junctions    23.5  25.6  22.0  24.6    21.9  24.5
-   Comparator input               38.7  43.7  34.1  42.3    34.1  42.3
-   Wire                           5     5     5     5       5     5
-   ============================== ===== ===== ===== ======= ===== =======
+   ============================== ============= ============= ============= =============
+   Part                           typ           slow          fast          hot_low
+   ============================== ============= ============= ============= =============
+   Measured total                 292.4 / 232.7 299.4 / 240.3 310.5 / 250.2 299.8 / 230.4
+   On channel, gates              145.7 / 94.2  143.0 / 92.0  170.3 / 118.3 147.9 / 95.8
+   On channel, junctions and body 42.9 / 34.8   45.3 / 37.2   43.0 / 34.8   46.1 / 36.7
+   Off output gates, overlap      36.5 / 36.6   36.7 / 36.8   36.2 / 36.2   38.0 / 38.0
+   Off output gates, junctions    23.5 / 23.5   25.6 / 25.6   22.0 / 21.9   24.6 / 24.5
+   Comparator input               38.7 / 38.7   43.7 / 43.7   34.1 / 34.1   42.3 / 42.3
+   Wire                           5 / 5         5 / 5         5 / 5         5 / 5
+   ============================== ============= ============= ============= =============
 
    So U3's 290 to 320 fF a volt holds, and half of it is the gates of the
    selected channel. At fast and 0.96 V each 28/0.2 PMOS drew 86 fF (42 fF
    intrinsic, 26 fF of overlap, 18 fF of junction) and the 8/0.5 NMOS 42 fF,
    since at 1.32 V it is partly on there (hand run of the same operating
-   points). At the top code the channel is only 0.18 to 0.24 kOhm (slow and
-   fast, 0.96 V), so the time constant is nearly the 1 kOhm source times the
-   whole charge, and only less charge shortens it. A shorter PMOS does that
+   points). At the top code the channel is only 0.24 kOhm at slow and
+   0.18 kOhm at fast (0.96 V, signoff sim mux, commit 3e494ff), so the time
+   constant is nearly the 1 kOhm source times the whole charge, and only less
+   charge shortens it. A shorter PMOS does that
    for little resistance (Mux and ladder, mux switch sizing). Narrowing the
-   PMOS is bounded by the 2 kOhm at 0.65 V at slow, and moving width between
-   the rail side and the output side gains under 2% at equal resistance by
-   the same figures, so neither was run.
+   PMOS is bounded by the 2 kOhm at 0.65 V at slow. Moving width between the
+   rail side and the output side gains under 2% at equal resistance when the
+   per-micron figures above are summed, because the off output gates add only
+   about 0.6 fF a micron each, so it was not run.
 
 Second rows
    The same falls are judged at the first evaluation starting 1.5 ns or more
@@ -910,6 +911,48 @@ Schematic against extracted core (V3)
    reference row holds at every run: at most 1.93 mV after the rework
    (hot_low, channel 3), 1.92 mV before it and 1.88 mV on the schematic
    core.
+
+The 1 ns fall at code 31 in the monitor bench
+   In the monitor bench the rail of channel 3 falls from 1.1 V to 0.94 V in
+   1 ns (131 to 132 ns, threshold 0.96 V), and the first evaluation that must
+   catch it starts at 132.59 ns. It read healthy at fast on the extracted
+   core, 1 fault of 80 (signoff sim monitor, fast, channel 3, commit
+   31c930d), and 1 fault at every corner in the CI run on commit 0026eb6.
+   The schematic core caught it at fast in the same run on 31c930d. A hand
+   run of that deck with the sense node and ref saved shows the race: the
+   sense node crossed ref 0.55 ns after the rail passed 0.96 V, only 0.17 ns
+   before the evaluation, and the drawn PA1 needs a few tenths of a
+   nanosecond more to leave the overload of the 1.1 V plateau (V1).
+
+   The kept attempt takes charge off the sense path, since the comparator is
+   drawn and the mux is not. With the switch PMOS at 0.13 um (charge on the
+   sense path above) the sense node crosses ref 0.37 ns after the rail at
+   fast (0.35 ns before the evaluation) and 0.33 ns after it at hot_low
+   (0.40 ns before), hand runs of the same deck on commit 3e494ff. The runs
+   below are on that commit, extracted core unless named.
+
+   ======================================== ============================================
+   Run                                      Result
+   ======================================== ============================================
+   monitor, channel 3                       0 faults at typ, slow, fast and hot_low
+   monitor, channel 3, schematic core       0 faults at fast and hot_low
+   monitor, channels 0 to 2                 0 faults at fast and hot_low
+   droop, channel 3                         3 faults at fast and at hot_low, late row 0,
+                                            reference error 1.27 and 1.94 mV
+   mux, slow                                1.75 kOhm (0.65 to 0.96 V)
+   offchannel, fast                         -0.27 mV
+   kickback, codes 0 and 31                 0.38 to 0.63 mV over the four corners
+   trip, code 31                            -0.125 to 0.5 mV over the four corners
+   channel                                  0 wrong captures at every corner
+   ======================================== ============================================
+
+   The droop bench now catches the 1 ns fall from 1.1 V at fast, and the
+   return from 0.50 V judged 1.5 ns after it at fast and hot_low, which the
+   drawn core missed on merge commit 6fc8adc (table above). Its three faults
+   at channel 3 are the 100 ps fall from 1.1 V and the returns from 0.70 and
+   0.50 V judged at 0.5 ns, which the schematic core misses too. The other
+   lever, starting PA2 a little later inside the evaluation so that PA1
+   settles first, was not needed and was not tried.
 
 Layout
 ------
