@@ -738,13 +738,16 @@ fully dynamic PA1.
 Mux sizing
 ----------
 
-Every channel is a T-switch of two transmission gates: 8/0.5 NMOS and 28/0.2
-PMOS (4 fingers) on the rail side, 2/0.5 NMOS and 28/0.2 PMOS on the output
+Every channel is a T-switch of two transmission gates: 8/0.5 NMOS and 28/0.13
+PMOS (4 fingers) on the rail side, 2/0.5 NMOS and 28/0.13 PMOS on the output
 side, and a 0.5/0.13 NMOS that grounds the middle node while the channel is
-off. The lengths above minimum lower the slow-corner resistance at 0.65 V,
-where the NMOS hardly conducts, and the narrow output-side NMOS keeps the
-leakage into the sense node down at fast and hot (doc/mux_sizing.rst,
-``make mux-table``, schematic).
+off. The NMOS length above minimum lets it conduct at 0.54 V at slow. The PMOS
+sits at minimum length, because the charge it puts on the sense path sets how
+fast the sense node follows a droop at the top code: at 0.13 um the path draws
+230 to 250 fF a volt over a fall from 1.1 V to 0.94 V, against 290 to 310 fF
+at 0.2 um, for about 10% more resistance at 0.65 V (design notes, charge on the
+sense path). The narrow output-side NMOS keeps the leakage into the sense node
+down at fast and hot (doc/mux_sizing.rst, ``make mux-table``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -753,14 +756,14 @@ leakage into the sense node down at fast and hot (doc/mux_sizing.rst,
      - On-resistance at slow (kOhm)
      - Off channel into the output at fast (nA)
    * - 0.54 V
-     - 4.45 (1.14 + 3.31)
+     - 5.92 (1.27 + 4.65)
      -
    * - 0.65 V
-     - 1.61 (0.78 + 0.83)
-     - -65.7 (off input at vss), -64.1 (at vdd)
+     - 1.75 (0.85 + 0.91)
+     - -65.7 (off input at vss), -63.4 (at vdd)
    * - 0.96 V
-     - 0.33 (0.17 + 0.17)
-     - -81.0 (at vss), -79.2 (at vdd)
+     - 0.24 (0.12 + 0.12)
+     - -81.1 (at vss), -78.4 (at vdd)
 
 The on-resistance adds to the 1 kOhm rail source in the kickback, trip and
 model runs, which all simulate the mux. Three off channels of about 80 nA into

@@ -71,7 +71,7 @@ def test_mux_table_known_answer(tmp_path):
     assert "Failed runs" not in text
     for cell in ("4.45", "3.31", "1.14", "1.61", "-65.7", "-81.0", "xtg1p0", "xshunt0"):
         assert cell in text
-    assert "   * - xtg1p0\n     - first gate, PMOS\n     - 28\n     - 0.2\n     - 4\n" in text
+    assert "   * - xtg1p0\n     - first gate, PMOS\n     - 28\n     - 0.13\n     - 4\n" in text
 
 
 def test_energy_known_answer(tmp_path):
