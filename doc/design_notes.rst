@@ -929,14 +929,18 @@ The 1 ns fall at code 31 in the monitor bench
    sense path above) the sense node crosses ref 0.37 ns after the rail at
    fast (0.35 ns before the evaluation) and 0.33 ns after it at hot_low
    (0.40 ns before), hand runs of the same deck on commit 3e494ff. The runs
-   below are on that commit, extracted core unless named.
+   below are signoff sim on that commit or on later ones that changed only
+   comments and documents, extracted core unless named.
 
    ======================================== ============================================
    Run                                      Result
    ======================================== ============================================
    monitor, channel 3                       0 faults at typ, slow, fast and hot_low
    monitor, channel 3, schematic core       0 faults at fast and hot_low
-   monitor, channels 0 to 2                 0 faults at fast and hot_low
+   monitor, channels 0 to 2                 0 faults at typ, slow, fast and hot_low
+   monitor, channel 3, two crossings        0 faults at ss, 125 C, 1.08 V and at ff,
+                                            125 C, 1.08 V, bcs passives
+                                            (crossings/pepper_trip_crossings.toml)
    droop, channel 3                         3 faults at fast and at hot_low, late row 0,
                                             reference error 1.27 and 1.94 mV
    mux, slow                                1.75 kOhm (0.65 to 0.96 V)
