@@ -856,10 +856,10 @@ with its reason, in signoff/pending.
 fast_droop_faults (own row, 0 faults)
   A 100 ps fall from 1.0 or 1.1 V, or a 1 ns fall from 1.1 V, to 15 or 20 mV
   below the threshold is missed by the first evaluation starting 0.5 ns
-  after it, at code 0 at every corner and at code 31 at some. The sense path
-  through the mux has a time constant of 0.31 ns even at the best switch
-  widths, and such a fall needs 3.2 of them. Three attempts and the bound are
-  in the design notes. The same falls are caught 1.5 ns after the crossing
+  after it, at code 0 at every corner and at code 31 at some. Measured
+  charge puts the sense path's time constant at the top code near 0.3 ns
+  with the 0.13 um mux PMOS, and a 100 ps fall from 1.1 V needs about 0.7 ns
+  to pass ref. Three attempts and the bound are in the design notes. The same falls are caught 1.5 ns after the crossing
   (fast_droop_late_faults, met).
 
 droop_edge_faults (own row, 0 faults)
@@ -876,14 +876,14 @@ reuse_gain_ps (own row, at least 0 ps)
   triode (stack table). Three attempts are in the design notes.
 
 function_typ and function (locked rows, 0 faults)
-  With the events at code 31 starting from 1.1 V, the top of the pin range,
-  the monitor bench's 1 ns fall to 20 mV below 0.96 V is missed by the first
-  evaluation starting 0.5 ns after the crossing, one decision of 67 at
-  channel 3, at every corner and at five of the six crossings. The same deck
-  with the comparator simulated from its schematic catches it at slow and
-  hot_low, so the drawn wiring of the comparator, whose PA1 drains now also
-  carry the bleeds, makes the decision late. Channels 0 to 2 have no fault.
-  The rows are not mended yet and no attempt is recorded against them.
+  In the CI run the monitor bench's 1 ns fall from 1.1 V to 20 mV below
+  0.96 V at code 31 was missed by the first evaluation starting 0.5 ns after
+  the crossing, one decision of 67 at channel 3, at every corner. The sense
+  node crossed ref too late for the drawn PA1 to leave its overload. With
+  the mux PMOS at 0.13 um the sense path draws about a fifth less charge, and
+  the monitor bench has no fault on any channel at the four corners
+  (signoff sim monitor on commit 3e494ff, extracted core, design notes). The
+  rows are no longer listed; a full CI run with the change is still to come.
 
 latency_stretch_ns (stretch, 0.8 ns)
   Missed on the extracted core at slow and code 0; the wiring on the latch

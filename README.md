@@ -75,7 +75,11 @@ same deck with the comparator simulated from its schematic catches it, so
 the drawn wiring makes the decision late. The current reuse shortens the
 latency by 48 to 177 ps at typ, fast and hot_low, and by nothing at slow,
 where clkbnew arrives after the latch has committed. The open items, with
-the reason for each, are listed in `signoff/pending`.
+the reason for each, are listed in `signoff/pending`. Since that run the mux
+PMOS went from 0.2 to 0.13 um, which takes about a fifth of the charge off
+the sense path, and the monitor bench then has no fault on any channel at
+the four corners (`signoff sim` on commit 3e494ff, extracted core); the
+full CI run has not been repeated.
 The crossings of the corners (`make crossings` on commit 51e370e, extracted
 core, `doc/crossings.rst`) hold every row that the corners hold, and miss
 the same rows as the corners: the late decision at code 31 at five of the six
