@@ -54,13 +54,14 @@ vclk clk_src 0 {vdd}
 * The fall is a second source in series, at 0 V in the operating points, so that they can move
 * the level alone.
 vlevel level 0 dc 1.1
+vprobe_low probe_low 0 {vth-0.02}
 vrail railsrc3 level pwl(0 0 20n 0 21n {vth-0.02-1.1} 61n {vth-0.02-1.1})
 vidle0 railsrc0 0 0.9
 vidle1 railsrc1 0 0.9
 vidle2 railsrc2 0 0.9
 
 .control
-save v(xdut.sense) v(rail3) i(vrail) i(v.xdut.vinput)
+save v(xdut.sense) v(rail3) v(probe_low) i(vrail) i(v.xdut.vinput)
 
 * total charge of the settled fall, and the comparator's own share
 tran 10p 61n
@@ -74,6 +75,7 @@ let total_fc = total_fc - leak_a*12e-9
 let input_fc = input_fc - input_leak_a*12e-9
 meas tran start_v find v(xdut.sense) at=19n
 meas tran end_v find v(xdut.sense) at=60n
+meas tran low_v find v(probe_low) at=1n
 let step = start_v - end_v
 let total_ff = total_fc*1e15/step
 let input_ff = -input_fc*1e15/step
@@ -81,8 +83,8 @@ echo "sense_step_v = $&step"
 echo "charge_total_ff_per_v = $&total_ff"
 echo "charge_input_ff_per_v = $&input_ff"
 
-* Parts of the mux from the devices' own capacitances, averaged over operating points on the
-* step. PSP reports the intrinsic and overlap capacitances apart (cgd and cgdol) and in its own
+* Parts of the mux from the devices' own capacitances, averaged over five operating points
+* evenly spread over the step. PSP reports the intrinsic and overlap capacitances apart (cgd and cgdol) and in its own
 * source and drain order, which swaps the ends of a device whose declared drain is its source.
 * The selected channel's devices have both ends on the path, so both ends are summed and the
 * order does not matter. An off output gate has one end on the output: the PMOS source (the
@@ -90,11 +92,14 @@ echo "charge_input_ff_per_v = $&input_ff"
 * the grounded middle node, is the lower end). The shunt's drain is on the middle node.
 * Each operating point makes a plot of its own, so the sums are carried in variables.
 set input = "$&input_ff"
+set low = "$&low_v"
 set gates = 0
 set bodies = 0
 set off_gates = 0
 set off_bodies = 0
-foreach level 0.94 0.98 1.02 1.06 1.10
+foreach index 0 1 2 3 4
+  let value = $low + (1.1 - $low)*$index/4
+  set level = "$&value"
   alter vlevel dc=$level
   op
   let value = $gates
