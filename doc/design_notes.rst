@@ -948,13 +948,26 @@ The 1 ns fall at code 31 in the monitor bench
    kickback, codes 0 and 31                 0.38 to 0.63 mV over the four corners
    trip, code 31                            -0.125 to 0.5 mV over the four corners
    channel                                  0 wrong captures at every corner
+   droop, channel 0                         4 faults at fast and at hot_low, late row 0,
+                                            reference error 1.33 and 1.18 mV
+   droop_edges, channel 0                   1 fault at typ, slow and hot_low (the 3 ns
+                                            edge), none at fast
+   droop_edges, channel 3                   0 faults at every corner
    ======================================== ============================================
 
    The droop bench now catches the 1 ns fall from 1.1 V at fast, and the
    return from 0.50 V judged 1.5 ns after it at fast and hot_low, which the
    drawn core missed on merge commit 6fc8adc (table above). Its three faults
    at channel 3 are the 100 ps fall from 1.1 V and the returns from 0.70 and
-   0.50 V judged at 0.5 ns, which the schematic core misses too. The other
+   0.50 V judged at 0.5 ns, which the schematic core misses too. At channel 0
+   the droop bench keeps its four faults (the 100 ps falls from 1.0 and
+   1.1 V, the 1 ns fall and the return from 0.50 V), and the edge bench now
+   misses only the 3 ns fall at code 0, where the CI run on commit 0026eb6
+   missed the 10 ns one too and one fall at code 31 at hot_low. Over the fall
+   from 1.1 V to 0.63 V at code 0 the sense path draws 237, 255 and 251 fF a
+   volt at typ, fast and hot_low (signoff sim offline/datasheet.toml
+   sense_charge --at code=0, commit 6cfc5a9, extracted core); at
+   slow an operating point of that run did not converge. The other
    lever, starting PA2 a little later inside the evaluation so that PA1
    settles first, was not needed and was not tried.
 
