@@ -882,7 +882,7 @@ function_typ and function (locked rows, 0 faults)
   node crossed ref too late for the drawn PA1 to leave its overload. With
   the mux PMOS at 0.13 um the sense path draws about a fifth less charge, and
   the monitor bench has no fault on any channel at the four corners
-  (signoff sim monitor on commit 3e494ff, extracted core, design notes). The
+  (signoff sim monitor on the circuits of commit 3e494ff, extracted core, design notes). The
   rows are no longer listed; a full CI run with the change is still to come.
 
 latency_stretch_ns (stretch, 0.8 ns)

@@ -78,7 +78,7 @@ where clkbnew arrives after the latch has committed. The open items, with
 the reason for each, are listed in `signoff/pending`. Since that run the mux
 PMOS went from 0.2 to 0.13 um, which takes about a fifth of the charge off
 the sense path, and the monitor bench then has no fault on any channel at
-the four corners (`signoff sim` on commit 3e494ff, extracted core); the
+the four corners (`signoff sim` on the circuits of commit 3e494ff, extracted core); the
 full CI run has not been repeated.
 The crossings of the corners (`make crossings` on commit 51e370e, extracted
 core, `doc/crossings.rst`) hold every row that the corners hold, and miss
