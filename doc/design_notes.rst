@@ -623,6 +623,15 @@ Mux switch sizing
    28/0.2 PMOS at the output side: 1.61 kOhm at 0.65 V at slow and 73 nA of
    leakage a channel at fast (hand runs, table in the datasheet when written).
 
+   The PMOS length was later cut from 0.2 to 0.13 um at the same 28 um. The
+   resistance a micron at 0.65 V at slow is nearly flat in length (2.33 kOhm at
+   0.2 um and 2.56 kOhm at 0.13 um for a 10 um device), while the charge the
+   device draws at 0.96 V at fast falls by a third (31.8 to 21.1 fF for 10 um),
+   hand runs of single devices. The channel reads 1.75 kOhm at 0.65 V at slow
+   (5.92 kOhm at 0.54 V, reported) and the off-channel error at fast is
+   -0.27 mV (signoff sim mux, slow, and offchannel, fast, commit 3e494ff). The
+   reason is the sense path's charge (Fast droop, charge on the sense path).
+
 Tap error at fast
    Junction leakage of the tree PMOS flows into the string and lifts code 0.
    With 4 um PMOS at every level it was 0.62 mV at fast (hand run). With the
@@ -811,6 +820,48 @@ Bound
    change of architecture. The row stays printed as unmet with its best
    figure, 3 faults at code 0 and 1 at code 31.
 
+Charge on the sense path (U3)
+   The bound above summed about 160 fF of node capacitance. The charge deck
+   (benches/sense_charge.sp, ``signoff sim offline/datasheet.toml
+   sense_charge``) measures it instead. It holds the clock in reset, lets the
+   rail of channel 3 fall from 1.1 V to 0.94 V in 1 ns and integrates the rail
+   source's current over the settled fall, less the settled current, because
+   hot the off channels leak about 240 nA through the source. It then splits
+   the charge with an ammeter at the comparator input and with the mux
+   devices' own capacitances from the model, averaged over five operating
+   points on the step. PSP reports the gate overlap apart from the intrinsic
+   capacitance, and the first split, which left the overlap out, missed about
+   a third of the total. With it the parts sum to the measured total within
+   1.3%, and within 5% at hot_low after the change below. Each cell gives fF a
+   volt before (PMOS 0.2 um, commit 47139eb) and after (PMOS 0.13 um, commit
+   3e494ff), extracted core.
+
+   ============================== ============= ============= ============= =============
+   Part                           typ           slow          fast          hot_low
+   ============================== ============= ============= ============= =============
+   Measured total                 292.4 / 232.7 299.4 / 240.3 310.5 / 250.2 299.8 / 230.4
+   On channel, gates              145.7 / 94.2  143.0 / 92.0  170.3 / 118.3 147.9 / 95.8
+   On channel, junctions and body 42.9 / 34.8   45.3 / 37.2   43.0 / 34.8   46.1 / 36.7
+   Off output gates, overlap      36.5 / 36.6   36.7 / 36.8   36.2 / 36.2   38.0 / 38.0
+   Off output gates, junctions    23.5 / 23.5   25.6 / 25.6   22.0 / 21.9   24.6 / 24.5
+   Comparator input               38.7 / 38.7   43.7 / 43.7   34.1 / 34.1   42.3 / 42.3
+   Wire                           5 / 5         5 / 5         5 / 5         5 / 5
+   ============================== ============= ============= ============= =============
+
+   So U3's 290 to 320 fF a volt holds, and half of it is the gates of the
+   selected channel. At fast and 0.96 V each 28/0.2 PMOS drew 86 fF (42 fF
+   intrinsic, 26 fF of overlap, 18 fF of junction) and the 8/0.5 NMOS 42 fF,
+   since at 1.32 V it is partly on there (hand run of the same operating
+   points). At the top code the channel is only 0.24 kOhm at slow and
+   0.18 kOhm at fast (0.96 V, signoff sim mux, commit 3e494ff), so the time
+   constant is nearly the 1 kOhm source times the whole charge, and only less
+   charge shortens it. A shorter PMOS does that
+   for little resistance (Mux and ladder, mux switch sizing). Narrowing the
+   PMOS is bounded by the 2 kOhm at 0.65 V at slow. Moving width between the
+   rail side and the output side gains under 2% at equal resistance when the
+   per-micron figures above are summed, because the off output gates add only
+   about 0.6 fF a micron each, so it was not run.
+
 Second rows
    The same falls are judged at the first evaluation starting 1.5 ns or more
    after the rail passes 10 mV below the threshold (own row
@@ -894,6 +945,65 @@ Schematic against extracted core (V3)
    reference row holds at every run: at most 1.93 mV after the rework
    (hot_low, channel 3), 1.92 mV before it and 1.88 mV on the schematic
    core.
+
+The 1 ns fall at code 31 in the monitor bench
+   In the monitor bench the rail of channel 3 falls from 1.1 V to 0.94 V in
+   1 ns (131 to 132 ns, threshold 0.96 V), and the first evaluation that must
+   catch it starts at 132.59 ns. It read healthy at fast on the extracted
+   core, 1 fault of 80 (signoff sim monitor, fast, channel 3, commit
+   31c930d), and 1 fault at every corner in the CI run on commit 0026eb6.
+   The schematic core caught it at fast in the same run on 31c930d. A hand
+   run of that deck with the sense node and ref saved shows the race: the
+   sense node crossed ref 0.55 ns after the rail passed 0.96 V, only 0.17 ns
+   before the evaluation, and the drawn PA1 needs a few tenths of a
+   nanosecond more to leave the overload of the 1.1 V plateau (V1).
+
+   The kept attempt takes charge off the sense path, since the comparator is
+   drawn and the mux is not. With the switch PMOS at 0.13 um (charge on the
+   sense path above) the sense node crosses ref 0.37 ns after the rail at
+   fast (0.35 ns before the evaluation) and 0.33 ns after it at hot_low
+   (0.40 ns before), hand runs of the same deck on commit 3e494ff. The runs
+   below are signoff sim on that commit or on later ones that changed only
+   comments and documents, extracted core unless named.
+
+   ======================================== ============================================
+   Run                                      Result
+   ======================================== ============================================
+   monitor, channel 3                       0 faults at typ, slow, fast and hot_low
+   monitor, channel 3, schematic core       0 faults at fast and hot_low
+   monitor, channels 0 to 2                 0 faults at typ, slow, fast and hot_low
+   monitor, channel 3, two crossings        0 faults at ss, 125 C, 1.08 V and at ff,
+                                            125 C, 1.08 V, bcs passives
+                                            (crossings/pepper_trip_crossings.toml)
+   droop, channel 3                         3 faults at fast and at hot_low, late row 0,
+                                            reference error 1.27 and 1.94 mV
+   mux, slow                                1.75 kOhm (0.65 to 0.96 V)
+   offchannel, fast                         -0.27 mV
+   kickback, codes 0 and 31                 0.38 to 0.63 mV over the four corners
+   trip, code 31                            -0.125 to 0.5 mV over the four corners
+   channel                                  0 wrong captures at every corner
+   droop, channel 0                         4 faults at fast and at hot_low, late row 0,
+                                            reference error 1.33 and 1.18 mV
+   droop_edges, channel 0                   1 fault at typ, slow and hot_low (the 3 ns
+                                            edge), none at fast
+   droop_edges, channel 3                   0 faults at every corner
+   ======================================== ============================================
+
+   The droop bench now catches the 1 ns fall from 1.1 V at fast, and the
+   return from 0.50 V judged 1.5 ns after it at fast and hot_low, which the
+   drawn core missed on merge commit 6fc8adc (table above). Its three faults
+   at channel 3 are the 100 ps fall from 1.1 V and the returns from 0.70 and
+   0.50 V judged at 0.5 ns, which the schematic core misses too. At channel 0
+   the droop bench keeps its four faults (the 100 ps falls from 1.0 and
+   1.1 V, the 1 ns fall and the return from 0.50 V), and the edge bench now
+   misses only the 3 ns fall at code 0, where the CI run on commit 0026eb6
+   missed the 10 ns one too and one fall at code 31 at hot_low. Over the fall
+   from 1.1 V to 0.63 V at code 0 the sense path draws 237, 255 and 251 fF a
+   volt at typ, fast and hot_low (signoff sim offline/datasheet.toml
+   sense_charge --at code=0, commit 6cfc5a9, extracted core); at
+   slow an operating point of that run did not converge. The other
+   lever, starting PA2 a little later inside the evaluation so that PA1
+   settles first, was not needed and was not tried.
 
 Layout
 ------
