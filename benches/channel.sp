@@ -3,6 +3,10 @@
 .include $ROOT/spice/droop_monitor.spice
 .include $ROOT/benches/fixture_monitor.inc
 
+* Every event is judged by its decision with the rail 10 mV or more from the threshold, so the deck
+* takes ngspice's default reltol, as the cosim deck does.
+.option reltol=1e-3
+
 .param code=25
 .param tper={1/fclk}
 

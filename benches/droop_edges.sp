@@ -3,6 +3,10 @@
 .include $ROOT/spice/droop_monitor.spice
 .include $ROOT/benches/fixture.inc
 
+* Every event is judged by its decision with the rail 10 mV or more from the threshold, so the deck
+* takes ngspice's default reltol, as the cosim deck does.
+.option reltol=1e-3
+
 .param channel=0
 .param code={channel==0 ? 0 : channel==1 ? 10 : channel==2 ? 21 : 31}
 .param vth={0.65+0.01*code}
