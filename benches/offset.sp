@@ -54,6 +54,8 @@ let value = $tper
 set tstop = "$&value"
 
 * successive approximation, one decision from rest a trial, over +-128 mV to 0.25 mV
+* The largest step is 500 ps, so the truncation error, not a print step, sets the time points
+* between the clock edges.
 * A high trip means the comparator found inp below inn, so the trial difference was below the offset.
 set trial = 0
 set stepsize = 64m
@@ -61,7 +63,7 @@ repeat 9
   alterparam dstart = $trial
   alterparam dpeak = $trial
   reset
-  tran 50p $tstop
+  tran 50p $tstop 0 500p
   meas tran tripped find v(trip) at=$tread
   if tripped > $half
     let value = $trial + $stepsize
@@ -83,7 +85,7 @@ set ttop = "$&value"
 let value = 22*$tper
 set tend = "$&value"
 reset
-tran 50p $tend
+tran 50p $tend 0 500p
 meas tran tup when v(trip)=$half fall=1 from=$tper
 meas tran tdown when v(trip)=$half rise=1 from=$ttop
 let edgeup = $tper/2 + $tper*floor((tup - $tper/2)/$tper)
