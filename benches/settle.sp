@@ -88,7 +88,7 @@ set first = "$&value"
 alterparam up = $up
 alterparam first = $first
 reset
-tran 1n 2.5u
+tran 1n 1.5u
 wrdata settle.txt v(ref) v(clk_src) v(probe_start)
 .endc
 .end

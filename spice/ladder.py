@@ -4,11 +4,12 @@
 import pathlib
 import sys
 
-UNIT = "rppd w=1u l=3.62u b=0"
+UNIT = "rppd w=2u l=3.62u b=0"
+REPLICA = "rppd w=1u l=3.62u b=0"
 SWITCH_N = "sg13_lv_nmos w=1u l=0.5u ng=1"
-SWITCH_P = "sg13_lv_pmos w=4u l=0.2u ng=1"
+SWITCH_P = "sg13_lv_pmos w=8u l=0.2u ng=1"
 # Levels 2 to 5 sit in series behind level 1, so their PMOS is twice as wide.
-SWITCH_P_WIDE = "sg13_lv_pmos w=8u l=0.2u ng=1"
+SWITCH_P_WIDE = "sg13_lv_pmos w=16u l=0.2u ng=1"
 BELOW = 65
 TAPS = 32
 ABOVE = 4
@@ -50,7 +51,8 @@ def string():
     nodes = ["vss"] + [f"low{n}" for n in range(1, BELOW)] + [f"tap{n}" for n in range(TAPS)]
     nodes += [f"high{n}" for n in range(1, ABOVE)] + ["vref"]
     resistors = [f"xr{n} {nodes[n - 1]} {nodes[n]} vss {UNIT}" for n in range(1, len(nodes))]
-    resistors[0] += " $ about 1 kOhm at typical, so 100 units draw 10 uA from vref"
+    resistors[0] += (" $ about 0.5 kOhm at typical, so 100 units draw 20 uA from vref and ref"
+                     " settles about twice as fast as with 1 kOhm")
     lines = [
         f"* string, {BELOW} units below tap 0",
         "* Every segment is a run of this one unit, so the end and contact resistance ratio out.",
@@ -91,7 +93,7 @@ def tree():
         if level == 1:
             body[0] += (" $ 0.5 um conducts best at low signal; when off its gate sits below"
                         " the taps, so it hardly leaks")
-            body[1] += " $ about 4.4 kOhm at 0.65 V at slow, against 11 kOhm allowed"
+            body[1] += " $ about 2.2 kOhm at 0.65 V at slow, against 11 kOhm allowed"
             body[2] += " $ every tree switch has these two sizes"
             lines += [
                 "* tree level 1, code0 picks between neighbouring taps",
@@ -101,8 +103,8 @@ def tree():
             ]
         else:
             if level == 2:
-                body[1] += (" $ twice level 1, which shortens the settling; its junction leakage"
-                            " lifts code 0 by 0.8 mV at fast")
+                body[1] += (" $ twice level 1, which shortens the settling; the tree's junction leakage"
+                            " lifts code 0 by 0.73 mV at fast")
             lines.append(f"* tree level {level}, code{level - 1}")
         lines += body + [""]
         inputs = outputs
@@ -113,7 +115,7 @@ def replica_and_hold():
     return [
         "* replica of the sense path",
         "* A unit resistor and an always-on copy of a mux channel, as in the sense path.",
-        f"xreplica_r picked replica_in vss {UNIT} $ same unit as the string, about the 1 kOhm"
+        f"xreplica_r picked replica_in vss {REPLICA} $ half the string unit's width, about the 1 kOhm"
         " rail source",
         "xreplica_tg1n replica_in vdd replica_mid vss sg13_lv_nmos w=8u l=0.5u ng=2 $ the mux channel's"
         " sizes, with the PMOS length it had before",
