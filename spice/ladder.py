@@ -14,7 +14,7 @@ BELOW = 65
 TAPS = 32
 ABOVE = 4
 LEVELS = 5
-HOLD_SIDE = 44.7
+HOLD_SIDE = 48.3
 
 
 def code_buffers():
@@ -130,7 +130,7 @@ def replica_and_hold():
         "* It sits on ref, next to inn, because the inn device's charge after a deep droop came",
         "* back through the replica's resistance as a spike of several millivolts when the cap",
         "* sat behind it.",
-        f"xhold ref vss cap_cmim w={HOLD_SIDE}u l={HOLD_SIDE}u $ 3 pF keeps ref within 2 mV after"
+        f"xhold ref vss cap_cmim w={HOLD_SIDE}u l={HOLD_SIDE}u $ 3.5 pF keeps ref within 2 mV after"
         " a deep droop; more lengthens the masks",
     ]
 
