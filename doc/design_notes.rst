@@ -679,6 +679,40 @@ Hold cap and code-change settling
    1772.3 ns before. The masks are those plus at least 20%: RESET_MASK is
    128 cycles (640 ns) and CODE_MASK 96 cycles (480 ns).
 
+Ladder at 20 uA
+   The 3 pF hold cap that keeps ref within 2 mV after a deep droop (next
+   note) made the reference settle from an empty cap to code 0 in 1327.5 ns
+   and after a step from code 31 in 972.3 ns at slow, so the masks were 320
+   and 240 cycles and the cosim and power-up decks ran about twice as long
+   as with 1 pF. Ref's source resistance at code 0 is the string at the tap
+   (65 kOhm against 35 kOhm, about 23 kOhm), the tree (about 13 kOhm at
+   slow) and the replica (about 2.6 kOhm), so the string sets most of it.
+   The string unit is now twice as wide (2/3.62 um rppd, about 0.5 kOhm),
+   so the string draws 20 uA from vref and its resistance at every tap
+   halves, and the tree PMOS are twice as wide (8 um on level 1, 16 um on
+   levels 2 to 5). The replica keeps the 1 kOhm unit, since it stands for
+   the rail source. The wider unit also halves the mismatch of each unit's
+   resistance.
+
+   At slow, code 0 ref now settles from empty in 822.5 ns and after the
+   step in 552.3 ns (signoff sim offline/settle.toml settle, slow, code 0,
+   on the ladder of commit 0813f4a with the settling deck's earlier 2.5 us
+   run). The tree's junction leakage grows with its width, but it flows
+   into a string of half the resistance, so the tap error at fast went from
+   0.81 to 0.73 mV (signoff sim taps: -0.014, -0.004, 0.728 and 0.470 mV at
+   typ, slow, fast and hot_low on the same ladder). The masks follow from
+   ``make settle`` (Hold cap and code-change settling, above).
+
+   Attempt, tree of PMOS only (not kept). At slow the tree NMOS do not
+   conduct between 0.65 and 0.96 V, and the 62 of them are a fifth of the
+   MOS devices that every bench of the whole monitor evaluates at each time
+   point. Without them the step still settled in 972.3 ns, but the power-up
+   from an empty cap took 2132.5 ns, and 1682.5 ns with the NMOS kept on
+   levels 2 to 5 only, against 1327.5 ns with all of them (signoff sim
+   offline/settle.toml settle, slow, code 0, 1 kOhm string). While the cap
+   is near 0 V the PMOS of the low end of the path have their sources too
+   low to conduct, and the NMOS carry the charge, so they stay.
+
 Reference after a deep droop (V2)
    With the 1 pF hold cap behind the replica, a deep droop moved ref far
    from its tap. In the droop deck with the deep droops (signoff sim droop,
@@ -763,6 +797,25 @@ Reference after a deep droop (V2)
    commit), against 0.2505 and 0.1348 ns in the CI run on commit 0026eb6.
    A PA1 clamp that keeps the inn device out of deep triode would cut the
    charge, and with it the cap and the masks.
+
+   The faster ladder (Ladder at 20 uA, above) cost margin here. With the
+   3 pF cap ref read 2.099 mV at hot_low, channel 3 on the extracted core
+   and 2.046 mV on the schematic core, against 1.944 mV with the 1 kOhm
+   string, while every other corner and channel read 0.81 to 1.06 mV on the
+   schematic core (signoff sim droop, hot_low, channel 3, and droop
+   --schematic at every corner, on commit 0813f4a). At code 31 the ladder's
+   source resistance is only a few kOhm, so ref takes back during the 20 ns
+   droop more of the charge that the inn device drew, and more of it stands
+   on the cap when the device gives it back. The cap is now 3.5 pF
+   (48.3 um square), which reads 1.79 mV there (signoff sim droop, hot_low,
+   channel 3, extracted core, same ladder). At slow, code 0 ref then settles
+   from empty in 942.5 ns and after the step in 632.3 ns (signoff sim
+   offline/settle.toml settle, slow, code 0), so RESET_MASK is 240 cycles
+   and CODE_MASK 160, multiples of 16 at least 20% above both (commit
+   40f7f51). The cosim now runs 2.54 us and the power-up deck 272 cycles.
+   The logic bench passes with these masks (9 cases, 0 failures, 0 unknowns
+   after reset, make logic), and with the planted short channel mask it
+   reports 3 failed cases and 17 failures.
 
 Fast droop
 ----------
