@@ -97,7 +97,8 @@ xcode0_b code0 code0_b vdd_bench 0 sg13g2_inv_1
 set num_threads=1
 * XSPICE devices cut trtol to 1 for the whole circuit, which doubles the run time, so it is set
 * back to 7, the other benches' value. Earlier designs stopped on a timestep too small at 7 and
-* at 3; with the 3.5 pF hold cap and the 20 uA string every corner runs at 2, 4 and 7 alike.
+* at 3; with the 3.5 pF hold cap and the 20 uA string every corner runs through at 4 and at 7
+* with the same captures.
 set xtrtol=7
 * The logic is compiled here, after the circuit is read and before d_cosim loads it at the
 * start of tran.
