@@ -74,11 +74,12 @@ echo "trip_fall_error_mv = $&trip_error_mv"
 set vfall = $&vfall
 if $ramps > 1
 
-* The rising trip point lies within a fraction of a millivolt of the falling one, so the
-* rising fine ramp covers 2 mV either side of vfall and needs no coarse ramp of its own.
-let vbegin = $vfall - 2m
-let vend = $vfall + 2m
-let tramp = 16*$tper
+* The rising trip point lies within a fraction of a millivolt of the falling one (at most
+* 0.375 mV over the corners and codes), so the rising fine ramp covers 1 mV either side of
+* vfall and needs no coarse ramp of its own.
+let vbegin = $vfall - 1m
+let vend = $vfall + 1m
+let tramp = 8*$tper
 alterparam vpre = $&vbegin
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend
@@ -86,7 +87,7 @@ alterparam tramp = $&tramp
 reset
 
 * rising, fine ramp at 0.25 mV a cycle
-tran 100p 110n
+tran 100p 70n
 meas tran ttrip when v(trip)=$half fall=1 from=$tfrom
 let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
 meas tran vrise find v(railsrc0) at=$&tedge
