@@ -8,7 +8,9 @@
 .param tstart={4*tper}
 
 * ramp end points and the square wave, set between runs
-.param vhigh={0.67+0.01*code} vlow={0.63+0.01*code} tramp={20*tper} overdrive=0
+* The coarse ramp spans the 10 mV either side of the threshold that the specification allows
+* for the systematic trip error.
+.param vhigh={0.66+0.01*code} vlow={0.64+0.01*code} tramp={10*tper} overdrive=0
 
 vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
 
@@ -25,7 +27,7 @@ save v(clk) v(trip) v(railsrc0) v(probe_tper) v(probe_vth) v(probe_vdd)
 * Each tran makes a new plot, so figures carried between runs are kept as variables.
 
 * coarse ramp, 2 mV a cycle
-tran 200p 130n
+tran 200p 80n
 let tper = v(probe_tper)[0]
 let half = v(probe_vdd)[0]/2
 let tfrom = 4*tper
