@@ -43,17 +43,17 @@ PHASE_GEN_PROBES = ["inverted", "passed", "drive", "ramp", "clkb_late"]
 
 COMPARATOR = {
     "xbias": ("nmos", "ibias", "ibias", "vss", 4.0, 1.0, 1),
-    "xtail": ("nmos", "tail", "ibias", "vss", 24.0, 1.0, 6),
-    "xsink1": ("nmos", "level1", "ibias", "vss", 12.0, 4.0, 1),
-    "xsink2": ("nmos", "level2", "ibias", "vss", 12.0, 4.0, 1),
-    "xleg": ("nmos", "pbias", "ibias", "vss", 4.2, 1.0, 2),
+    "xtail": ("nmos", "tail", "ibias", "vss", 36.0, 1.0, 6),
+    "xsink1": ("nmos", "level1", "ibias", "vss", 12.0, 1.0, 1),
+    "xsink2": ("nmos", "level2", "ibias", "vss", 12.0, 1.0, 1),
+    "xleg": ("nmos", "pbias", "ibias", "vss", 6.3, 1.0, 2),
     "xpbias": ("pmos", "pbias", "pbias", "vdd", 4.8, 0.3, 2),
     "xbleed1": ("pmos", "drain1", "pbias", "vdd", 9.6, 0.3, 4),
     "xbleed2": ("pmos", "drain2", "pbias", "vdd", 9.6, 0.3, 4),
     "xin1": ("nmos", "drain1", "inp", "tail", 12.0, 0.35, 4),
     "xin2": ("nmos", "drain2", "inn", "tail", 12.0, 0.35, 4),
-    "xshift1": ("nmos", "vdd", "drain1", "level1", 1.4, 0.7, 1),
-    "xshift2": ("nmos", "vdd", "drain2", "level2", 1.4, 0.7, 1),
+    "xshift1": ("nmos", "vdd", "drain1", "level1", 2.8, 0.7, 1),
+    "xshift2": ("nmos", "vdd", "drain2", "level2", 2.8, 0.7, 1),
     "xswitch2": ("pmos", "common2", "clk", "vdd", 4.0, 0.13, 1),
     "xpa1": ("pmos", "charge1", "level1", "common2", 1.0, 0.3, 1),
     "xpa2": ("pmos", "charge2", "level2", "common2", 1.0, 0.3, 1),
@@ -77,8 +77,8 @@ COMPARATOR = {
     "xop2": ("pmos", "outn", "node2", "vdd", 1.0, 0.13, 1),
 }
 COMPARATOR_LOADS = {
-    "xload1": ("rppd", "vdd", "drain1", 0.5, 28.0),
-    "xload2": ("rppd", "vdd", "drain2", 0.5, 28.0),
+    "xload1": ("rppd", "vdd", "drain1", 0.5, 18.7),
+    "xload2": ("rppd", "vdd", "drain2", 0.5, 18.7),
 }
 
 # Nets wired as mirror images about the centre line. A net paired with itself

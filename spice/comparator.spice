@@ -4,12 +4,12 @@
 
 * bias mirror
 xbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ; mirror unit, 10 uA at 2.5 uA a square
-xtail tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=6 ; six units, 60 uA keeps PA1 fast out of overload
-xsink1 level1 ibias vss vss sg13_lv_nmos w=12u l=4u ng=1 ; 13 to 20 uA keeps level1 fast, long for matching
-xsink2 level2 ibias vss vss sg13_lv_nmos w=12u l=4u ng=1 ; 13 to 20 uA keeps level2 fast, long for matching
+xtail tail ibias vss vss sg13_lv_nmos w=36u l=1u ng=6 ; nine units, 90 uA into 10 kOhm loads for fast drains at the same gain
+xsink1 level1 ibias vss vss sg13_lv_nmos w=12u l=1u ng=1 ; three units, 30 uA for a fast level1, short for little drain junction
+xsink2 level2 ibias vss vss sg13_lv_nmos w=12u l=1u ng=1 ; three units, 30 uA for a fast level2, short for little drain junction
 
 * bleed bias
-xleg pbias ibias vss vss sg13_lv_nmos w=4.2u l=1u ng=2 ; a mirror unit and 5%, so the pair clears 65 mV hot at 1.08 V
+xleg pbias ibias vss vss sg13_lv_nmos w=6.3u l=1u ng=2 ; 1.5 units and 5%, the bleeds keep the share of the tail they had at 60 uA
 xpbias pbias pbias vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=2 ; wide for little drop, short for little drain capacitance
 
 * first preamplifier, always on
@@ -21,13 +21,13 @@ xin1 drain1 inp tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ; 4.2 um2 for offset, s
 xin2 drain2 inn tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ; 4.2 um2 for offset, short l lowers the common source
 xbleed1 drain1 pbias vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=4 ; twice the diode, wider or longer ones slow drain1
 xbleed2 drain2 pbias vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=4 ; twice the diode, wider or longer ones slow drain2
-xload1 vdd drain1 vss rppd w=0.5u l=28u ; 15 kOhm sets the gain, 3.0 to 6.4 over the corners
-xload2 vdd drain2 vss rppd w=0.5u l=28u ; 15 kOhm sets the gain, 3.0 to 6.4 over the corners
+xload1 vdd drain1 vss rppd w=0.5u l=18.7u ; 10 kOhm, two thirds of the old load for 1.5 times the current
+xload2 vdd drain2 vss rppd w=0.5u l=18.7u ; 10 kOhm, two thirds of the old load for 1.5 times the current
 
 * level shift into the second preamplifier
 * The followers drop the PA2 gates by 0.44 to 0.6 V, so PA2 conducts at slow and cold with the PA1 drains near 0.9 V.
-xshift1 vdd drain1 level1 vss sg13_lv_nmos w=1.4u l=0.7u ng=1 ; wide enough for a fast level node, 1 um2 for matching
-xshift2 vdd drain2 level2 vss sg13_lv_nmos w=1.4u l=0.7u ng=1 ; wide enough for a fast level node, 1 um2 for matching
+xshift1 vdd drain1 level1 vss sg13_lv_nmos w=2.8u l=0.7u ng=1 ; wide for a fast level node, about the old drop at the new current
+xshift2 vdd drain2 level2 vss sg13_lv_nmos w=2.8u l=0.7u ng=1 ; wide for a fast level node, about the old drop at the new current
 
 * second preamplifier, clocked
 xswitch2 common2 clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; feeds PA2 and the copies without starving either
