@@ -25,8 +25,8 @@ The comparator is the two-preamplifier design with adaptive current reuse
 (ACR) of "An Energy-efficient and High-speed Dynamic Comparator for Low-noise
 Applications" (Satapathy and Kaur, 2023, section 2), ported from 65 nm:
 
-* PA1, an NMOS pair on a 60 uA tail mirrored from the 10 uA ibias pin into
-  15 kOhm rppd loads, with PMOS bleeds mirrored from the same pin carrying
+* PA1, an NMOS pair on a 90 uA tail mirrored from the 10 uA ibias pin into
+  10 kOhm rppd loads, with PMOS bleeds mirrored from the same pin carrying
   most of each side's current (gain 3.1 to 6.4 over the corners and
   crossings). Unlike the published PA1 it is biased continuously, so its
   input pair keeps one operating point in both clock phases and moves almost
@@ -501,23 +501,25 @@ from the second into the latch, and changes the rest as below.
        charge an edge where a dynamic one moved 10 to 30 fC
    * - PA1 tail
      - 1/0.06, switched
-     - 24/1 (six 4/1 units), 60 uA
+     - 36/1 (six 6/1 fingers), 90 uA
      - mirrored from ibias; the current sets how fast PA1 leaves overload
        after a fast droop
    * - PA1 loads
      - PMOS precharge
-     - rppd 0.5/28, 15 kOhm
-     - never switched; the resistance sets the gain
+     - rppd 0.5/18.7, 10 kOhm
+     - never switched; the resistance sets the gain, and with 1.5 times the
+       old current two thirds of the old load keeps it while the drains
+       settle faster
    * - PA1 bleeds
      - none
-     - PMOS 9.6/0.3 in 4 fingers from a 4.8/0.3 diode, fed by a 4.2/1 NMOS
+     - PMOS 9.6/0.3 in 4 fingers from a 4.8/0.3 diode, fed by a 6.3/1 NMOS
        leg from the ibias diode
-     - carry 15 to 23 uA of each side's 26 to 35 uA, so the loads drop only
-       0.13 to 0.23 V and the pair stays saturated at 0.96 V hot at 1.08 V
+     - carry 26 to 34 uA of each side's 45 to 56 uA, so the loads drop only
+       0.16 to 0.26 V and the pair stays saturated at 0.96 V hot at 1.08 V
        (design review, U1)
    * - Level shift
      - none
-     - NMOS followers 1.4/0.7 with 12/4 sinks
+     - NMOS followers 2.8/0.7 with 12/1 sinks (38 to 49 uA each)
      - lower the PA2 gates by 0.44 to 0.6 V, so PA2 conducts at slow and cold
        with the PA1 drains near vdd
    * - PA2 pair
@@ -690,7 +692,10 @@ Energy a decision
 The whole monitor at 200 MHz with the output toggling every cycle, each block
 fed from its own supply source (doc/energy.rst, ``make energy`` on commit
 94a0504, comparator and phase_gen extracted). Energy a decision is vdd times
-the mean current times the 5 ns period.
+the mean current times the 5 ns period. The table predates the 90 uA PA1
+and its 30 uA follower sinks and has not been rerun since. With them the
+supply bench gives 0.278 mA at typ (signoff sim supply on commit 6679b0d,
+extracted core), against 0.180 mA before.
 
 .. list-table::
    :header-rows: 1
@@ -728,9 +733,10 @@ the mean current times the 5 ns period.
      - 46
      - 54
 
-Most of the comparator's share is PA1's 60 uA tail, which runs in both
-phases, together with the bleed leg and the follower sinks (13 to 20 uA
-each) that the bleeds brought. It buys the continuous PA1 that keeps the
+Most of the comparator's share is PA1's tail (60 uA when the table was
+made, 90 uA now), which runs in both phases, together with the bleed leg
+and the follower sinks (13 to 20 uA each then, 38 to 49 uA now) that the bleeds
+brought. It buys the continuous PA1 that keeps the
 kickback under 1 mV and lets PA1 leave overload quickly after a fast droop.
 The published comparator spends 67 fJ a decision at 500 MHz in 65 nm with a
 fully dynamic PA1.

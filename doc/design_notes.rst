@@ -578,6 +578,93 @@ Slow drains on the drawn core (V1)
    6.6 fF): the extracted level delay rose from 0.490 to 0.505 ns (fast) and
    from 0.523 to 0.538 ns (hot_low).
 
+   Base for the next attempt. On the tree with the 3 pF hold cap on ref
+   (commit 31c930d) the extracted core still misses the 1 ns fall from
+   1.1 V at fast, channel 3 (1 fault of 80, the evaluation at 132.59 ns),
+   while the schematic core now catches it at fast and at hot_low (signoff
+   sim monitor, with and without --schematic). A hand run of the same deck
+   on the extracted core at fast shows why: the sense node crosses ref
+   0.17 ns before the bench clock falls, the drains cross 0.26 ns after it
+   and the level nodes 0.49 ns after it, so level1 - level2 is still
+   -45 mV when the evaluation starts and crosses zero only about 0.3 ns
+   into it, just before the latch nodes split. On the schematic the level
+   nodes cross 0.35 ns after the sense node and the fall is caught.
+
+   The followers own about half of that delay. An AC run of level1 against
+   drain1 on the extracted core gives the followers a time constant of
+   0.18 ns at fast, as large as the drains' own, because the 12u/4u sinks
+   put 4 um2 of drain junction on each level node beside 5.3 fF of wiring
+   and the 1.4u/0.7u followers run at 13 to 20 uA. Hand runs of the drains
+   deck on the extracted netlist with device sizes edited (fast): 12u/1u sinks
+   (about 40 uA) and 2.8u/0.5u followers bring the level delay from 0.485 to
+   0.347 ns, but the drains alone still take 0.28 ns, so the followers cannot
+   carry it alone. A 90 uA tail into 10 kOhm loads (18.7 um of rppd) with a
+   6.3u/1u bleed leg, so the bleeds keep their share of the current and the
+   loads about their old drop, brings the drains from 0.26 to 0.19 ns and the
+   level nodes to 0.27 ns, for 0.3 dB less drain gain (hand runs; 80 uA gave
+   0.28 ns, 120 uA with 14 um loads 0.20 ns for 0.6 dB).
+
+   Attempt, faster first stage (kept). PA1's tail is 36u/1u (90 uA), its loads
+   0.5u/18.7u (10 kOhm), the bleed leg 6.3u/1u, the followers 2.8u/0.7u and
+   the sinks 12u/1u (38 to 49 uA each over the corners and crossings, with a
+   quarter of the old drain junction). The bleeds now carry 26 to 34 uA of
+   each side's 45 to 56 uA and the loads drop 0.16 to 0.26 V. The pair keeps
+   at least 60 mV of vds above vdsat at 0.96 V (hot_low, against 68 mV before)
+   and every corner and crossing of the stack table is met, with PA2 carrying
+   14.6 uA at slow and 0.65 V (13.2 uA before) and its free outputs 0.56 V
+   above the latch threshold there (make stack on the schematic, which rewrote
+   the comparator stack table). The layout keeps its rows, with shorter load
+   strips and wider tail, sink and follower fingers, and the comparator shrank
+   from 3423 to 2566 um2. DRC, LVS and extraction are clean, every partner
+   pair is within 0.18 fF (drains 7.57 and 7.59 fF, level nodes 5.41 fF), and
+   core_latency_ns is 0.751, 0.970, 0.571 and 0.702 ns at typ, slow, fast and
+   hot_low against 0.807, 1.032, 0.630 and 0.788 ns (signoff run
+   signoff/core.toml). From signoff sim drains, extracted core:
+
+   ======== ============== ============== ================ ================
+   Corner   tau before, ns tau now, ns    delays before    delays now
+   ======== ============== ============== ================ ================
+   typ      0.206, 0.233   0.146, 0.175   0.297, 0.443     0.214, 0.266
+   slow     0.225, 0.248   0.160, 0.185   0.296, 0.413     0.230, 0.275
+   fast     0.180, 0.216   0.128, 0.162   0.256, 0.488     0.189, 0.261
+   hot_low  0.204, 0.238   0.146, 0.180   0.293, 0.522     0.215, 0.287
+   ======== ============== ============== ================ ================
+
+   The DC gain of the drains fell from 2.45 and 2.32 to 2.39 and 2.24 at typ.
+   Every figure from here to the end of this note is from signoff sim on
+   commit 6679b0d, extracted core unless the schematic is named. The monitor
+   at channel 3 has no fault in 80 decisions at typ, slow, fast and hot_low,
+   nor on the schematic core at fast and hot_low, and channels 0 to 2 have
+   none in 78 decisions each at fast and at hot_low. Channels 0 to 2 at typ
+   and slow were not rerun. Latency at 1.2 V is 0.889 and 0.798 ns at slow
+   (codes 0 and 31) and 0.659 and 0.629 ns at hot_low, and at the corner
+   supply 1.057 and 0.958 ns (slow) and 0.736 and 0.703 ns (hot_low). Kickback
+   is at most 0.83 mV (fast, code 0, against 0.70 mV), with the common source
+   moving at most 2.9 mV and each drain at most 25.8 mV between phases.
+   Offset sigma at 0.96 V is 2.96 mV at typ and 3.47 mV at hot_low (20
+   samples each, every sample measured, -5.25 to 7.75 mV at hot_low),
+   against 3.41 and 3.90 mV, and the systematic offset is 0.25 mV at both.
+   The supply current at typ rose from 0.180 to 0.278 mA, within the 0.3 mA
+   limit but with 22 uA of the 80 uA margin left. The current reuse gains
+   38.1 and 12.5 ps at typ, 54.4 and 37.4 ps at fast, 6.3 and 2.7 ps at
+   hot_low and -0.93 and 1.07 ps at slow (0.65 and 0.96 V). So the slow
+   corner, where the reuse switches close after the latch has committed, is
+   again on the wrong side by about a picosecond at 0.65 V, as in the CI run
+   on commit 0026eb6 at 0.96 V.
+
+   The droop bench at channel 3 now catches the 1 ns fall from 1.1 V at fast
+   and hot_low, and every return judged 1.5 ns after it (no late fault at
+   either corner). It still misses the 100 ps fall from 1.1 V and the two
+   deep-droop returns at 0.5 ns (3 faults at each corner), which the sense
+   path owns. ref at the evaluation after the 1 ns return from 0.50 V is
+   2.13 mV high at hot_low against 1.93 mV before, so droop_reference_error_mv
+   now misses its 2 mV there (1.41 mV at fast). The inn device carries the
+   whole 90 uA tail in the droop, so it holds more inversion charge than at
+   60 uA, and gives more of it to the hold cap when the droop ends. An
+   overload clamp on the drains, which keeps the pair out of deep triode, or a
+   somewhat lower tail current (80 uA gave a level delay of 0.28 ns in the
+   hand runs above) are the next steps for that row.
+
 Mux and ladder
 --------------
 

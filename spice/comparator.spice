@@ -5,15 +5,15 @@
 * bias mirror
 xbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ; mirror unit, 10 uA at 2.5 uA a square
 xtail tail ibias vss vss sg13_lv_nmos w=36u l=1u ng=6 ; nine units, 90 uA into 10 kOhm loads for fast drains at the same gain
-xsink1 level1 ibias vss vss sg13_lv_nmos w=12u l=1u ng=1 ; three units, 30 uA for a fast level1, short for little drain junction
-xsink2 level2 ibias vss vss sg13_lv_nmos w=12u l=1u ng=1 ; three units, 30 uA for a fast level2, short for little drain junction
+xsink1 level1 ibias vss vss sg13_lv_nmos w=12u l=1u ng=1 ; 38 to 49 uA for a fast level1, short for a quarter of the old drain junction
+xsink2 level2 ibias vss vss sg13_lv_nmos w=12u l=1u ng=1 ; 38 to 49 uA for a fast level2, short for a quarter of the old drain junction
 
 * bleed bias
 xleg pbias ibias vss vss sg13_lv_nmos w=6.3u l=1u ng=2 ; 1.5 units and 5%, the bleeds keep the share of the tail they had at 60 uA
 xpbias pbias pbias vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=2 ; wide for little drop, short for little drain capacitance
 
 * first preamplifier, always on
-* The bleeds carry 15 to 23 uA of each side's 26 to 35 uA, so the loads drop only 0.13 to 0.23 V at
+* The bleeds carry 26 to 34 uA of each side's 45 to 56 uA, so the loads drop only 0.16 to 0.26 V at
 * the same load resistance. Hot at 1.08 V the pair's source sits near 0.63 V at a 0.96 V input, so the
 * drains must stay above 0.85 V for 50 mV of saturation margin. Hot with a 0.65 V input the bleeds sit
 * up to 60 mV inside triode, which costs about a fifth of the gain there.

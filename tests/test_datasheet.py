@@ -145,7 +145,7 @@ def test_run_that_signoff_voided_fails(tmp_path):
 def test_device_sizes_from_the_schematics(tmp_path):
     sizes = datasheet.device_sizes(ROOT / "spice" / "comparator.spice")
     assert sizes["xin1"] == ("sg13_lv_nmos", "12u", "0.35u", "4")
-    assert sizes["xload1"] == ("rppd", "0.5u", "28u", "1")
+    assert sizes["xload1"] == ("rppd", "0.5u", "18.7u", "1")
     assert datasheet.device_sizes(ROOT / "spice" / "mux4.spice")["xtg2n0"] == ("sg13_lv_nmos", "2u", "0.5u", "1")
     with pytest.raises(SystemExit):
         datasheet.device_sizes(tmp_path / "missing.spice")
