@@ -660,10 +660,12 @@ Slow drains on the drawn core (V1)
    2.13 mV high at hot_low against 1.93 mV before, so droop_reference_error_mv
    now misses its 2 mV there (1.41 mV at fast). The inn device carries the
    whole 90 uA tail in the droop, so it holds more inversion charge than at
-   60 uA, and gives more of it to the hold cap when the droop ends. An
-   overload clamp on the drains, which keeps the pair out of deep triode, or a
-   somewhat lower tail current (80 uA gave a level delay of 0.28 ns in the
-   hand runs above) are the next steps for that row.
+   60 uA, and gives more of it to the hold cap when the droop ends. A lower
+   tail does not buy it back: with 80 uA, 21 um loads and a 5.6u/1u leg
+   edited into the new extraction the same event reads 2.08 mV, against
+   2.13 mV for the kept sizes in the same hand run of the droop deck
+   (hot_low, channel 3). An overload clamp on the drains, which keeps the
+   pair out of deep triode, is the next step for that row.
 
 Mux and ladder
 --------------
