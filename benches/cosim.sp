@@ -95,11 +95,11 @@ xcode0_b code0 code0_b vdd_bench 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-* XSPICE devices cut trtol to 1 for the whole circuit, which doubles the run time, so it is set
-* back to 7, the other benches' value. Earlier designs stopped on a timestep too small at 7 and
-* at 3; with the 3.5 pF hold cap and the 20 uA string every corner runs through at 4 and at 7
-* with the same captures.
-set xtrtol=7
+* XSPICE devices cut trtol to 1 for the whole circuit, which doubles the run time. At 7, the
+* other benches' value, the runs at ss, 125 C, 1.08 V and ss, -40 C, 1.32 V stopped on a
+* timestep too small near 1.9 us; at 4 they and the four corners run through with the same
+* captures as at 2.
+set xtrtol=4
 * The logic is compiled here, after the circuit is read and before d_cosim loads it at the
 * start of tran.
 shell rm -f cosim_ctrl.vvp
