@@ -13,7 +13,7 @@ module droop_ctrl #(
     // Settling on transistors plus at least 20%. Channel: the first capture after en rises
     // was wrong at ss 125 C 1.08 V and the second right (7.5 ns), so two captures are masked.
     parameter int CHANNEL_SETTLE = 2,
-    // Code 31 to 0 at slow: 632.3 ns, so at least 152 cycles of 5 ns.
+    // Code 31 to 0 at ss, -40 C, 1.32 V: 637.3 ns, so at least 153 cycles of 5 ns.
     parameter int CODE_MASK      = 160,
     // Hold cap from empty to code 0 at slow: 942.5 ns, so at least 226 cycles.
     parameter int RESET_MASK     = 240
