@@ -49,10 +49,7 @@ vprobe_lead probe_lead 0 {tvdd}
 * The post script judges from the first capture after the logic's reset mask, which it reads
 * from the RTL (240 cycles today), so the run covers the mask and 32 cycles more after vdd's rise.
 .param cycles=272
-
-* With a 1 ns largest step the run at ss, 125 C, 1.08 V stopped on a timestep too small at
-* 663 ns, just after a clock edge. With 0.5 ns it runs through.
-.tran 1n {tvdd+trise+cycles*tper} 0 0.5n
+.tran 1n {tvdd+trise+cycles*tper}
 
 .control
 save v(vdd) v(vref) i(vsrc_ref) v(clk) v(trip) v(railsrc0) v(probe_vth) v(probe_lead) v(xdut.ref)
