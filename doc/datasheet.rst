@@ -14,12 +14,13 @@ The sense point is picked by a transmission-gate mux (mux4). Each channel is
 a T-switch, two transmission gates in series whose middle node is grounded
 while the channel is off, so the three off rails leak little into the sense
 node. The threshold comes from a string of 100 equal rppd units of about
-1 kOhm fed from the 1.0 V reference (65 units below tap 0, one unit a 10 mV
+0.5 kOhm fed from the 1.0 V reference (65 units below tap 0, one unit a 10 mV
 step, four above tap 31) through a five-level switch tree. The tree output
-charges a 1 pF MIM hold cap, and a replica of the sense path (one rppd unit
-and an always-on copy of a mux channel) leads from the hold cap to the
-comparator's inn, so both comparator inputs see about the same impedance and
-common kicks cancel.
+leads through a replica of the sense path (a 1 kOhm rppd and an always-on
+copy of a mux channel) to ref, the comparator's inn, which carries a 3.5 pF
+MIM hold cap. The cap takes the charge that PA1's inn device draws and gives
+back when a deep droop drives PA1 into overload, so ref stays within 2 mV of
+its tap at the next evaluation.
 
 The comparator is the two-preamplifier design with adaptive current reuse
 (ACR) of "An Energy-efficient and High-speed Dynamic Comparator for Low-noise
@@ -53,8 +54,8 @@ The control logic (rtl/droop_ctrl.sv) registers the code and channel
 requests and drives code, sel and en. A channel change drops en on one
 rising edge, moves sel on the next and raises en on the third, so two
 channels are never on together. Captures of trip are thrown away while en
-was low, for two more cycles after en rises, for 96 cycles after a code
-change and for 128 cycles after reset. The captures that count drive a
+was low, for two more cycles after en rises, for 160 cycles after a code
+change and for 240 cycles after reset. The captures that count drive a
 registered droop output, a sticky flag and an 8-bit saturating count of droop
 onsets.
 
@@ -87,8 +88,8 @@ Pins
    * - vref
      - input
      - 1.0 V
-     - reference for the string, which draws about 10 uA from it with vdd
-       up, and about 92 uA in all while vdd is at 0 V (power-up order below)
+     - reference for the string, which draws about 20 uA from it with vdd
+       up, and up to 183 uA in all while vdd is at 0 V (power-up order below)
    * - ibias
      - input
      - 10 uA
@@ -122,29 +123,29 @@ string's own current once vdd is up, this is:
      - Extra vref current before vdd (uA)
      - String current with vdd up (uA)
    * - typ
-     - 39.3
-     - 10.0
+     - 77.0
+     - 19.9
    * - slow
-     - 20.2
-     - 9.2
+     - 38.8
+     - 18.3
    * - fast
-     - 81.5
-     - 10.9
+     - 161.0
+     - 21.6
    * - hot_low
-     - 69.9
-     - 9.0
+     - 138.0
+     - 17.9
 
-The extra current is the CI run on commit 0026eb6 (powerup_vref_well_current_ua,
-case 1 of the power-up bench, extracted core); the string currents are the
-runs of that bench recorded in the design notes (Benches, reference current
-into the n-wells). A reference that comes up first must therefore supply
-about 92 uA at fast until vdd is up. In either order the hold cap starts
+Both columns are from the signoff run on commit d629179 (case 1 of the
+power-up bench, powerup_vref_well_current_ua and the string current that its
+post script prints, extracted core). A reference that comes up first must
+therefore supply about 183 uA at fast until vdd is up. The junctions grew
+with the tree PMOS, which are twice as wide as in the first ladder, and
+feed a string of half the resistance. In either order the hold cap starts
 either empty or charged by the tap junctions, and ref is within 0.5 mV of
-its tap 178 to 319 ns after vdd has settled, well inside the logic's reset
-mask of 640 ns. From the first capture that the logic keeps, the monitor
-reads a rail 15 mV above or below the threshold right at every corner (rows
-powerup_faults and powerup_unsettled_captures, signoff sim powerup at the
-four corners, extracted core, on the tree later committed as 3464ae3).
+its tap 151 to 548 ns after vdd has settled, inside the logic's reset mask
+of 1200 ns (240 cycles). From the first capture that the logic keeps, the
+monitor reads a rail 15 mV above or below the threshold right at every corner
+(rows powerup_faults and powerup_unsettled_captures, same run).
 
 The control block droop_ctrl sits beside the monitor in the digital domain.
 
@@ -201,17 +202,17 @@ Results
 -------
 
 Every figure below is from the clean-clone CI run (``.ci/run`` with an empty
-HOME) on commit 0026eb6, signoff run on signoff/pepper_trip.toml at the four
+HOME) on commit a1d3af1, signoff run on signoff/pepper_trip.toml at the four
 sign-off corners. "Extracted core" means that the comparator and phase_gen
 were simulated from their extracted layouts, with mux4, ladder and sr_latch as
 schematics (only the core is drawn); signoff's own table labels such runs
 "schematic" because three cells are not extracted. Every value of every run
 is in Sign-off results. The verdict of that run is SIGNOFF OPEN: every row
 that fails is on the pending list. The planted faults were all caught: the
-tap of the wrong length in the ladder raises the trip window to 41.9 mV at
-fast, the mask one cycle short fails 17 checks of the logic bench, the mux
-shunts of the wrong polarity give -265.8 mV of off-channel error, and the PA1
-inputs crossed in the layout script fail LVS of the core (signoff run on
+unit of the wrong length in the ladder moves the tap row to 27.0 to 27.8 mV, the
+mask one cycle short fails 17 checks of the logic bench, the mux shunts of
+the wrong polarity give -252.4 mV of off-channel error, and the PA1 inputs
+crossed in the layout script fail LVS of the core (signoff run on
 signoff/core.toml, same CI run).
 
 .. list-table::
@@ -225,37 +226,37 @@ signoff/core.toml, same CI run).
      - Status
    * - Latency, 5 mV overdrive, 1.2 V
      - 1.5 ns (stretch 0.8 ns)
-     - 0.986 ns
+     - 0.929 ns
      - slow, code 0
      - extracted core
      - met, stretch missed
    * - Latency at the corner's own supply (own row)
      - 2.2 ns
-     - 1.187 ns
+     - 1.113 ns
      - slow, code 0
      - extracted core
      - met
    * - Kickback at the mux output
      - 10 mV (stretch 5 mV)
-     - 0.64 mV
-     - fast, code 31
+     - 0.63 mV
+     - hot_low, code 31
      - extracted core
      - met, stretch met
    * - Offset sigma, 50 samples
      - 5 mV
-     - 3.04 mV
+     - 3.39 mV
      - typ, 0.80 V
      - extracted core
      - met
    * - Offset sigma at 0.65 and 0.96 V, 20 samples (own row)
      - 5 mV
-     - 3.14 mV
+     - 3.45 mV
      - typ, 0.96 V
      - extracted core
      - met
    * - Offset sigma at 0.96 V, hot_low, 20 samples (own row)
      - 5 mV
-     - 3.73 mV
+     - 3.90 mV
      - hot_low
      - extracted core
      - met
@@ -265,42 +266,54 @@ signoff/core.toml, same CI run).
      - every corner, 0.65, 0.80 and 0.96 V
      - extracted core
      - reported
+   * - PA1 drain time constant (own row)
+     - 0.25 ns
+     - 0.246 ns
+     - slow, drain2
+     - extracted core
+     - met
    * - Systematic trip error
      - +/-10 mV
-     - +1.75 mV
+     - +1.25 mV
      - fast, code 0
      - extracted core
      - met
+   * - Tap error of the ladder (own row)
+     - +/-2 mV
+     - +0.73 mV
+     - fast
+     - schematic ladder
+     - met
    * - Off-channel error
      - +/-1 mV
-     - -0.31 mV
+     - -0.27 mV
      - fast, 125 C
      - extracted core
      - met
    * - Supply current, string excluded
      - 0.3 mA
-     - 0.180 mA
+     - 0.178 mA
      - typ
      - extracted core
      - met
    * - Trip window (systematic plus three sigma)
      - 25 mV
-     - 14.83 mV (typ 11.13, slow 10.22, hot_low 13.58)
+     - 14.64 mV (typ 11.06, slow 10.16, hot_low 13.39)
      - fast
      - model
      - met
    * - Model minus transistors at midscale
      - +/-3 mV
-     - +0.060 mV
+     - +0.179 mV
      - typ
      - model and extracted core
      - met
-   * - Trip faults of the whole monitor
+   * - Trip faults of the whole monitor, with deep droops
      - 0
-     - 1
-     - channel 3 (code 31), every corner
+     - 0
+     - every corner and channel
      - extracted core
-     - missed, listed
+     - met
    * - Logic bench failures
      - 0
      - 0 (9 cases)
@@ -315,13 +328,13 @@ signoff/core.toml, same CI run).
      - met
    * - Setup slack, 5% derate
      - at least 0
-     - 0.2505 ns
+     - 0.2615 ns
      - slow
      - flow, routed
      - met
    * - Hold slack, 5% derate
      - at least 0
-     - 0.1348 ns
+     - 0.1303 ns
      - fast
      - flow, routed
      - met
@@ -340,19 +353,31 @@ signoff/core.toml, same CI run).
    * - Power-up, wrong captures after the reset mask (own row)
      - 0
      - 0
-     - every corner, both cases
+     - every corner, three cases
+     - extracted core
+     - met
+   * - Power-up, captures before ref settles (own row)
+     - 0
+     - 0
+     - every corner, three cases
      - extracted core
      - met
    * - Current from vref into the n-wells before vdd (reported)
      -  
-     - 81.5 uA
+     - 161.0 uA
      - fast
      - extracted core
      - reported
+   * - Ref after a rail move, droop bench (own row)
+     - 2 mV
+     - 1.79 mV
+     - hot_low, code 31
+     - extracted core
+     - met
    * - First decision after a fast droop (own row)
      - 0
-     - 3
-     - every corner, codes 0 and 31
+     - 4
+     - every corner, code 0 (3 at code 31)
      - extracted core
      - missed, out of reach, listed
    * - The same falls 1.5 ns after the crossing (own row)
@@ -363,25 +388,25 @@ signoff/core.toml, same CI run).
      - met
    * - Falls with 3 and 10 ns edges (own row)
      - 0
-     - 2
+     - 1
      - code 0 at typ, slow and hot_low
      - extracted core
      - missed, listed
    * - Latency gained by the current reuse (own row)
      - at least 0
-     - -1.52 ps
+     - +0.71 ps
      - slow, 0.96 V
      - extracted core
-     - missed at slow, listed
+     - met
    * - Channel change, wrong captures after the third edge (reported)
      -  
-     - 1
-     - slow and hot_low, masked fourth edge
+     - 0
+     - every corner
      - extracted core
      - reported
    * - Mux on-resistance at mid-rail (reported)
      -  
-     - 1.61 kOhm
+     - 1.75 kOhm
      - slow
      - schematic mux
      - reported
@@ -391,7 +416,7 @@ temperature and passives (ss and ff at -40 and 125 C with the other supply
 end, ss at -40 C and 1.08 V with bcs passives, ff at 125 C and 1.08 V with bcs
 passives, and ff, 125 C, 1.32 V with wcs passives). Every bench was run once
 at each of them with the comparator and phase_gen extracted, and judged
-against the same rows (``make crossings`` on commit 51e370e, table in Corner
+against the same rows (``make crossings`` on commit 52f863f, table in Corner
 crossings):
 
 .. list-table::
@@ -404,68 +429,84 @@ crossings):
      - Status
    * - Latency, 5 mV overdrive, 1.2 V
      - 1.5 ns
-     - 1.059 ns
+     - 1.006 ns
      - ss, 125 C, 1.08 V, code 0
      - met
    * - Latency at the crossing's own supply
      - 2.2 ns
-     - 1.241 ns
+     - 1.176 ns
      - ss, 125 C, 1.08 V, code 0
      - met
    * - Kickback
      - 10 mV
-     - 0.66 mV
-     - ff, 125 C, 1.32 V, wcs, code 31
+     - 0.63 mV
+     - ff, 125 C, 1.32 V, wcs, code 0
      - met
    * - Systematic trip error
      - +/-10 mV
-     - +1.75 mV
+     - +1.25 mV
      - ff, 125 C, 1.32 V, wcs, code 0
+     - met
+   * - Tap error of the ladder
+     - +/-2 mV
+     - +0.86 mV
+     - ff, 125 C, 1.32 V, wcs
      - met
    * - Off-channel error
      - +/-1 mV
-     - -0.32 mV
+     - -0.28 mV
      - ff, 125 C, 1.08 V
      - met
    * - Supply current
      - 0.3 mA
-     - 0.197 mA
+     - 0.196 mA
      - ff, 125 C, 1.32 V, wcs
      - met
    * - Trip window (model)
      - 25 mV
-     - 15.07 mV
+     - 14.66 mV
      - ff, 125 C, 1.08 V
      - met
    * - Model minus transistors at midscale
      - +/-3 mV
-     - +0.072 mV
-     - ss, -40 C, 1.08 V, bcs
+     - +0.209 mV
+     - ff, 125 C, 1.08 V
      - met
-   * - Trip faults of the whole monitor
-     - 0
-     - 1
-     - channel 3 at five crossings
+   * - PA1 drain time constant
+     - 0.25 ns
+     - 0.255 ns
+     - ss, 125 C, 1.08 V (0.254 ns at ss, -40 C, 1.32 V)
      - missed, listed
+   * - Trip faults of the whole monitor, with deep droops
+     - 0
+     - 0
+     - every crossing and channel
+     - met
+   * - Ref after a rail move, droop bench
+     - 2 mV
+     - 1.72 mV
+     - ff, 125 C, 1.08 V, code 31
+     - met
    * - Wrong captures under the logic
      - 0
      - 0
      - every crossing
      - met
-   * - Power-up, wrong captures after the reset mask
+   * - Power-up, wrong or unsettled captures after the reset mask
      - 0
-     - 0
-     - every crossing, both cases
-     - met
+     - 0 in 16 runs
+     - case 2 at ss, 125 C, 1.08 V and ss, -40 C, 1.08 V, bcs, stopped by ngspice
+     - two runs failed, listed (with the kept 1 ns step, case 0 at ss, 125 C,
+       1.08 V, design notes)
    * - Latency gained by the current reuse
      - at least 0
-     - 21.0 ps
+     - 7.3 ps
      - ss, -40 C, 1.08 V, bcs, 0.96 V
      - met
    * - First decision after a fast droop
      - 0
-     - 3
-     - most crossings, channels 0 and 3
+     - 4
+     - every crossing, code 0
      - missed, as at the corners
    * - The same falls 1.5 ns after the crossing
      - 0
@@ -474,17 +515,16 @@ crossings):
      - met
    * - Falls with 3 and 10 ns edges
      - 0
-     - 2
-     - code 0 at four crossings
+     - 1
+     - code 0 at three crossings
      - missed, as at the corners
 
-The trip fault of the whole monitor is the 1 ns fall from 1.1 V to 20 mV
-below 0.96 V at code 31, missed by the first evaluation starting 0.5 ns
-after the crossing. The same fall is missed at the four sign-off corners and
-is listed there. The channel change has one wrong capture on the masked
-fourth edge at three crossings (reported row). The current-reuse figures of
-this run were taken with the earlier measurement, which did not judge each
-decision (design notes).
+The whole monitor makes no wrong or late decision at any crossing. The
+channel change has no wrong capture at any crossing. The power-up runs that
+did not finish stopped on a timestep too small at the clock fixture's
+inverter. This run took the power-up deck with a 0.5 ns largest step; the
+deck keeps 1 ns, with which one run stops at the crossings instead. They
+stay listed as failures in signoff/pending.
 
 Main curves
 -----------
@@ -492,7 +532,9 @@ Main curves
 The curves come from the model bench (``make curves`` on commit 190aa83,
 which runs it at the four corners with the comparator and phase_gen
 extracted, and writes the trip-probability tables of all 32 codes and
-4 channels into build/curves).
+4 channels into build/curves). That commit predates the PA1 bleeds, the
+drain rework and the 20 uA ladder, and make curves has not been rerun
+since, so the curves show the earlier design.
 
 .. image:: latency_overdrive.png
 
@@ -515,7 +557,7 @@ the shift from zero is its systematic error.
 
 .. image:: layout_phase_gen.png
 
-The drawn comparator (2765 um2) and phase_gen (1293 um2), from layout/core.py
+The drawn comparator (3423 um2) and phase_gen (1293 um2), from layout/core.py
 with the kit's PCells (``make layout-png``).
 
 Port from 65 nm
@@ -618,7 +660,7 @@ What the ACR buys. The acr bench runs two copies of the extracted
 comparator and phase_gen side by side from the same clock, one with the
 current reuse working and one with the reuse switches held open by a kit tie
 cell, at 5 mV of overdrive that flips every decision, and judges every
-decision of both copies (CI run on commit 0026eb6, signoff run):
+decision of both copies (signoff run on commit d629179):
 
 .. list-table::
    :header-rows: 1
@@ -628,43 +670,44 @@ decision of both copies (CI run on commit 0026eb6, signoff run):
      - Latency held off (ns)
      - Gain (ps)
    * - typ, 0.65 V
-     - 0.881
-     - 1.023
-     - 141.7
+     - 0.837
+     - 0.943
+     - 106.2
    * - typ, 0.96 V
-     - 0.835
-     - 0.920
-     - 84.8
+     - 0.795
+     - 0.852
+     - 56.3
    * - slow, 0.65 V
-     - 1.169
-     - 1.185
-     - 16.3
+     - 1.101
+     - 1.102
+     - 1.3
    * - slow, 0.96 V
-     - 1.069
-     - 1.067
-     - -1.5
+     - 0.997
+     - 0.998
+     - 0.7
    * - fast, 0.65 V
-     - 0.679
-     - 0.856
-     - 177.2
+     - 0.644
+     - 0.794
+     - 149.9
    * - fast, 0.96 V
-     - 0.656
-     - 0.801
-     - 145.1
+     - 0.624
+     - 0.744
+     - 120.3
    * - hot_low, 0.65 V
-     - 0.847
-     - 0.929
-     - 81.9
+     - 0.810
+     - 0.866
+     - 56.2
    * - hot_low, 0.96 V
-     - 0.816
-     - 0.864
-     - 48.3
+     - 0.781
+     - 0.811
+     - 29.7
 
-The reuse buys 48 to 177 ps where clkbnew arrives before the latch commits.
-At slow it buys 16 ps at 0.65 V and nothing at 0.96 V, where clkbnew arrives
-about 0.39 ns after the clock edge (listed below). The gains grew with the
-PA1 bleeds, which slowed the decision of the held copy more than that of the
-working one.
+The reuse buys 30 to 150 ps where clkbnew arrives before the latch commits.
+At slow it buys about a picosecond at both common modes, since clkbnew
+arrives about 0.39 ns after the clock edge on the schematic phase_gen and
+0.57 ns on the drawn one, when the latch has nearly committed. The row
+reuse_gain_ps asks only that the reuse not slow the decision, which holds
+at every corner by that margin.
 
 Input range. The published comparator is shown with its inputs near 0.80 V
 at a single supply. Here the threshold rows were run at 0.650, 0.800 and
@@ -672,8 +715,8 @@ at a single supply. Here the threshold rows were run at 0.650, 0.800 and
 the four sign-off corners (CI run, Results) and at the six crossings
 (``make crossings``), and the rails of the monitor bench go from 0.5 to
 1.1 V. Within that range every row holds except those listed under Unmet and
-listed rows, among them one late decision after a 1 ns fall from 1.1 V at
-code 31. The bleeds and followers make the range possible: without them PA2
+listed rows, which are all falls that the sense path cannot follow within
+0.5 ns. The bleeds and followers make the range possible: without them PA2
 does not conduct at slow and cold, or the PA1 pair leaves saturation at the
 top code. At 0.96 V the PA1 pair keeps at least 68 mV between vds and vdsat
 at every corner and crossing, the least at hot_low (stack table, schematic).
@@ -730,7 +773,7 @@ Energy a decision
 
 The whole monitor at 200 MHz with the output toggling every cycle, each block
 fed from its own supply source (doc/energy.rst, ``make energy`` on commit
-94a0504, comparator and phase_gen extracted). Energy a decision is vdd times
+ce70dff, comparator and phase_gen extracted). Energy a decision is vdd times
 the mean current times the 5 ns period.
 
 .. list-table::
@@ -740,37 +783,42 @@ the mean current times the 5 ns period.
      - typ (fJ)
      - slow (fJ)
      - fast (fJ)
+     - hot_low (fJ)
    * - comparator
-     - 744
-     - 656
-     - 857
+     - 737
+     - 651
+     - 847
+     - 655
    * - phase_gen
      - 237
      - 192
-     - 310
+     - 309
+     - 205
    * - sr_latch
      - 37
      - 30
      - 51
+     - 32
    * - ibias pin (10 uA)
      - 60
      - 54
      - 66
+     - 54
    * - mux4 and ladder
      - under 0.01
      - under 0.01
-     - 2.8
+     - 3.1
+     - 2.0
    * - total from vdd
-     - 1079 (180 uA)
-     - 932 (173 uA)
-     - 1287 (195 uA)
+     - 1071 (178 uA)
+     - 926 (172 uA)
+     - 1276 (193 uA)
+     - 949 (176 uA)
    * - string, from vref
-     - 50
-     - 46
-     - 54
-
-``make energy`` now runs hot_low as well; the table above is still the
-three-corner run.
+     - 100
+     - 91
+     - 108
+     - 90
 
 Most of the comparator's share is PA1's 60 uA tail, which runs in both
 phases, together with the bleed leg and the follower sinks (13 to 20 uA
@@ -839,16 +887,17 @@ settling measured on transistors plus at least 20%.
        evaluation starts 7.5 ns after en rises; 9 ns with 20% needs the 5th
        masked too
    * - CODE_MASK
-     - 96 cycles (480 ns)
-     - 96 after code moves
-     - code 31 to 0 settles within 0.5 mV in 387.3 ns at slow, the worst of
-       the four corners and six crossings (make settle), 465 ns with 20%
+     - 160 cycles (800 ns)
+     - 160 after code moves
+     - code 31 to 0 settles within 0.5 mV in 637.3 ns at ss, -40 C, 1.32 V,
+       the worst of the four corners and six crossings (make settle on commit
+       ce70dff), 765 ns with 20%
    * - RESET_MASK
-     - 128 cycles (640 ns)
-     - 128 after reset
-     - the hold cap charges from empty to code 0 within 0.5 mV in 502.5 ns at
-       slow, the worst of the four corners and six crossings (make settle),
-       603 ns with 20%
+     - 240 cycles (1200 ns)
+     - 240 after reset
+     - the 3.5 pF hold cap charges from empty to code 0 within 0.5 mV in
+       942.5 ns at slow, the worst of the four corners and six crossings
+       (same run), 1131 ns with 20%
 
 A channel change during a code mask, or a code change during a channel
 change, keeps the longer mask. Leaving reset runs a channel change to the
@@ -866,13 +915,13 @@ code, sel and en move just after a rising edge and must reach the monitor
 0.5 ns before the falling edge that starts the next decision.
 
 The flow script (``make flow``) takes droop_ctrl through the kit's stock
-OpenROAD flow for ihp-sg13g2 (132 cells after synthesis, 39 flip-flops, a
-99 um square core) and times the routed design at the slow and fast corners
+OpenROAD flow for ihp-sg13g2 (139 cells after synthesis, 39 flip-flops, a
+9299 um2 core, signoff run on commit d629179) and times the routed design at the slow and fast corners
 with a 5% derate. With trip arriving 2.2 ns after the falling edge, 20% of the 5 ns
 period for the other ports and 0.5 ns before the falling edge for code, sel
-and en, the routed design has 0.2505 ns of setup slack at slow, 0.1348 ns of
-hold slack at fast and no routing violation (flow bench, CI run on commit
-0026eb6). The worst setup path is trip's (sta report of the slow corner): an
+and en, the routed design has 0.2615 ns of setup slack at slow, 0.1303 ns of
+hold slack at fast and no routing violation (flow bench, signoff run on
+commit d629179). The worst setup path is trip's (sta report of the slow corner): an
 input buffer and one AND gate into the droop flip-flop, 0.42 ns, against the
 0.3 ns left of the cycle plus 0.36 ns of clock-tree latency less the
 flip-flop's 0.19 ns setup.
@@ -881,15 +930,13 @@ The logic bench runs nine cases against a behavioural model of the monitor
 that stays unknown for 1.2 times each settling measured on transistors, so a
 mask shorter than that puts an unknown on droop. The cosim bench runs the
 transistor monitor (comparator and phase_gen extracted) under the logic,
-compiled by Icarus inside ngspice's d_cosim, for 1.66 us at each corner:
-reset with its 128-cycle mask, a channel change from a rail 20 mV below
+compiled by Icarus inside ngspice's d_cosim, for 2.54 us at each corner:
+reset with its 240-cycle mask, a channel change from a rail 20 mV below
 0.96 V to one 20 mV above, a droop, a full-scale code change from 31 to 0
 with the rail 15 mV above the new threshold while ref falls through it, and
-a droop after the 96-cycle code mask. At each of the four corners 99
+a droop after the 160-cycle code mask. At each of the four corners 99
 captures were judged, none was wrong and none of the four droops was missed
-(cosim bench, CI run on commit 0026eb6). With the earlier 5 pF hold cap and
-masks of 640 and 512 cycles the same sequence took 6.3 us and 12.7 to 14.1
-minutes a run in CI, against 1.66 us and about 3 minutes now.
+(cosim bench, signoff run on commit d629179), in about 4 minutes a run.
 
 Unmet and listed rows
 ---------------------
@@ -898,36 +945,22 @@ Every row that is not met stays printed in each sign-off run and is listed,
 with its reason, in signoff/pending.
 
 fast_droop_faults (own row, 0 faults)
-  A 100 ps fall from 1.0 or 1.1 V, or a 1 ns fall from 1.1 V, to 15 or 20 mV
-  below the threshold is missed by the first evaluation starting 0.5 ns
-  after it, at code 0 at every corner and at code 31 at some. Measured
-  charge puts the sense path's time constant at the top code near 0.3 ns
-  with the 0.13 um mux PMOS, and a 100 ps fall from 1.1 V needs about 0.7 ns
-  to pass ref. Three attempts and the bound are in the design notes. The same falls are caught 1.5 ns after the crossing
-  (fast_droop_late_faults, met).
+  At code 0 the 100 ps falls from 1.0 and 1.1 V, the 1 ns fall from 1.1 V
+  and the 1 ns return from 0.50 V, and at code 31 the 100 ps fall from 1.1 V
+  and the returns from 0.70 and 0.50 V, are missed by the first evaluation
+  starting 0.5 ns after them, at every corner, on the extracted and on the
+  schematic core alike. Measured charge puts the sense path's time constant
+  at the top code near 0.3 ns with the 0.13 um mux PMOS, and a 100 ps fall
+  from 1.1 V needs about 0.7 ns to pass ref. Three attempts and the bound
+  are in the design notes. Every one of these falls is caught 1.5 ns after
+  the crossing (fast_droop_late_faults, met).
 
 droop_edge_faults (own row, 0 faults)
-  A fall from 1.1 V to 20 mV below 0.65 V with a 3 ns or a 10 ns edge is missed
-  at typ, slow and hot_low by the first evaluation starting 0.5 ns after the
-  crossing, and at hot_low one such fall to 20 mV below 0.96 V as well:
-  the sense node lags the rail by about 65 mV at that slope, the same time
-  constant. Three attempts are in the design notes.
-
-reuse_gain_ps (own row, at least 0 ps)
-  The current reuse shortens the latency at typ, fast and hot_low but not at
-  slow, where clkbnew closes the reuse switches 0.39 ns after the comparator's
-  clock edge, after the latch has committed, and where the copies sit in
-  triode (stack table). Three attempts are in the design notes.
-
-function_typ and function (locked rows, 0 faults)
-  In the CI run the monitor bench's 1 ns fall from 1.1 V to 20 mV below
-  0.96 V at code 31 was missed by the first evaluation starting 0.5 ns after
-  the crossing, one decision of 67 at channel 3, at every corner. The sense
-  node crossed ref too late for the drawn PA1 to leave its overload. With
-  the mux PMOS at 0.13 um the sense path draws about a fifth less charge, and
-  the monitor bench has no fault on any channel at the four corners
-  (signoff sim monitor on the circuits of commit 3e494ff, extracted core, design notes). The
-  rows are no longer listed; a full CI run with the change is still to come.
+  A fall from 1.1 V to 20 mV below 0.65 V with a 3 ns edge is missed at typ,
+  slow and hot_low by the first evaluation starting 0.5 ns after the
+  crossing, on both cores: the sense node lags the rail by about 65 mV at
+  that slope, the same time constant. The 10 ns edge and every fall at
+  code 31 are caught. Three attempts are in the design notes.
 
 latency_stretch_ns (stretch, 0.8 ns)
   Missed on the extracted core at slow and code 0; the wiring on the latch

@@ -612,6 +612,19 @@ Slow drains on the drawn core (V1)
    6.6 fF): the extracted level delay rose from 0.490 to 0.505 ns (fast) and
    from 0.523 to 0.538 ns (hot_low).
 
+   Attempt, faster first stage (not kept). PA1 at 90 uA into 10 kOhm loads
+   with a 6.3u/1u bleed leg, 2.8u/0.7u followers and 12u/1u sinks brought
+   the extracted drain time constants to 0.128 to 0.185 ns and the level
+   nodes' delay to 0.19 to 0.29 ns, shrank the comparator from 3423 to
+   2566 um2 and met the monitor bench at channel 3 at every corner (signoff
+   sim on branch front, commit 6679b0d, extracted core). It raised the
+   supply current at typ from 0.180 to 0.278 mA against the 0.3 mA limit,
+   and the inn device, which carries the whole tail in a deep droop, gave
+   more charge to the hold cap: ref read 2.13 mV after the return from
+   0.50 V at hot_low, channel 3, against the 2 mV row. The shorter mux PMOS
+   met the same monitor rows without either cost (The 1 ns fall at code 31
+   in the monitor bench), so the first stage keeps its 60 uA and 15 kOhm.
+
 Mux and ladder
 --------------
 
@@ -812,7 +825,10 @@ Reference after a deep droop (V2)
    from empty in 942.5 ns and after the step in 632.3 ns (signoff sim
    offline/settle.toml settle, slow, code 0), so RESET_MASK is 240 cycles
    and CODE_MASK 160, multiples of 16 at least 20% above both (commit
-   40f7f51). The cosim now runs 2.54 us and the power-up deck 272 cycles.
+   40f7f51). ``make settle`` on commit ce70dff then found the power-up
+   slowest at slow (942.5 ns) and the step slowest at ss, -40 C, 1.32 V
+   (637.3 ns, 632.3 ns at slow), both inside the masks with 20% to spare
+   (doc/settle.rst). The cosim now runs 2.54 us and the power-up deck 272 cycles.
    The logic bench passes with these masks (9 cases, 0 failures, 0 unknowns
    after reset, make logic), and with the planted short channel mask it
    reports 3 failed cases and 17 failures.
@@ -998,6 +1014,18 @@ Schematic against extracted core (V3)
    reference row holds at every run: at most 1.93 mV after the rework
    (hot_low, channel 3), 1.92 mV before it and 1.88 mV on the schematic
    core.
+
+   With the mux PMOS at 0.13 um and the 20 uA ladder both cores miss the
+   same evaluations, at every corner: at channel 0 the 100 ps falls from
+   1.0 and 1.1 V, the 1 ns fall from 1.1 V and the return from 0.50 V, at
+   channel 3 the 100 ps fall from 1.1 V and the returns from 0.70 and
+   0.50 V, all at 0.5 ns, and in the edge bench the 3 ns fall at code 0 at
+   typ, slow and hot_low. Nothing is missed at 1.5 ns. The extracted runs
+   are the signoff run on commit d629179 (3.5 pF hold cap), the schematic
+   runs signoff sim droop and droop_edges --schematic at the four corners
+   on commit 0813f4a (the same circuits with the 3 pF hold cap), where the
+   same evaluations were missed at every corner. So every miss that is left
+   belongs to the sense path, and the drawn comparator owns none.
 
 The 1 ns fall at code 31 in the monitor bench
    In the monitor bench the rail of channel 3 falls from 1.1 V to 0.94 V in
@@ -1491,6 +1519,33 @@ Crossings on the extracted core
    crossings ran before the current-reuse measurement began to judge every
    decision, so those six runs used the earlier measurement.
 
+Crossings with the deep droops and the 20 uA ladder
+   ``make crossings`` on commit 52f863f (51 minutes on eight cores shared
+   with the settling and table runs, 219 CPU-minutes, doc/crossings.rst)
+   ran every bench at the six crossings with the comparator and phase_gen
+   extracted. The monitor bench, deep droops included, has no wrong or late
+   decision at any crossing on any channel. The trip window is at most
+   14.66 mV (ff, 125 C, 1.08 V, bcs passives), ref after a rail move at most
+   1.72 mV (same crossing, code 31), latency at 1.2 V at most 1.006 ns and at
+   the crossing's own supply 1.176 ns (ss, 125 C, 1.08 V, code 0), kickback
+   0.63 mV, the trip error +1.25 mV, the tap error +0.86 mV and the supply
+   current 0.196 mA. The cosim judged 99 captures at every crossing with
+   none wrong, and the channel change has no wrong capture anywhere. The
+   current reuse gains 7.3 ps or more at every crossing. Four rows miss
+   there, each listed in signoff/pending: the fast-droop row and the 3 ns
+   fall at code 0 as at the corners, drain2's time constant at 0.255 ns
+   (ss, 125 C, 1.08 V) and 0.254 ns (ss, -40 C, 1.32 V) against 0.25 ns, and
+   two power-up runs (case 2 at ss, 125 C, 1.08 V and at ss, -40 C, 1.08 V
+   with bcs passives) that ngspice stopped on a timestep too small at the
+   clock fixture's inverter. That run took the power-up deck with a 0.5 ns
+   largest step. The run before it, on commit 91256e5, with the 1 ns step
+   that the deck keeps, stopped power-up case 0 at ss, 125 C, 1.08 V alone
+   (and the cosim at two ss crossings with xtrtol 7), and its table was not
+   written because the checkout changed while it ran. ``make
+   crossings-model`` was not rerun, so doc/crossings_model.rst still holds
+   the model on commit efa88cb; the model rows of the run above are in
+   doc/crossings.rst.
+
 Hot, low supply, top code
    The model at the crossings (doc/crossings_model.rst) found the trip window
    at 57.7 mV at ff, 125 C, 1.08 V and 37.2 mV at ss, 125 C, 1.08 V, both at
@@ -1704,3 +1759,113 @@ Deck times after the tap bench
    by these changes alone, and the deep droops and drain deck that are being
    added cost more. This estimate is from single runs; the next clean-clone
    CI run measures it.
+
+CI time after the deep droops (V4)
+   The clean-clone CI run of the landed commit took 29.2 minutes and 204
+   CPU-minutes, and the 3 pF hold cap, the deep droops, the drain deck and
+   the third power-up case added more. A ``signoff run`` on
+   signoff/pepper_trip.toml on merge commit 47b45b7 (eight cores, nothing
+   else running) took 22.3 minutes and 177 CPU-minutes without the model,
+   whose four runs stopped at once for want of scipy in that shell. The
+   table gives the seconds each bench's runs took together, read from the
+   times at which signoff wrote each deck and its log, with up to eight
+   runs sharing the machine. The second column is the same on commit
+   d629179 after the changes below (19.2 minutes for the whole check with
+   the model, 151.9 CPU-minutes).
+
+   =========== ======== ============ ============
+   Bench       Runs     47b45b7, s   d629179, s
+   =========== ======== ============ ============
+   powerup     12       1997         1520
+   cosim       4        1818         945
+   offset      122      1549         1342
+   monitor     16       1449         778
+   trip        12       1236         1457
+   latency     16       1092         1039
+   model       4        failed       678 (three ngspice a run)
+   droop       8        622          625
+   droop_edges 8        229          134
+   kickback    12       209          213
+   channel     4        192          101
+   flow        1        not read     99
+   acr         8        82           72
+   supply      1        29           51
+   drains      4        23           21
+   taps        4        9            7
+   =========== ======== ============ ============
+
+   What changed, each checked against the figures it could move:
+
+   - The monitor, edge and channel decks run at reltol 1e-3, as the cosim
+     and power-up decks do, since each judges decisions with the rail 10 mV
+     or more from the threshold. All 28 runs gave the same decisions as at
+     1e-4 (signoff sim with the decks of commit 8b2944b at every corner,
+     against the run on 47b45b7) in about half the time.
+   - The cosim runs at xtrtol 4 in place of 2. At 4 and at 7 it judged the
+     same 99 captures with none wrong at the four corners (signoff sim
+     cosim on commit 40f7f51 with xtrtol set to each), in 1064 and 946 CPU
+     seconds against about 1380 expected at 2. At 7 the runs at ss, 125 C,
+     1.08 V and ss, -40 C, 1.32 V stopped on a timestep too small near
+     1.9 us (make crossings on commit 91256e5), and at 4 and 2 both ran
+     through with the same 99 captures (signoff sim on
+     crossings/pepper_trip_crossings.toml at those crossings, commit
+     ce70dff with xtrtol set to each), so 4 is kept.
+   - In the same crossings run the power-up deck stopped on a timestep too
+     small at ss, 125 C, 1.08 V, case 0, 663 ns into the run, at the clock
+     fixture's first inverter (clk_mid). With a 0.5 ns largest step in place
+     of 1 ns that run went through, with 32 captures judged and none wrong,
+     in 160 s against 230 s with reltol 5e-4 (signoff sim on the crossings
+     configuration, same commit). But with 0.5 ns make crossings on commit
+     52f863f stopped case 2 at ss, 125 C, 1.08 V and at ss, -40 C, 1.08 V
+     with bcs passives, and the clean-clone CI run on commit 2252b3e stopped
+     case 1 at fast, so the deck is back at 1 ns, with which all twelve
+     corner runs go through (signoff run on commit d629179). The failure
+     moves with the step, so the step is not its cause; it is not mended,
+     and the crossing run that stops stays listed in signoff/pending.
+   - The offset deck's largest step is 500 ps in place of the 50 ps print
+     step, and its triangle spans 1.5 mV either side of the search's
+     estimate in place of 2.5 mV (the largest distance between the two in
+     the 122 runs on d629179 was 0.5 mV). The 50 typ samples and the 20
+     samples of each own row gave the same sigmas before and after (3.386,
+     3.443, 3.452 and 3.904 mV, signoff sim offset at typ and hot_low).
+   - The trip deck's rising ramp covers 1 mV either side of the falling
+     trip point in place of 2 mV (they lay at most 0.375 mV apart on
+     d629179), and its 36 figures are unchanged (signoff sim trip, all
+     corners).
+   - The latency deck's coarse ramp spans 10 mV either side of the
+     threshold, the systematic trip error that the specification allows, in
+     place of 20 mV, in 16 cycles in place of 26. Its 16 figures are
+     unchanged (signoff sim latency, all corners, against d629179).
+   - The model's device and sample offset runs take a 50 ps largest step in
+     place of 10 ps. At hot_low the offset sums moved by 0.3 to 1.3% (4.119,
+     4.091 and 4.114 mV to 4.133, 4.124 and 4.169 mV at 0.65, 0.80 and
+     0.96 V) and the run took 206 in place of 270 CPU seconds (signoff sim
+     model, hot_low).
+   - The 20 uA ladder with the 3.5 pF cap shortens the masks to 240 and 160
+     cycles, so the cosim runs 2.54 us in place of 3.34 us and the power-up
+     deck 272 cycles in place of 352 (Ladder at 20 uA).
+
+   Tried and not kept: KLU in place of ngspice's own sparse solver ran the
+   monitor, latency and droop decks no faster; a 1 ns largest step in the
+   trip deck changed nothing, since its time points are set by the clocked
+   circuit; ngspice's abstol at 1e-10 cut the Newton iterations by 2%; and a
+   100 ps largest step in the kickback deck moved its worst figure from
+   0.628 to 0.625 mV (hot_low, code 31) for about a minute of CPU.
+   A run of the whole monitor spends about nine tenths of its time evaluating
+   device models, and the ladder's tree and the mux hold two thirds of the
+   MOS devices (the 100 rppd units cost about a tenth), so only fewer time
+   points or fewer simulated cycles shorten it.
+
+   The clean-clone CI run (``.ci/run`` with an empty HOME, eight cores,
+   nothing else running) on commit a1d3af1 took 19.6 minutes of wall time
+   and 152.2 CPU-minutes (9068.9 s user and 61.1 s system, as ``time``
+   printed them), with SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
+   signoff/pepper_trip.toml. Its values equal those of the run on d629179.
+   A run on commit 2252b3e, the same design with the power-up deck at a
+   0.5 ns largest step, took 20.3 minutes and 157.2 CPU-minutes and failed:
+   ngspice stopped power-up case 1 at fast on a timestep too small (notes
+   above). Both runs are under the 25 minutes aimed at and the 30 and 180
+   allowed, and over the 150 CPU-minutes aimed at by 2 to 7, which
+   signoff/pending lists. What is left is mostly the power-up deck (about
+   25 CPU-minutes), the trip and latency searches, the offset samples and the
+   model, each of which runs the whole monitor at every corner.

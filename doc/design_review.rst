@@ -436,3 +436,98 @@ hot_low (ff, 1.08 V, 125 C, wcs passives), came out of it.
        and the cosim simulates 1.66 us in place of 6.3 us. The trip, latency,
        model and power-up decks were shortened with the same figures.
      - CI wall and CPU time of the clean-clone run, in the design notes.
+
+Review of the fourth corner's landing
+-------------------------------------
+
+The landed monitor with the PA1 bleeds, the 1 pF hold cap and the fourth
+corner was read again (netlists, the extracted comparator, benches and the
+monitor and droop waveforms), with a clean-clone CI run and runs of the
+reviewer's own on the extracted core. Every figure in the last column below
+is from ``signoff run signoff/pepper_trip.toml`` on commit d629179 (extracted
+core) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - serious
+     - The whole monitor missed the 1 ns fall from 1.1 to 0.94 V at code 31
+       at every corner on the extracted core, and the schematic core caught
+       it. The extracted PA1 drains had time constants of 0.35 to 0.52 ns
+       against 0.21 to 0.24 ns on the schematic, because the pair's end
+       dummies had every terminal on a drain and the bleeds were wired from a
+       distant row.
+     - The pair's dummies sit on their own diffusion tied to vss, the bleeds
+       sit in their own n-well beside the pair, the tail is joined on Metal2
+       and the risers are mirrored. The mux switch PMOS went from 0.2 to
+       0.13 um, which takes about a fifth of the charge off the sense path,
+       so the sense node crosses ref earlier. No clamp was kept: a diode
+       clamp between the drains slowed them before it bounded anything.
+     - Own row drain_tau_ns (benches/drains.sp, at most 0.25 ns): 0.182 to
+       0.246 ns. function_typ and function: no fault on any channel at any
+       corner. Partner nets within 0.18 fF (design notes, PA1 drain wiring).
+   * - V2
+     - serious
+     - After a deep droop at code 31 the first evaluation read "below" with
+       the rail back 11 mV above the threshold: the inn device gave about
+       9 fC back to the 1 pF hold cap, and no bench had a droop deeper than
+       30 mV under the threshold.
+     - The hold cap is 3.5 pF of MIM on ref. The string units are twice as
+       wide (20 uA) and the tree PMOS twice as wide, so ref still settles in
+       942.5 ns from empty and 632.3 ns after a full-scale step at slow, and
+       the masks are 240 and 160 cycles.
+     - Deep droops to 0.70 and 0.50 V in the monitor bench (3 ns returns)
+       and in the droop bench (1 ns returns, judged at 0.5 and 1.5 ns).
+       Own row droop_reference_error_mv (at most 2 mV): 0.79 to 1.79 mV.
+   * - V3
+     - serious
+     - The open list called fast_droop_faults out of reach and blamed
+       droop_edge_faults on the mux path while the schematic core caught
+       falls that the extracted core missed.
+     - A miss is put on the sense path only when the schematic core misses
+       it too.
+     - droop and droop_edges on the schematic core at every corner beside
+       the extracted runs (design notes, schematic against extracted core).
+       Both cores now miss the same falls, which signoff/pending lists.
+   * - V4
+     - moderate
+     - A clean-clone CI run took 29.2 minutes and 204 CPU-minutes.
+     - The tap fault aims at a short tap bench. The monitor, edge and
+       channel decks run at reltol 1e-3, the cosim at xtrtol 4, the offset
+       deck with a 500 ps largest step and a shorter triangle, the trip deck
+       with a shorter rising ramp and the model with a 50 ps largest step.
+       The faster ladder shortens the masks, the cosim and the power-up deck.
+     - CI wall and CPU time of the clean-clone run, in the design notes:
+       19.6 minutes and 152.2 CPU-minutes on commit a1d3af1, over the 150
+       CPU-minutes aimed at, which signoff/pending lists.
+   * - V5
+     - moderate
+     - The power-up bench's case 0 could not fail, generated tables were
+       stale or from uncommitted trees, and vref's current into the tree's
+       n-wells before vdd was not stated.
+     - Case 2 has the rail 15 mV below the threshold, and a capture after
+       the reset mask with ref more than 0.5 mV from its final value counts
+       against its own row. Tables are rebuilt from committed trees and name
+       them, and the energy table has hot_low. The pin table gives the
+       power-up order and the current.
+     - powerup bench, three cases, every corner (powerup_faults 0,
+       powerup_unsettled_captures 0, powerup_vref_well_current_ua 38.8 to
+       161.0 uA); tests/test_powerup_length.py; the tables' commit lines.
+   * - V6
+     - moderate
+     - Twenty whole-monitor samples at hot_low spread by 5.4 to 5.5 mV
+       against the model's 4.1 mV.
+     - ``make spread`` runs 20 whole-monitor samples at codes 23 and 31 at
+       hot_low beside the model. A second draw and a search of the paths
+       around the comparator found no term above a millivolt, so none was
+       added.
+     - make spread (design notes, whole-monitor spread at hot_low). At code
+       31 the model is 0.03 mV short of the 20-sample bound in the first
+       draw, which signoff/pending lists.

@@ -24,7 +24,7 @@ An SR latch holds each decision for the logic. The IP runs from 1.08 to
 ## Results
 
 Every figure below comes from the clean-clone CI run (`.ci/run` with an
-empty HOME, which calls `make test`) on commit 0026eb6, at the four locked
+empty HOME, which calls `make test`) on commit a1d3af1, at the four locked
 corners: typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast
 (ff, 1.32 V, 125 C, bcs passives) and hot_low (ff, 1.08 V, 125 C, wcs
 passives). Each shows the worst value over its corners and codes or channels.
@@ -36,54 +36,55 @@ run is in `doc/results.rst` (`make results`).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Latency, 5 mV overdrive, 1.2 V | 1.5 ns (stretch 0.8 ns) | 0.986 ns | slow, code 0 | extracted | met, stretch missed |
-| Latency at the corner supply (own row) | 2.2 ns | 1.187 ns | slow, code 0 | extracted | met |
-| Kickback at the mux output | 10 mV (stretch 5 mV) | 0.64 mV | fast, code 31 | extracted | met, stretch met |
-| Offset sigma, 50 samples | 5 mV | 3.04 mV | typ, 0.80 V | extracted | met |
-| Offset sigma at 0.65 and 0.96 V, 20 samples (own row) | 5 mV | 3.14 mV | typ, 0.96 V | extracted | met |
-| Offset sigma at 0.96 V, hot_low, 20 samples (own row) | 5 mV | 3.73 mV | hot_low, 0.96 V | extracted | met |
+| Latency, 5 mV overdrive, 1.2 V | 1.5 ns (stretch 0.8 ns) | 0.929 ns | slow, code 0 | extracted | met, stretch missed |
+| Latency at the corner supply (own row) | 2.2 ns | 1.113 ns | slow, code 0 | extracted | met |
+| Kickback at the mux output | 10 mV (stretch 5 mV) | 0.63 mV | hot_low, code 31 | extracted | met, stretch met |
+| Offset sigma, 50 samples | 5 mV | 3.39 mV | typ, 0.80 V | extracted | met |
+| Offset sigma at 0.65 and 0.96 V, 20 samples (own row) | 5 mV | 3.45 mV | typ, 0.96 V | extracted | met |
+| Offset sigma at 0.96 V, hot_low, 20 samples (own row) | 5 mV | 3.90 mV | hot_low, 0.96 V | extracted | met |
 | Systematic offset, nominal devices (reported) | | 0.25 mV | every corner, 0.65 to 0.96 V | extracted | reported |
-| Systematic trip error | +/-10 mV | +1.75 mV | fast, code 0 | extracted | met |
-| Off-channel error | +/-1 mV | -0.31 mV | fast | extracted | met |
-| Supply current, string excluded | 0.3 mA | 0.180 mA | typ | extracted | met |
-| Trip window | 25 mV | 14.83 mV | fast | model | met |
-| Model against transistors at midscale | +/-3 mV | +0.060 mV | typ | model, extracted | met |
-| Trip faults of the whole monitor | 0 | 1 | channel 3 (code 31), every corner | extracted | missed, listed |
+| PA1 drain time constant (own row) | 0.25 ns | 0.246 ns | slow, drain2 | extracted | met |
+| Systematic trip error | +/-10 mV | +1.25 mV | fast, code 0 | extracted | met |
+| Tap error of the ladder (own row) | +/-2 mV | +0.73 mV | fast | schematic | met |
+| Off-channel error | +/-1 mV | -0.27 mV | fast | extracted | met |
+| Supply current, string excluded | 0.3 mA | 0.178 mA | typ | extracted | met |
+| Trip window | 25 mV | 14.64 mV | fast | model | met |
+| Model against transistors at midscale | +/-3 mV | +0.18 mV | typ | model, extracted | met |
+| Trip faults of the whole monitor, with deep droops | 0 | 0 | every corner and channel | extracted | met |
 | Logic bench failures, unknowns after reset | 0 | 0 and 0 | no corner | Icarus | met |
-| Setup and hold slack, 5% derate | at least 0 | 0.2505 ns, 0.1348 ns | slow, fast | OpenROAD flow | met |
+| Setup and hold slack, 5% derate | at least 0 | 0.2615 ns, 0.1303 ns | slow, fast | OpenROAD flow | met |
 | Route violations | 0 | 0 | | OpenROAD flow | met |
 | Wrong captures under the logic (own row) | 0 | 0 of 99 | every corner | extracted, d_cosim | met |
-| Power-up, wrong captures after the reset mask (own row) | 0 | 0 | every corner, both cases | extracted | met |
-| First decision after a fast droop (own row) | 0 | 3 | every corner, codes 0 and 31 | extracted | missed, out of reach, listed |
+| Power-up, wrong or unsettled captures after the reset mask (own rows) | 0 | 0 | every corner, three cases | extracted | met |
+| Ref after a rail move, droop bench (own row) | 2 mV | 1.79 mV | hot_low, code 31 | extracted | met |
+| First decision after a fast droop (own row) | 0 | 4 | every corner, code 0 | extracted | missed, out of reach, listed |
 | The same falls 1.5 ns after the crossing (own row) | 0 | 0 | every corner | extracted | met |
-| Falls with 3 and 10 ns edges (own row) | 0 | 2 | code 0 at typ, slow and hot_low | extracted | missed, listed |
-| Latency gained by the current reuse (own row) | at least 0 | -1.52 ps | slow, 0.96 V | extracted | missed at slow, listed |
+| Falls with 3 and 10 ns edges (own row) | 0 | 1 | code 0 at typ, slow and hot_low | extracted | missed, listed |
+| Latency gained by the current reuse (own row) | at least 0 | +0.71 ps | slow, 0.96 V | extracted | met |
 
 The drawn core alone (`signoff run signoff/core.toml`, same CI run) has no
 DRC error, matches its schematic in LVS, and passes its own latency row at
-the four corners (1.105 ns worst, slow, SIGNOFF PASS). The comparator is
-2765 um2 and phase_gen 1293 um2. All four planted faults are caught: the tap
-of the wrong length in the ladder raises the trip window to 41.9 mV at fast,
+the four corners (1.032 ns worst, slow, SIGNOFF PASS). The comparator is
+3423 um2 and phase_gen 1293 um2. All four planted faults are caught: the
+unit of the wrong length in the ladder moves the tap row to 27.0 to 27.8 mV,
 the capture mask one cycle short fails 17 checks of the logic bench, the mux
-shunts gated by the wrong polarity give -265.8 mV of off-channel error, and
+shunts gated by the wrong polarity give -252.4 mV of off-channel error, and
 the PA1 inputs crossed in the layout script fail LVS. The CI run took
-24.6 minutes and 169 CPU-minutes on eight cores.
+19.6 minutes and 152.2 CPU-minutes on eight cores, over the 150 CPU-minutes aimed at (listed).
 
-The trip fault of the whole monitor is one late decision at code 31, after a
-1 ns fall from 1.1 V (the top of the pin range) to 20 mV below 0.96 V. The
-same deck with the comparator simulated from its schematic catches it, so
-the drawn wiring makes the decision late. The current reuse shortens the
-latency by 48 to 177 ps at typ, fast and hot_low, and by nothing at slow,
-where clkbnew arrives after the latch has committed. The open items, with
-the reason for each, are listed in `signoff/pending`. Since that run the mux
-PMOS went from 0.2 to 0.13 um, which takes about a fifth of the charge off
-the sense path, and the monitor bench then has no fault on any channel at
-the four corners (`signoff sim` on the circuits of commit 3e494ff, extracted core); the
-full CI run has not been repeated.
-The crossings of the corners (`make crossings` on commit 51e370e, extracted
-core, `doc/crossings.rst`) hold every row that the corners hold, and miss
-the same rows as the corners: the late decision at code 31 at five of the six
-crossings, the fast-droop rows and the falls with slow edges at code 0.
+The monitor bench, with deep droops to 0.70 and 0.50 V that return to 11 mV
+above the threshold, has no wrong or late decision on any channel at any
+corner. The first decision 0.5 ns after the fastest falls is still missed at
+codes 0 and 31, and so is the 3 ns fall at code 0. The schematic core misses
+the same evaluations, so the sense path through the mux owns them, and every
+one of them is caught 1.5 ns after. The open items, with the reason for
+each, are listed in `signoff/pending`. The crossings of the corners
+(`make crossings` on commit 52f863f, extracted core, `doc/crossings.rst`)
+hold every row that the corners hold, with no wrong or late decision of the
+monitor bench, except drain2's time constant, which reaches 0.255 ns at two
+ss crossings against 0.25 ns, and power-up runs that ngspice stopped on a
+timestep too small at the clock fixture's inverter. Both are listed, with the fast-droop and slow-edge
+rows that miss there as at the corners.
 
 ## Blocks
 
@@ -95,7 +96,7 @@ whose very regular netlist is typed out by `spice/ladder.py`.
 | Block | File | Content |
 |---|---|---|
 | mux4 | `spice/mux4.spice` | four T-switch channels, 2-to-4 decoder with enable |
-| ladder | `spice/ladder.spice` (generated by `spice/ladder.py`) | 100 rppd units, 5-level switch tree, 1 pF hold cap, replica of the sense path |
+| ladder | `spice/ladder.spice` (generated by `spice/ladder.py`) | 100 rppd units of 0.5 kOhm, 5-level switch tree, replica of the sense path, 3.5 pF hold cap on ref |
 | comparator | `spice/comparator.spice`, drawn by `layout/core.py` | continuous NMOS preamplifier (PA1), clocked PMOS preamplifier (PA2), latch, current-reuse copies |
 | phase_gen | `spice/phase_gen.spice`, drawn by `layout/core.py` | clk and clkb with matched edges, clkbnew 0.25 ns late on the falling edge (typ) |
 | sr_latch | `spice/sr_latch.spice` | NOR latch with output buffers |
@@ -146,7 +147,7 @@ the transistors'. The datasheet is `doc/datasheet.rst`.
 | sel1, sel0 | input | CMOS | channel select |
 | en | input | CMOS | mux enable, low opens every channel |
 | code4 to code0 | input | CMOS | threshold 0.650 V + 10 mV x code |
-| vref | input | 1.0 V | reference for the string, which draws about 10 uA from it with vdd up; raise it with vdd or after it (see below) |
+| vref | input | 1.0 V | reference for the string, which draws about 20 uA from it with vdd up; raise it with vdd or after it (see below) |
 | ibias | input | 10 uA | bias current into the comparator |
 | clk | input | CMOS | 200 MHz clock, high is reset, the falling edge starts a decision |
 | trip, tripb | output | CMOS | trip is high while the last decision found the rail below the threshold |
@@ -154,12 +155,12 @@ the transistors'. The datasheet is `doc/datasheet.rst`.
 
 Power-up order. vref must rise with vdd or after it. While vdd is at 0 V the
 tap junctions of the ladder's switch tree conduct into its n-wells, so a vref
-that is already up supplies 20 to 81.5 uA (slow to fast) on top of the
-string's 10 uA until vdd rises: 39.3 uA at typ, 20.2 uA at slow, 81.5 uA at
-fast and 69.9 uA at hot_low in the CI run on commit 0026eb6
+that is already up supplies 38.8 to 161.0 uA (slow to fast) on top of the
+string's 20 uA until vdd rises: 77.0 uA at typ, 38.8 uA at slow, 161.0 uA at
+fast and 138.0 uA at hot_low in the signoff run on commit d629179
 (powerup_vref_well_current_ua, extracted core). A reference that cannot
-supply about 92 uA (fast) must therefore wait for vdd. Either order leaves the
-monitor right once the logic's reset mask ends (powerup_faults).
+supply about 183 uA (fast) must therefore wait for vdd. Either order leaves
+the monitor right once the logic's reset mask ends (powerup_faults).
 
 ## Running it
 
