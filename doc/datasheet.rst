@@ -962,6 +962,16 @@ droop_edge_faults (own row, 0 faults)
   that slope, the same time constant. The 10 ns edge and every fall at
   code 31 are caught. Three attempts are in the design notes.
 
+drain_tau_ns at two crossings (own row, 0.25 ns)
+  PA1's drain2 reaches 0.255 ns at ss, 125 C, 1.08 V and 0.254 ns at ss,
+  -40 C, 1.32 V (make crossings on commit 52f863f). The four corners hold
+  the row (0.246 ns worst, slow). Three attempts are in the design notes.
+
+Power-up at the crossings (own rows)
+  ngspice stops one power-up run at ss, 125 C, 1.08 V on a timestep too
+  small at the clock fixture's inverter, so that run gives no value. The
+  other crossing runs and every corner run read right.
+
 latency_stretch_ns (stretch, 0.8 ns)
   Missed on the extracted core at slow and code 0; the wiring on the latch
   nodes and the PA1 drains costs about 0.2 ns there (design notes).
