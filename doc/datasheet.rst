@@ -529,12 +529,10 @@ stay listed as failures in signoff/pending.
 Main curves
 -----------
 
-The curves come from the model bench (``make curves`` on commit 190aa83,
+The curves come from the model bench (``make curves`` on commit ce70dff,
 which runs it at the four corners with the comparator and phase_gen
 extracted, and writes the trip-probability tables of all 32 codes and
-4 channels into build/curves). That commit predates the PA1 bleeds, the
-drain rework and the 20 uA ladder, and make curves has not been rerun
-since, so the curves show the earlier design.
+4 channels into build/curves). Its trip windows equal those of the CI run.
 
 .. image:: latency_overdrive.png
 
