@@ -1542,9 +1542,8 @@ Crossings with the deep droops and the 20 uA ladder
    that the deck keeps, stopped power-up case 0 at ss, 125 C, 1.08 V alone
    (and the cosim at two ss crossings with xtrtol 7), and its table was not
    written because the checkout changed while it ran. ``make
-   crossings-model`` was not rerun, so doc/crossings_model.rst still holds
-   the model on commit efa88cb; the model rows of the run above are in
-   doc/crossings.rst.
+   crossings-model`` on commit ce70dff gives the same model figures as the
+   run above (trip window at most 14.66 mV, doc/crossings_model.rst).
 
 Hot, low supply, top code
    The model at the crossings (doc/crossings_model.rst) found the trip window
