@@ -8,9 +8,7 @@
 .param tstart={4*tper}
 
 * ramp end points and the square wave, set between runs
-* The coarse ramp spans the 10 mV either side of the threshold that the specification allows
-* for the systematic trip error.
-.param vhigh={0.66+0.01*code} vlow={0.64+0.01*code} tramp={10*tper} overdrive=0
+.param vhigh={0.65+0.01*code} vlow={0.65+0.01*code} tramp={10*tper} overdrive=0
 
 vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
 
@@ -26,19 +24,40 @@ save v(clk) v(trip) v(railsrc0) v(probe_tper) v(probe_vth) v(probe_vdd)
 
 * Each tran makes a new plot, so figures carried between runs are kept as variables.
 
-* coarse ramp, 2 mV a cycle
-tran 200p 80n
-let tper = v(probe_tper)[0]
-let half = v(probe_vdd)[0]/2
+* coarse search, five one-cycle runs with the rail held
+* Each run starts from its own operating point and halves a 64 mV bracket about the threshold,
+* so the trip point ends between two levels 2 mV apart.
+op
+let tper = v(probe_tper)
+let half = v(probe_vdd)/2
 let tfrom = 4*tper
+let tread = 0.95*tper
+let vth = v(probe_vth)
 set tper = $&tper
 set half = $&half
 set tfrom = $&tfrom
-meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
-let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
-meas tran vcoarse find v(railsrc0) at=$&tedge
-* The evaluation before the one that tripped saw vcoarse + 2 mV and held, so the trip point
-* lies between the two; the fine ramp covers them with 1 mV to spare on either side.
+set tread = $&tread
+set vth = $&vth
+let value = $vth - 32m
+set below = $&value
+let value = $vth + 32m
+set above = $&value
+repeat 5
+  let value = ($below + $above)/2
+  set trial = $&value
+  alterparam vhigh = $trial
+  alterparam vlow = $trial
+  reset
+  tran 200p $tper
+  meas tran tripped find v(trip) at=$tread
+  if tripped > $half
+    set below = $trial
+  else
+    set above = $trial
+  end
+end
+let vcoarse = $below
+* The fine ramp covers the bracket with 1 mV to spare on either side.
 let vhigh = vcoarse + 3m
 let vlow = vcoarse - 1m
 let tramp = 16*$tper

@@ -7,6 +7,10 @@
 * so the deck takes ngspice's default reltol, as the cosim deck does.
 .option reltol=1e-3
 
+* A 1 TOhm shunt on every node (1 pA a volt) lets ngspice through the clock fixture's first
+* inverter at ss, 125 C, 1.08 V, where it stopped on a timestep too small at clk_mid.
+.option rshunt=1e12
+
 * case 0: vref rises with vdd, so the hold cap starts empty
 * case 1: vref is up 1 us before vdd rises, and feeds the tree's n-wells through the tap junctions
 * case 2: as case 0 with the rail below the threshold, so ref rising from empty reads it healthy

@@ -12,7 +12,7 @@ vprobe_ramps probe_ramps 0 {ramps}
 .param tstart={4*tper}
 
 * rail level before tstart, ramp end points and length, set between runs
-.param vpre={0.67+0.01*code} vbegin={0.67+0.01*code} vend={0.63+0.01*code} tramp={20*tper}
+.param vpre={0.65+0.01*code} vbegin={0.65+0.01*code} vend={0.65+0.01*code} tramp={20*tper}
 
 * The rail starts at vinit and reaches vpre 2 ns later. At slow the operating point with the
 * rail at 1.1 V, above vdd, does not converge, so the run after the fast fall starts lower.
@@ -34,26 +34,47 @@ save v(trip) v(railsrc0) v(xdut.ref) v(probe_tper) v(probe_vth) v(probe_vdd) v(p
 * decided the other way, and ref is read at that instant too. Each tran
 * makes a new plot, so figures carried between runs are kept as variables.
 
-* falling, coarse ramp at 2 mV a cycle
-tran 100p 130n
-let tper = v(probe_tper)[0]
-let half = v(probe_vdd)[0]/2
+* coarse search, five one-cycle runs with the rail held
+* Each run starts from its own operating point and halves a 64 mV bracket about the threshold,
+* so the trip point ends between two levels 2 mV apart, as the 2 mV a cycle ramp found it.
+op
+let tper = v(probe_tper)
+let half = v(probe_vdd)/2
 let tfrom = 5*tper
-let vth = v(probe_vth)[0]
-let ramps = v(probe_ramps)[0]
+let vth = v(probe_vth)
+let ramps = v(probe_ramps)
+let tread = 0.95*tper
 set ramps = $&ramps
 set tper = $&tper
 set half = $&half
 set tfrom = $&tfrom
 set vth = $&vth
-meas tran ttrip when v(trip)=$half rise=1 from=$tfrom
-let tedge = $tper/2 + $tper*floor((ttrip - $tper/2)/$tper)
-meas tran vcoarse find v(railsrc0) at=$&tedge
-* The evaluation before the one that tripped saw vcoarse + 2 mV and held, so the trip point
-* lies between the two; the fine ramp covers them with 1 mV to spare on either side.
-let vbegin = vcoarse + 3m
-let vend = vcoarse - 1m
+set tread = $&tread
+let value = $vth - 32m
+set below = $&value
+let value = $vth + 32m
+set above = $&value
+repeat 5
+  let value = ($below + $above)/2
+  set trial = $&value
+  alterparam vinit = $trial
+  alterparam vpre = $trial
+  alterparam vbegin = $trial
+  alterparam vend = $trial
+  reset
+  tran 100p $tper
+  meas tran tripped find v(trip) at=$tread
+  if tripped > $half
+    set below = $trial
+  else
+    set above = $trial
+  end
+end
+* The fine ramp covers the bracket with 1 mV to spare on either side.
+let vbegin = $below + 3m
+let vend = $below - 1m
 let tramp = 16*$tper
+alterparam vinit = $&vbegin
 alterparam vpre = $&vbegin
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend
@@ -80,6 +101,7 @@ if $ramps > 1
 let vbegin = $vfall - 1m
 let vend = $vfall + 1m
 let tramp = 8*$tper
+alterparam vinit = $&vbegin
 alterparam vpre = $&vbegin
 alterparam vbegin = $&vbegin
 alterparam vend = $&vend

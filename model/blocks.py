@@ -381,13 +381,13 @@ def kickback_run(corner, code, rsrc, stop=60e-9):
 
 
 def trip_search(corner, code, channel=0):
-    """Falling trip point of the whole monitor: a coarse then a fine ramp, one direction.
+    """Falling trip point of the whole monitor: a coarse search, then a fine ramp in one direction.
 
     Returns the rail at the start of the first evaluation that tripped and at the one before.
     """
     deck = monitor_preamble(corner, f"trip search at code {code}", code, channel)
     deck += """.param tstart={4*tper}
-.param vpre={0.67+0.01*code} vbegin={0.67+0.01*code} vend={0.63+0.01*code} tramp={20*tper}
+.param vpre={0.65+0.01*code} vbegin={0.65+0.01*code} vend={0.65+0.01*code} tramp={20*tper}
 vramp railsrc0 0 pwl(0 {vpre} {tstart} {vpre} {tstart+100p} {vbegin} {tstart+tper} {vbegin}
 + {tstart+tper+tramp} {vend})
 vidle1 railsrc1 0 0.9
@@ -396,14 +396,21 @@ vidle3 railsrc3 0 0.9
 """
     tper = corner.tper
     half = corner.vdd / 2
+    threshold = 0.65 + 0.01 * code
+    # Five one-cycle runs with the rail held halve a 64 mV bracket about the threshold, so
+    # the trip point ends between two levels 2 mV apart.
     control = [".control", "save v(trip) v(railsrc0)",
-               f"tran 200p {26 * tper:.6g}",
-               f"meas tran ttrip when v(trip)={half:.6g} rise=1 from={5 * tper:.6g}",
-               f"let tedge = {tper / 2:.6g} + {tper:.6g}*floor((ttrip - {tper / 2:.6g})/{tper:.6g})",
-               "meas tran vcoarse find v(railsrc0) at=$&tedge",
-               # The evaluation before the first trip saw vcoarse + 2 mV and held, so the
-               # fine ramp covers the two with 1 mV to spare on either side.
-               "let vbegin = vcoarse + 3m", "let vend = vcoarse - 1m",
+               f"set below = {threshold - 0.032:.6g}", f"set above = {threshold + 0.032:.6g}",
+               "repeat 5",
+               "let value = ($below + $above)/2", "set trial = $&value",
+               "alterparam vpre = $trial", "alterparam vbegin = $trial",
+               "alterparam vend = $trial", "reset",
+               f"tran 200p {tper:.6g}",
+               f"meas tran tripped find v(trip) at={0.95 * tper:.6g}",
+               f"if tripped > {half:.6g}", "set below = $trial", "else", "set above = $trial",
+               "end", "end",
+               # The fine ramp covers the bracket with 1 mV to spare on either side.
+               "let vbegin = $below + 3m", "let vend = $below - 1m",
                f"let tramp = {16 * tper:.6g}",
                "alterparam vpre = $&vbegin", "alterparam vbegin = $&vbegin",
                "alterparam vend = $&vend", "alterparam tramp = $&tramp", "reset",
