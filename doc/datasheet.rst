@@ -522,9 +522,9 @@ crossings):
 The whole monitor makes no wrong or late decision at any crossing. The
 channel change has no wrong capture at any crossing. The power-up runs that
 did not finish stopped on a timestep too small at the clock fixture's
-inverter. This run took the power-up deck with a 0.5 ns largest step; the
-deck keeps 1 ns, with which one run stops at the crossings instead. They
-stay listed as failures in signoff/pending.
+inverter. With a 1 TOhm shunt on every node the power-up deck runs through
+at every crossing with no wrong or unsettled capture (signoff sim on the
+crossings configuration, commit 3db3e4f), which the table above predates.
 
 Main curves
 -----------

@@ -1543,7 +1543,9 @@ Crossings with the deep droops and the 20 uA ladder
    (and the cosim at two ss crossings with xtrtol 7), and its table was not
    written because the checkout changed while it ran. ``make
    crossings-model`` on commit ce70dff gives the same model figures as the
-   run above (trip window at most 14.66 mV, doc/crossings_model.rst).
+   run above (trip window at most 14.66 mV, doc/crossings_model.rst). The
+   power-up deck now goes through at every crossing (Power-up at the
+   crossings, below).
 
 Hot, low supply, top code
    The model at the crossings (doc/crossings_model.rst) found the trip window
@@ -1868,3 +1870,32 @@ CI time after the deep droops (V4)
    signoff/pending lists. What is left is mostly the power-up deck (about
    25 CPU-minutes), the trip and latency searches, the offset samples and the
    model, each of which runs the whole monitor at every corner.
+
+Trip searches by bisection
+   The trip, latency and model decks found the trip point with a coarse
+   ramp at 2 mV a cycle (26, 16 and 26 cycles of the whole monitor) before
+   the fine ramp at 0.25 mV a cycle. Each now halves a 64 mV bracket about
+   the threshold in five runs of one clock cycle, with the rail held and
+   each run starting from its own operating point, and ends on the same
+   2 mV bracket with the same fine ramp. The 18 trip figures and the 16
+   latency figures at slow and hot_low, and every model figure at slow, are
+   the same as with the ramps (signoff sim on commit 3db3e4f against
+   5a3367d), in 418 against 572, 414 against 466 and 190 against 204 CPU
+   seconds.
+
+Power-up at the crossings
+   With the deck's 1 ns largest step ngspice stopped case 0 at ss, 125 C,
+   1.08 V at 663.3 ns on a timestep too small at clk_mid, the node between
+   the clock fixture's two kit inverters, 0.78 ns after a falling clock
+   edge. It stopped at the same instant with 40 and 100 Newton iterations a
+   time point in place of 10, so the iteration limit is not the cause. A
+   1 fF wire load on clk_mid moved the stop to case 2 at 1118.3 ns, at the
+   same phase of the clock. With ``.option rshunt=1e12``, a 1 TOhm shunt
+   from every node to ground (1 pA a volt), all 30 power-up runs at the
+   four corners and the six crossings went through with no wrong or
+   unsettled capture (signoff sim powerup on signoff/pepper_trip.toml and
+   crossings/pepper_trip_crossings.toml, commit 3db3e4f). At the corners
+   the settling instants and the well currents are those of the run without
+   the shunt (76.97 against 76.969 uA at typ, 38.841 against 38.838 uA at
+   slow). The shunt's 1 pA a volt on ref moves it by under a microvolt over
+   the run.

@@ -82,9 +82,10 @@ each, are listed in `signoff/pending`. The crossings of the corners
 (`make crossings` on commit 52f863f, extracted core, `doc/crossings.rst`)
 hold every row that the corners hold, with no wrong or late decision of the
 monitor bench, except drain2's time constant, which reaches 0.255 ns at two
-ss crossings against 0.25 ns, and power-up runs that ngspice stopped on a
-timestep too small at the clock fixture's inverter. Both are listed, with the fast-droop and slow-edge
-rows that miss there as at the corners.
+ss crossings against 0.25 ns. It is listed, with the fast-droop and
+slow-edge rows that miss there as at the corners. The power-up runs that
+ngspice stopped there on a timestep too small go through with the deck's
+node shunt (signoff sim on the crossings configuration, commit 3db3e4f).
 
 ## Blocks
 
