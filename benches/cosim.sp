@@ -25,7 +25,7 @@ vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
 * placed from them. Requests move 0.6 ns after a falling edge, well clear of the rising edge
 * that registers them. Reset is released before edge 5, channel 3 is asked for 36 edges after
 * the reset mask ends and code 0 20 edges later, so the code mask starts two edges after that.
-.param reset_mask=240 code_mask=160
+.param reset_mask=180 code_mask=112
 .param t_release={4.62*tper} t_channel={(reset_mask+40.62)*tper} t_code={(reset_mask+60.62)*tper}
 vrst_n rst_n_req 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
 vclear clear_req 0 0
@@ -106,7 +106,7 @@ shell rm -f cosim_ctrl.vvp
 shell iverilog -g2012 -s cosim_ctrl -o cosim_ctrl.vvp $ROOT/benches/cosim_ctrl.sv $ROOT/rtl/droop_ctrl.sv
 save v(clk) v(trip) v(en) v(sel0) v(sel1) v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(droop) v(railsrc0) v(railsrc1) v(railsrc2) v(railsrc3)
 * 36 cycles after t_late3
-tran 1n 2540n
+tran 1n 2000n
 set wr_singlescale
 set wr_vecnames
 wrdata cosim.txt v(clk) v(trip) v(en) v(sel0) v(sel1) v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(droop) v(railsrc0) v(railsrc1) v(railsrc2) v(railsrc3)

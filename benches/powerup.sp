@@ -51,8 +51,8 @@ vrail3 railsrc3 0 0.9
 vprobe_lead probe_lead 0 {tvdd}
 
 * The post script judges from the first capture after the logic's reset mask, which it reads
-* from the RTL (240 cycles today), so the run covers the mask and 32 cycles more after vdd's rise.
-.param cycles=272
+* from the RTL (180 cycles today), so the run covers the mask and 32 cycles more after vdd's rise.
+.param cycles=212
 .tran 1n {tvdd+trise+cycles*tper}
 
 .control

@@ -13,10 +13,10 @@ module droop_ctrl #(
     // Settling on transistors plus at least 20%. Channel: the first capture after en rises
     // was wrong at ss 125 C 1.08 V and the second right (7.5 ns), so two captures are masked.
     parameter int CHANNEL_SETTLE = 2,
-    // Code 31 to 0 at ss, -40 C, 1.32 V: 637.3 ns, so at least 153 cycles of 5 ns.
-    parameter int CODE_MASK      = 160,
-    // Hold cap from empty to code 0 at slow: 942.5 ns, so at least 226 cycles.
-    parameter int RESET_MASK     = 240
+    // Code 31 to 0 at slow and at ss, -40 C, 1.32 V: 462.3 ns, so at least 111 cycles of 5 ns.
+    parameter int CODE_MASK      = 112,
+    // Hold cap from empty to code 0 at slow: 737.5 ns, so at least 177 cycles.
+    parameter int RESET_MASK     = 180
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -4,7 +4,7 @@
 import pathlib
 import sys
 
-UNIT = "rppd w=2u l=3.62u b=0"
+UNIT = "rppd w=2u l=1.81u b=0"
 REPLICA = "rppd w=1u l=3.62u b=0"
 SWITCH_N = "sg13_lv_nmos w=1u l=0.5u ng=1"
 SWITCH_P = "sg13_lv_pmos w=8u l=0.2u ng=1"
@@ -51,8 +51,8 @@ def string():
     nodes = ["vss"] + [f"low{n}" for n in range(1, BELOW)] + [f"tap{n}" for n in range(TAPS)]
     nodes += [f"high{n}" for n in range(1, ABOVE)] + ["vref"]
     resistors = [f"xr{n} {nodes[n - 1]} {nodes[n]} vss {UNIT}" for n in range(1, len(nodes))]
-    resistors[0] += (" $ about 0.5 kOhm at typical, so 100 units draw 20 uA from vref and ref"
-                     " settles about twice as fast as with 1 kOhm")
+    resistors[0] += (" $ about 0.27 kOhm at typical, so 100 units draw 37 uA from vref and ref"
+                     " settles about a quarter faster than with 0.5 kOhm units")
     lines = [
         f"* string, {BELOW} units below tap 0",
         "* Every segment is a run of this one unit, so the end and contact resistance ratio out.",
@@ -115,7 +115,7 @@ def replica_and_hold():
     return [
         "* replica of the sense path",
         "* A unit resistor and an always-on copy of a mux channel, as in the sense path.",
-        f"xreplica_r picked replica_in vss {REPLICA} $ half the string unit's width, about the 1 kOhm"
+        f"xreplica_r picked replica_in vss {REPLICA} $ about the 1 kOhm"
         " rail source",
         "xreplica_tg1n replica_in vdd replica_mid vss sg13_lv_nmos w=8u l=0.5u ng=2 $ the mux channel's"
         " sizes, with the PMOS length it had before",

@@ -6,8 +6,8 @@ module droop_ctrl_tb;
 
     // figures of the specification, kept apart from the RTL parameters on purpose
     localparam int CHANNEL_SETTLE = 2;
-    localparam int CODE_MASK      = 160;
-    localparam int RESET_MASK     = 240;
+    localparam int CODE_MASK      = 112;
+    localparam int RESET_MASK     = 180;
 
     // The bench ends by $finish well before this, so hitting it means a hung case.
     localparam int WATCHDOG_CYCLES = 20000;

@@ -6,11 +6,11 @@ module monitor_model #(
     // clock fall to trip, worst measured 1.04 ns (slow, 1.08 V)
     parameter real LATENCY_NS         = 1.0,
     // Settling measured on transistors plus the 20% that the masks must leave: the hold cap
-    // from empty to code 0 at slow in 942.5 ns, code 31 to 0 at ss, -40 C, 1.32 V in 637.3 ns, and
+    // from empty to code 0 at slow in 737.5 ns, code 31 to 0 at slow in 462.3 ns, and
     // the sense node and PA1 within 7.25 ns of en rising (the capture on the 5th edge of a
     // change was right at every corner and crossing, the 4th wrong at one).
-    parameter real RESET_SETTLE_NS    = 1131.0,
-    parameter real CODE_SETTLE_NS     = 765.0,
+    parameter real RESET_SETTLE_NS    = 885.0,
+    parameter real CODE_SETTLE_NS     = 555.0,
     parameter real CHANNEL_SETTLE_NS  = 8.7
 ) (
     input  logic       clk,

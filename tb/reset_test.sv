@@ -5,7 +5,7 @@
 module reset_test;
 
     localparam int  CHECKED_CYCLES = 700;
-    localparam real REFERENCE_SETTLE_NS = 942.5;
+    localparam real REFERENCE_SETTLE_NS = 737.5;
     localparam int  OUTPUT_BITS = 19;
 
     logic       clk;
