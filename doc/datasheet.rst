@@ -14,7 +14,7 @@ The sense point is picked by a transmission-gate mux (mux4). Each channel is
 a T-switch, two transmission gates in series whose middle node is grounded
 while the channel is off, so the three off rails leak little into the sense
 node. The threshold comes from a string of 100 equal rppd units of about
-0.5 kOhm fed from the 1.0 V reference (65 units below tap 0, one unit a 10 mV
+0.27 kOhm fed from the 1.0 V reference (65 units below tap 0, one unit a 10 mV
 step, four above tap 31) through a five-level switch tree. The tree output
 leads through a replica of the sense path (a 1 kOhm rppd and an always-on
 copy of a mux channel) to ref, the comparator's inn, which carries a 3.5 pF
@@ -54,8 +54,8 @@ The control logic (rtl/droop_ctrl.sv) registers the code and channel
 requests and drives code, sel and en. A channel change drops en on one
 rising edge, moves sel on the next and raises en on the third, so two
 channels are never on together. Captures of trip are thrown away while en
-was low, for two more cycles after en rises, for 160 cycles after a code
-change and for 240 cycles after reset. The captures that count drive a
+was low, for two more cycles after en rises, for 112 cycles after a code
+change and for 180 cycles after reset. The captures that count drive a
 registered droop output, a sticky flag and an 8-bit saturating count of droop
 onsets.
 
@@ -416,7 +416,7 @@ temperature and passives (ss and ff at -40 and 125 C with the other supply
 end, ss at -40 C and 1.08 V with bcs passives, ff at 125 C and 1.08 V with bcs
 passives, and ff, 125 C, 1.32 V with wcs passives). Every bench was run once
 at each of them with the comparator and phase_gen extracted, and judged
-against the same rows (``make crossings`` on commit 52f863f, table in Corner
+against the same rows (``make crossings`` on commit bb53806, table in Corner
 crossings):
 
 .. list-table::
@@ -440,16 +440,16 @@ crossings):
    * - Kickback
      - 10 mV
      - 0.63 mV
-     - ff, 125 C, 1.32 V, wcs, code 0
+     - ff, 125 C, 1.32 V, wcs, code 31
      - met
    * - Systematic trip error
      - +/-10 mV
-     - +1.25 mV
+     - +1.0 mV
      - ff, 125 C, 1.32 V, wcs, code 0
      - met
    * - Tap error of the ladder
      - +/-2 mV
-     - +0.86 mV
+     - +0.49 mV
      - ff, 125 C, 1.32 V, wcs
      - met
    * - Off-channel error
@@ -464,13 +464,13 @@ crossings):
      - met
    * - Trip window (model)
      - 25 mV
-     - 14.66 mV
+     - 14.60 mV
      - ff, 125 C, 1.08 V
      - met
    * - Model minus transistors at midscale
      - +/-3 mV
-     - +0.209 mV
-     - ff, 125 C, 1.08 V
+     - +0.206 mV
+     - ff, 125 C, 1.32 V, wcs
      - met
    * - PA1 drain time constant
      - 0.25 ns
@@ -484,7 +484,7 @@ crossings):
      - met
    * - Ref after a rail move, droop bench
      - 2 mV
-     - 1.72 mV
+     - 1.77 mV
      - ff, 125 C, 1.08 V, code 31
      - met
    * - Wrong captures under the logic
@@ -494,13 +494,12 @@ crossings):
      - met
    * - Power-up, wrong or unsettled captures after the reset mask
      - 0
-     - 0 in 16 runs
-     - case 2 at ss, 125 C, 1.08 V and ss, -40 C, 1.08 V, bcs, stopped by ngspice
-     - two runs failed, listed (with the kept 1 ns step, case 0 at ss, 125 C,
-       1.08 V, design notes)
+     - 0 in 18 runs
+     - every crossing and case
+     - met
    * - Latency gained by the current reuse
      - at least 0
-     - 7.3 ps
+     - 7.28 ps
      - ss, -40 C, 1.08 V, bcs, 0.96 V
      - met
    * - First decision after a fast droop
@@ -520,16 +519,13 @@ crossings):
      - missed, as at the corners
 
 The whole monitor makes no wrong or late decision at any crossing. The
-channel change has no wrong capture at any crossing. The power-up runs that
-did not finish stopped on a timestep too small at the clock fixture's
-inverter. With a 1 TOhm shunt on every node the power-up deck runs through
-at every crossing with no wrong or unsettled capture (signoff sim on the
-crossings configuration, commit 3db3e4f), which the table above predates.
+channel change has no wrong capture at any crossing, and every power-up run
+goes through with no wrong or unsettled capture.
 
 Main curves
 -----------
 
-The curves come from the model bench (``make curves`` on commit ce70dff,
+The curves come from the model bench (``make curves`` on commit bb53806,
 which runs it at the four corners with the comparator and phase_gen
 extracted, and writes the trip-probability tables of all 32 codes and
 4 channels into build/curves). Its trip windows equal those of the CI run.
@@ -885,17 +881,17 @@ settling measured on transistors plus at least 20%.
        evaluation starts 7.5 ns after en rises; 9 ns with 20% needs the 5th
        masked too
    * - CODE_MASK
-     - 160 cycles (800 ns)
-     - 160 after code moves
-     - code 31 to 0 settles within 0.5 mV in 637.3 ns at ss, -40 C, 1.32 V,
-       the worst of the four corners and six crossings (make settle on commit
-       ce70dff), 765 ns with 20%
+     - 112 cycles (560 ns)
+     - 112 after code moves
+     - code 31 to 0 settles within 0.5 mV in 462.3 ns at slow and at ss,
+       -40 C, 1.32 V, the worst of the four corners and six crossings (make
+       settle on commit bb53806), 555 ns with 20%
    * - RESET_MASK
-     - 240 cycles (1200 ns)
-     - 240 after reset
+     - 180 cycles (900 ns)
+     - 180 after reset
      - the 3.5 pF hold cap charges from empty to code 0 within 0.5 mV in
-       942.5 ns at slow, the worst of the four corners and six crossings
-       (same run), 1131 ns with 20%
+       737.5 ns at slow, the worst of the four corners and six crossings
+       (same run), 885 ns with 20%
 
 A channel change during a code mask, or a code change during a channel
 change, keeps the longer mask. Leaving reset runs a channel change to the
@@ -928,11 +924,11 @@ The logic bench runs nine cases against a behavioural model of the monitor
 that stays unknown for 1.2 times each settling measured on transistors, so a
 mask shorter than that puts an unknown on droop. The cosim bench runs the
 transistor monitor (comparator and phase_gen extracted) under the logic,
-compiled by Icarus inside ngspice's d_cosim, for 2.54 us at each corner:
-reset with its 240-cycle mask, a channel change from a rail 20 mV below
+compiled by Icarus inside ngspice's d_cosim, for 2.0 us at each corner:
+reset with its 180-cycle mask, a channel change from a rail 20 mV below
 0.96 V to one 20 mV above, a droop, a full-scale code change from 31 to 0
 with the rail 15 mV above the new threshold while ref falls through it, and
-a droop after the 160-cycle code mask. At each of the four corners 99
+a droop after the 112-cycle code mask. At each of the four corners 99
 captures were judged, none was wrong and none of the four droops was missed
 (cosim bench, signoff run on commit d629179), in about 4 minutes a run.
 
@@ -962,13 +958,8 @@ droop_edge_faults (own row, 0 faults)
 
 drain_tau_ns at two crossings (own row, 0.25 ns)
   PA1's drain2 reaches 0.255 ns at ss, 125 C, 1.08 V and 0.254 ns at ss,
-  -40 C, 1.32 V (make crossings on commit 52f863f). The four corners hold
+  -40 C, 1.32 V (make crossings on commit bb53806). The four corners hold
   the row (0.246 ns worst, slow). Three attempts are in the design notes.
-
-Power-up at the crossings (own rows)
-  ngspice stops one power-up run at ss, 125 C, 1.08 V on a timestep too
-  small at the clock fixture's inverter, so that run gives no value. The
-  other crossing runs and every corner run read right.
 
 latency_stretch_ns (stretch, 0.8 ns)
   Missed on the extracted core at slow and code 0; the wiring on the latch

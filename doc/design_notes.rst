@@ -1899,3 +1899,33 @@ Power-up at the crossings
    the shunt (76.97 against 76.969 uA at typ, 38.841 against 38.838 uA at
    slow). The shunt's 1 pA a volt on ref moves it by under a microvolt over
    the run.
+
+Ladder at 37 uA
+   The masks set most of the length of the cosim and power-up decks, which
+   together took about a third of the CPU time of the clean-clone CI run on
+   commit ab5c3ff. At slow, code 0, the string at the tap (about 11 kOhm
+   with 0.5 kOhm units) is still the largest part of ref's source
+   resistance, so the unit is now half as long (2/1.81 um rppd, about
+   0.27 kOhm at typical) and the string draws 37 uA from vref (ngspice
+   operating point of the ladder at typical). The tree and the replica are
+   unchanged. The shorter unit has 1.4 times the resistance mismatch of the
+   longer one, which the model carries in its tap term.
+
+   At slow, code 0, ref now settles from empty in 737.5 ns against 942.5 ns
+   and after the full-scale step in 462.3 ns against 632.3 ns, and at ss,
+   -40 C, 1.32 V in 607.5 against 797.5 ns and 462.3 against 637.3 ns
+   (signoff sim offline/settle.toml settle, code 0, on the ladder of commit
+   bb53806, against doc/settle.rst on commit ce70dff). ``make settle`` on
+   commit bb53806 gives the table in doc/settle.rst, so the masks are
+   RESET_MASK 180 cycles (885 ns with 20%) and CODE_MASK 112 cycles (555 ns
+   with 20%), and the cosim runs 2.0 us and the power-up deck 212 cycles.
+   The tree's junction leakage flows into a string of about half the
+   resistance, so the tap error at fast went from 0.73 to 0.42 mV (signoff
+   sim taps on commit bb53806: -0.009, -0.002, 0.424 and 0.267 mV at typ,
+   slow, fast and hot_low). With vref up before vdd the tap junctions now
+   feed 62.5 uA at slow and 232.4 uA at hot_low into the tree's n-wells
+   against 38.8 and 138.0 uA, because the string behind them has half the
+   resistance (signoff sim powerup, same commit). The power-up deck at slow
+   and hot_low has no wrong or unsettled capture, the cosim at slow and
+   hot_low judged 99 captures with none wrong, and the logic bench reports
+   no failure with the new masks (same commit).

@@ -479,10 +479,10 @@ core) unless another run is named.
        the rail back 11 mV above the threshold: the inn device gave about
        9 fC back to the 1 pF hold cap, and no bench had a droop deeper than
        30 mV under the threshold.
-     - The hold cap is 3.5 pF of MIM on ref. The string units are twice as
-       wide (20 uA) and the tree PMOS twice as wide, so ref still settles in
-       942.5 ns from empty and 632.3 ns after a full-scale step at slow, and
-       the masks are 240 and 160 cycles.
+     - The hold cap is 3.5 pF of MIM on ref. The string units are a quarter
+       of their first resistance (37 uA) and the tree PMOS twice as wide, so
+       ref settles in 737.5 ns from empty and 462.3 ns after a full-scale
+       step at slow, and the masks are 180 and 112 cycles.
      - Deep droops to 0.70 and 0.50 V in the monitor bench (3 ns returns)
        and in the droop bench (1 ns returns, judged at 0.5 and 1.5 ns).
        Own row droop_reference_error_mv (at most 2 mV): 0.79 to 1.79 mV.

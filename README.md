@@ -79,13 +79,11 @@ codes 0 and 31, and so is the 3 ns fall at code 0. The schematic core misses
 the same evaluations, so the sense path through the mux owns them, and every
 one of them is caught 1.5 ns after. The open items, with the reason for
 each, are listed in `signoff/pending`. The crossings of the corners
-(`make crossings` on commit 52f863f, extracted core, `doc/crossings.rst`)
+(`make crossings` on commit bb53806, extracted core, `doc/crossings.rst`)
 hold every row that the corners hold, with no wrong or late decision of the
 monitor bench, except drain2's time constant, which reaches 0.255 ns at two
 ss crossings against 0.25 ns. It is listed, with the fast-droop and
-slow-edge rows that miss there as at the corners. The power-up runs that
-ngspice stopped there on a timestep too small go through with the deck's
-node shunt (signoff sim on the crossings configuration, commit 3db3e4f).
+slow-edge rows that miss there as at the corners.
 
 ## Blocks
 
