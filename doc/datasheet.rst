@@ -88,8 +88,8 @@ Pins
    * - vref
      - input
      - 1.0 V
-     - reference for the string, which draws about 20 uA from it with vdd
-       up, and up to 183 uA in all while vdd is at 0 V (power-up order below)
+     - reference for the string, which draws about 37 uA from it with vdd
+       up, and up to 309 uA in all while vdd is at 0 V (power-up order below)
    * - ibias
      - input
      - 10 uA
@@ -123,27 +123,27 @@ string's own current once vdd is up, this is:
      - Extra vref current before vdd (uA)
      - String current with vdd up (uA)
    * - typ
-     - 77.0
-     - 19.9
+     - 124.1
+     - 37.2
    * - slow
-     - 38.8
-     - 18.3
+     - 62.5
+     - 34.2
    * - fast
-     - 161.0
-     - 21.6
+     - 268.6
+     - 40.5
    * - hot_low
-     - 138.0
-     - 17.9
+     - 232.3
+     - 34.0
 
-Both columns are from the signoff run on commit d629179 (case 1 of the
-power-up bench, powerup_vref_well_current_ua and the string current that its
-post script prints, extracted core). A reference that comes up first must
-therefore supply about 183 uA at fast until vdd is up. The junctions grew
-with the tree PMOS, which are twice as wide as in the first ladder, and
-feed a string of half the resistance. In either order the hold cap starts
-either empty or charged by the tap junctions, and ref is within 0.5 mV of
-its tap 151 to 548 ns after vdd has settled, inside the logic's reset mask
-of 1200 ns (240 cycles). From the first capture that the logic keeps, the
+Both columns are from the clean-clone CI run on commit 318878c (case 1 of
+the power-up bench, powerup_vref_well_current_ua and the string current that
+its post script prints, extracted core). A reference that comes up first
+must therefore supply about 309 uA at fast until vdd is up. The junctions
+grew with the tree PMOS, which are twice as wide as in the first ladder, and
+feed a string of about a quarter of its first resistance. In either order
+the hold cap starts either empty or charged by the tap junctions, and ref is
+within 0.5 mV of its tap 149 to 379 ns after vdd has settled, inside the
+logic's reset mask of 900 ns (180 cycles). From the first capture that the logic keeps, the
 monitor reads a rail 15 mV above or below the threshold right at every corner
 (rows powerup_faults and powerup_unsettled_captures, same run).
 
@@ -202,14 +202,14 @@ Results
 -------
 
 Every figure below is from the clean-clone CI run (``.ci/run`` with an empty
-HOME) on commit a1d3af1, signoff run on signoff/pepper_trip.toml at the four
+HOME) on commit 318878c, signoff run on signoff/pepper_trip.toml at the four
 sign-off corners. "Extracted core" means that the comparator and phase_gen
 were simulated from their extracted layouts, with mux4, ladder and sr_latch as
 schematics (only the core is drawn); signoff's own table labels such runs
 "schematic" because three cells are not extracted. Every value of every run
 is in Sign-off results. The verdict of that run is SIGNOFF OPEN: every row
 that fails is on the pending list. The planted faults were all caught: the
-unit of the wrong length in the ladder moves the tap row to 27.0 to 27.8 mV, the
+unit of the wrong length in the ladder moves the tap row to 25.4 to 26.3 mV, the
 mask one cycle short fails 17 checks of the logic bench, the mux shunts of
 the wrong polarity give -252.4 mV of off-channel error, and the PA1 inputs
 crossed in the layout script fail LVS of the core (signoff run on
@@ -274,13 +274,13 @@ signoff/core.toml, same CI run).
      - met
    * - Systematic trip error
      - +/-10 mV
-     - +1.25 mV
+     - +1.0 mV
      - fast, code 0
      - extracted core
      - met
    * - Tap error of the ladder (own row)
      - +/-2 mV
-     - +0.73 mV
+     - +0.42 mV
      - fast
      - schematic ladder
      - met
@@ -298,13 +298,13 @@ signoff/core.toml, same CI run).
      - met
    * - Trip window (systematic plus three sigma)
      - 25 mV
-     - 14.64 mV (typ 11.06, slow 10.16, hot_low 13.39)
+     - 14.37 mV (typ 11.11, slow 10.17, hot_low 13.23)
      - fast
      - model
      - met
    * - Model minus transistors at midscale
      - +/-3 mV
-     - +0.179 mV
+     - +0.184 mV
      - typ
      - model and extracted core
      - met
@@ -328,7 +328,7 @@ signoff/core.toml, same CI run).
      - met
    * - Setup slack, 5% derate
      - at least 0
-     - 0.2615 ns
+     - 0.257 ns
      - slow
      - flow, routed
      - met
@@ -364,13 +364,13 @@ signoff/core.toml, same CI run).
      - met
    * - Current from vref into the n-wells before vdd (reported)
      -  
-     - 161.0 uA
+     - 268.6 uA
      - fast
      - extracted core
      - reported
    * - Ref after a rail move, droop bench (own row)
      - 2 mV
-     - 1.79 mV
+     - 1.86 mV
      - hot_low, code 31
      - extracted core
      - met
@@ -913,9 +913,9 @@ OpenROAD flow for ihp-sg13g2 (139 cells after synthesis, 39 flip-flops, a
 9299 um2 core, signoff run on commit d629179) and times the routed design at the slow and fast corners
 with a 5% derate. With trip arriving 2.2 ns after the falling edge, 20% of the 5 ns
 period for the other ports and 0.5 ns before the falling edge for code, sel
-and en, the routed design has 0.2615 ns of setup slack at slow, 0.1303 ns of
-hold slack at fast and no routing violation (flow bench, signoff run on
-commit d629179). The worst setup path is trip's (sta report of the slow corner): an
+and en, the routed design has 0.257 ns of setup slack at slow, 0.1303 ns of
+hold slack at fast and no routing violation (flow bench, clean-clone CI run
+on commit 318878c). The worst setup path is trip's (sta report of the slow corner): an
 input buffer and one AND gate into the droop flip-flop, 0.42 ns, against the
 0.3 ns left of the cycle plus 0.36 ns of clock-tree latency less the
 flip-flop's 0.19 ns setup.
@@ -930,7 +930,7 @@ reset with its 180-cycle mask, a channel change from a rail 20 mV below
 with the rail 15 mV above the new threshold while ref falls through it, and
 a droop after the 112-cycle code mask. At each of the four corners 99
 captures were judged, none was wrong and none of the four droops was missed
-(cosim bench, signoff run on commit d629179), in about 4 minutes a run.
+(cosim bench, clean-clone CI run on commit 318878c).
 
 Unmet and listed rows
 ---------------------

@@ -1929,3 +1929,18 @@ Ladder at 37 uA
    and hot_low has no wrong or unsettled capture, the cosim at slow and
    hot_low judged 99 captures with none wrong, and the logic bench reports
    no failure with the new masks (same commit).
+
+CI record on commit 318878c
+   The clean-clone CI run (``.ci/run`` with an empty HOME, eight cores) on
+   commit 318878c took 21.7 minutes of wall time and 147.7 CPU-minutes
+   (8798.2 s user and 66.4 s system, as ``time`` printed them), with SIGNOFF
+   PASS on signoff/core.toml and SIGNOFF OPEN on signoff/pepper_trip.toml,
+   open only on the two droop rows that signoff/pending lists. For about
+   the first two minutes another job ran two ngspice processes beside it,
+   which lengthens the wall time and leaves the CPU time of the run itself
+   as it is. The run on commit ab5c3ff, with the bisection searches and the
+   20 uA ladder, took 19.7 minutes and 153.6 CPU-minutes on the same machine,
+   and the run on commit a1d3af1 19.6 minutes and 152.2 CPU-minutes on
+   another, so the 37 uA ladder's shorter masks took about 6 CPU-minutes off
+   here. Both limits of the latest run are inside the 25 minutes and
+   150 CPU-minutes aimed at, by a small margin on the CPU time.

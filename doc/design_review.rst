@@ -503,10 +503,11 @@ core) unless another run is named.
        channel decks run at reltol 1e-3, the cosim at xtrtol 4, the offset
        deck with a 500 ps largest step and a shorter triangle, the trip deck
        with a shorter rising ramp and the model with a 50 ps largest step.
-       The faster ladder shortens the masks, the cosim and the power-up deck.
+       The trip, latency and model searches halve a bracket in one-cycle
+       runs in place of a coarse ramp. The 37 uA ladder shortens the masks,
+       the cosim and the power-up deck.
      - CI wall and CPU time of the clean-clone run, in the design notes:
-       19.6 minutes and 152.2 CPU-minutes on commit a1d3af1, over the 150
-       CPU-minutes aimed at, which signoff/pending lists.
+       21.7 minutes and 147.7 CPU-minutes on commit 318878c.
    * - V5
      - moderate
      - The power-up bench's case 0 could not fail, generated tables were
