@@ -1936,9 +1936,9 @@ CI record on commit 318878c
    (8798.2 s user and 66.4 s system, as ``time`` printed them), with SIGNOFF
    PASS on signoff/core.toml and SIGNOFF OPEN on signoff/pepper_trip.toml,
    open only on the two droop rows that signoff/pending lists. For about
-   the first two minutes another job ran two ngspice processes beside it,
-   which lengthens the wall time and leaves the CPU time of the run itself
-   as it is. The run on commit ab5c3ff, with the bisection searches and the
+   its first two minutes, and for some 20 seconds later, other jobs ran two
+   to four ngspice processes beside it, which lengthens the wall time and
+   leaves the CPU time of the run itself as it is. The run on commit ab5c3ff, with the bisection searches and the
    20 uA ladder, took 19.7 minutes and 153.6 CPU-minutes on the same machine,
    and the run on commit a1d3af1 19.6 minutes and 152.2 CPU-minutes on
    another, so the 37 uA ladder's shorter masks took about 6 CPU-minutes off
