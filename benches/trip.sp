@@ -36,7 +36,7 @@ save v(trip) v(railsrc0) v(xdut.ref) v(probe_tper) v(probe_vth) v(probe_vdd) v(p
 
 * coarse search, five one-cycle runs with the rail held
 * Each run starts from its own operating point and halves a 64 mV bracket about the threshold,
-* so the trip point ends between two levels 2 mV apart, as the 2 mV a cycle ramp found it.
+* so the trip point ends between two levels 2 mV apart.
 op
 let tper = v(probe_tper)
 let half = v(probe_vdd)/2

@@ -767,7 +767,7 @@ Energy a decision
 
 The whole monitor at 200 MHz with the output toggling every cycle, each block
 fed from its own supply source (doc/energy.rst, ``make energy`` on commit
-ce70dff, comparator and phase_gen extracted). Energy a decision is vdd times
+f909245, comparator and phase_gen extracted). Energy a decision is vdd times
 the mean current times the 5 ns period.
 
 .. list-table::
@@ -809,10 +809,10 @@ the mean current times the 5 ns period.
      - 1276 (193 uA)
      - 949 (176 uA)
    * - string, from vref
-     - 100
-     - 91
-     - 108
-     - 90
+     - 186
+     - 171
+     - 202
+     - 170
 
 Most of the comparator's share is PA1's 60 uA tail, which runs in both
 phases, together with the bleed leg and the follower sinks (13 to 20 uA

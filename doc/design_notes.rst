@@ -1883,6 +1883,13 @@ Trip searches by bisection
    5a3367d), in 418 against 572, 414 against 466 and 190 against 204 CPU
    seconds.
 
+   Tried and not kept: the trip deck at reltol 1e-3 took 45% less CPU time
+   but moved the trip figures at hot_low by up to 0.5 mV (0.375 to 0.875 mV
+   at code 31, signoff sim trip at slow and hot_low on 5a3367d with the
+   option added), and the droop deck with a 200 ps largest step in place of
+   50 ps took 12% less but moved ref's figure at hot_low, channel 3 from
+   1.79 to 1.793 mV (signoff sim droop, hot_low, same commit).
+
 Power-up at the crossings
    With the deck's 1 ns largest step ngspice stopped case 0 at ss, 125 C,
    1.08 V at 663.3 ns on a timestep too small at clk_mid, the node between

@@ -386,8 +386,9 @@ hot_low (ff, 1.08 V, 125 C, wcs passives), came out of it.
        comparator's clk edge (typ, slow, fast), so at slow the reuse acts
        after the latch has committed.
      - none yet: the delay is redesigned on the drawn cell in later work.
-     - not covered yet. The acr bench and its row reuse_gain_ps stay, and
-       the row is listed as unmet at slow.
+     - not covered yet. The acr bench and its row reuse_gain_ps stay; the
+       row is met at every corner but gains only 0.71 ps at slow, 0.96 V
+       (CI run on commit 318878c).
    * - U3
      - serious
      - The fast-droop bound summed 160 fF on the sense path, while the charge
