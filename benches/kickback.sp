@@ -7,8 +7,10 @@
 .param tper={1/fclk}
 
 * Rail 1 mV above the threshold keeps every decision close, so the latch regenerates slowly.
+* The kick grows with the rail's distance from the threshold; rail may be set anywhere in the pins' range.
+.param rail={0.651+0.01*code}
 vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
-vrail railsrc0 0 {0.651+0.01*code}
+vrail railsrc0 0 {rail}
 vidle1 railsrc1 0 0.9
 vidle2 railsrc2 0 0.9
 vidle3 railsrc3 0 0.9

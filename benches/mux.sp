@@ -43,10 +43,14 @@ dc vrail 0.5 1.1 0.01
 let drop_source = v(rail0) - v(sense)
 let ron_kohm_sweep = (dc1.drop_sink - drop_source)/2e-6/1e3
 
+* mid-rail is half the supply, where the T-switch is weakest
+let half_vdd = @vsup[dc]/2
+meas dc ron_kohm find ron_kohm_sweep at=$&half_vdd
+
 * worst of 0.65 to 0.96 V, sweep points 15 to 46
 let ron_window = ron_kohm_sweep[15,46]
-let ron_kohm = vecmax(ron_window)
-echo "ron_kohm = $&ron_kohm"
+let ron_threshold_kohm = vecmax(ron_window)
+echo "ron_threshold_kohm = $&ron_threshold_kohm"
 
 meas dc ron_at_0p50_kohm find ron_kohm_sweep at=0.50
 meas dc ron_at_0p54_kohm find ron_kohm_sweep at=0.54
