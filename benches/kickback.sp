@@ -3,11 +3,14 @@
 .include $ROOT/spice/droop_monitor.spice
 .include $ROOT/benches/fixture.inc
 
+* A 1 TOhm leak on every node lets the operating point converge at slow with the rail at 0.5 or 1.1 V.
+.option rshunt=1e12
+
 .param code=15 channel=0
 .param tper={1/fclk}
 
 * Rail 1 mV above the threshold keeps every decision close, so the latch regenerates slowly.
-* The kick grows with the rail's distance from the threshold; rail may be set anywhere in the pins' range.
+* Set rail to run the same deck anywhere in the pins' 0.5 to 1.1 V range.
 .param rail={0.651+0.01*code}
 vclk clk_src 0 pulse({vdd} 0 {tper/2} 50p 50p {tper/2-50p} {tper})
 vrail railsrc0 0 {rail}
