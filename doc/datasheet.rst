@@ -236,7 +236,7 @@ signoff/core.toml, same CI run).
      - slow, code 0
      - extracted core
      - met
-   * - Kickback at the mux output
+   * - Kickback at the mux output, rail 1 mV above the threshold
      - 10 mV (stretch 5 mV)
      - 0.63 mV
      - hot_low, code 31
@@ -406,10 +406,20 @@ signoff/core.toml, same CI run).
      - reported
    * - Mux on-resistance at mid-rail (reported)
      -  
-     - 1.75 kOhm
-     - slow
+     - 5.92 kOhm (1.75 kOhm worst of 0.65 to 0.96 V)
+     - slow, 0.54 V (half the supply)
      - schematic mux
      - reported
+
+The kickback row holds the selected rail 1 mV above the threshold, and the
+sense node moves more with the rail far above it. The kickback bench with its
+rail at 0.5 and 1.1 V, at codes 0, 15 and 31, the four corners and the six
+crossings (signoff sim on commit f721fc5, extracted core, outside CI) gives
+at most 0.65 mV at 0.5 V and 2.42 mV at 1.1 V (ff, 125 C, 1.08 V, code 0).
+Of the latter, 1.81 mV is a steady drop before the first clock edge, because
+at 125 C and 1.08 V the off channels' output PMOS, gated at vdd, leak from a
+sense node that high. About that level the node moves at most 1.59 mV (ff,
+125 C, 1.32 V, wcs, code 0, read from the waveforms).
 
 Crossings. The sign-off corners leave out six crossings of process, supply,
 temperature and passives (ss and ff at -40 and 125 C with the other supply
@@ -437,7 +447,7 @@ crossings):
      - 1.176 ns
      - ss, 125 C, 1.08 V, code 0
      - met
-   * - Kickback
+   * - Kickback, rail 1 mV above the threshold
      - 10 mV
      - 0.63 mV
      - ff, 125 C, 1.32 V, wcs, code 31
@@ -635,9 +645,10 @@ it gains 4.5 to 4.8 there (hand run), and between clock phases its common
 source moves by at most 2.4 mV and each drain by at most 31.6 mV at every
 corner and at codes 0, 15 and 31 (signoff sim kickback, extracted core, with
 1u/1u followers; with the kept 1.4u/0.7u followers at most 2.1 and 28.2 mV at
-fast and hot_low). The
-published PA1 instead swings its outputs from vdd down to the PA2 threshold in
-every evaluation. PA2 is clocked as published: its outputs start at 0 V and
+fast and hot_low). These swings are with the rail 1 mV above the threshold,
+and with it at 0.5 or 1.1 V they reach 14.6 and 29.4 mV (the far-rail
+kickback runs under Results). The published PA1 instead swings its outputs
+from vdd down to the PA2 threshold in every evaluation. PA2 is clocked as published: its outputs start at 0 V and
 rise towards the latch input threshold (0.52 V at slow, stack table) within
 the first few hundred picoseconds of an evaluation, at rates set by PA1's
 difference.
@@ -817,7 +828,8 @@ the mean current times the 5 ns period.
 Most of the comparator's share is PA1's 60 uA tail, which runs in both
 phases, together with the bleed leg and the follower sinks (13 to 20 uA
 each) that the bleeds brought. It buys the continuous PA1 that keeps the
-kickback under 1 mV and lets PA1 leave overload quickly after a fast droop.
+kickback under 1 mV with the rail near the threshold and lets PA1 leave
+overload quickly after a fast droop.
 The published comparator spends 67 fJ a decision at 500 MHz in 65 nm with a
 fully dynamic PA1.
 

@@ -533,3 +533,9 @@ core) unless another run is named.
      - make spread (design notes, whole-monitor spread at hot_low). At code
        31 the model is 0.03 mV short of the 20-sample bound in the first
        draw, which signoff/pending lists.
+   * - V7
+     - minor
+     - Kickback lacked its rail condition. mux_ron_kohm read 0.65 to 0.96 V,
+       not mid-rail.
+     - Condition named, far-rail runs added. ron_kohm read at half the supply.
+     - kickback bench at rail 0.5 and 1.1 V (commit f721fc5), mux bench.

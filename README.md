@@ -38,7 +38,7 @@ run is in `doc/results.rst` (`make results`).
 |---|---|---|---|---|---|
 | Latency, 5 mV overdrive, 1.2 V | 1.5 ns (stretch 0.8 ns) | 0.929 ns | slow, code 0 | extracted | met, stretch missed |
 | Latency at the corner supply (own row) | 2.2 ns | 1.113 ns | slow, code 0 | extracted | met |
-| Kickback at the mux output | 10 mV (stretch 5 mV) | 0.63 mV | hot_low, code 31 | extracted | met, stretch met |
+| Kickback at the mux output, rail 1 mV above the threshold | 10 mV (stretch 5 mV) | 0.63 mV | hot_low, code 31 | extracted | met, stretch met |
 | Offset sigma, 50 samples | 5 mV | 3.39 mV | typ, 0.80 V | extracted | met |
 | Offset sigma at 0.65 and 0.96 V, 20 samples (own row) | 5 mV | 3.45 mV | typ, 0.96 V | extracted | met |
 | Offset sigma at 0.96 V, hot_low, 20 samples (own row) | 5 mV | 3.90 mV | hot_low, 0.96 V | extracted | met |
@@ -61,6 +61,16 @@ run is in `doc/results.rst` (`make results`).
 | The same falls 1.5 ns after the crossing (own row) | 0 | 0 | every corner | extracted | met |
 | Falls with 3 and 10 ns edges (own row) | 0 | 1 | code 0 at typ, slow and hot_low | extracted | missed, listed |
 | Latency gained by the current reuse (own row) | at least 0 | +0.71 ps | slow, 0.96 V | extracted | met |
+
+The kickback row holds the selected rail 1 mV above the threshold, and the
+sense node moves more with the rail far above it. The kickback bench with its
+rail at 0.5 and 1.1 V, at codes 0, 15 and 31, the four corners and the six
+crossings (`signoff sim` on commit f721fc5, extracted core, outside CI) gives
+at most 0.65 mV at 0.5 V and 2.42 mV at 1.1 V (ff, 125 C, 1.08 V, code 0).
+Of the latter, 1.81 mV is a steady drop before the first clock edge, because
+at 125 C and 1.08 V the off channels' output PMOS, gated at vdd, leak from a
+sense node that high. About that level the node moves at most 1.59 mV (ff,
+125 C, 1.32 V, wcs, code 0, read from the waveforms).
 
 The drawn core alone (`signoff run signoff/core.toml`, same CI run) has no
 DRC error, matches its schematic in LVS, and passes its own latency row at
