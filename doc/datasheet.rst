@@ -202,7 +202,7 @@ Results
 -------
 
 Every figure below is from the clean-clone CI run (``.ci/run`` with an empty
-HOME) on commit 318878c, signoff run on signoff/pepper_trip.toml at the four
+HOME) on commit 68f28a5, signoff run on signoff/pepper_trip.toml at the four
 sign-off corners. "Extracted core" means that the comparator and phase_gen
 were simulated from their extracted layouts, with mux4, ladder and sr_latch as
 schematics (only the core is drawn); signoff's own table labels such runs

@@ -1951,3 +1951,15 @@ CI record on commit 318878c
    another, so the 37 uA ladder's shorter masks took about 6 CPU-minutes off
    here. Both limits of the latest run are inside the 25 minutes and
    150 CPU-minutes aimed at, by a small margin on the CPU time.
+
+CI record on commit 68f28a5
+   The clean-clone CI run (``.ci/run`` with an empty HOME, eight cores, no
+   other job beside it) on commit 68f28a5 took 17.9 minutes of wall time and
+   137.9 CPU-minutes (8216.6 s user and 59.3 s system, as ``time`` printed
+   them), with SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
+   signoff/pepper_trip.toml, open only on the two droop rows that
+   signoff/pending lists. The design is that of commit 318878c, and every
+   figure is the same but the kickback, which moved by under 0.3 uV with the
+   1 TOhm node shunt of the kickback deck, and mux_ron_kohm, now read at half
+   the supply. The lock check printed N/A, because the clone had no shared
+   lock beside it, and ``signoff lock`` in the working checkout passed.

@@ -24,7 +24,7 @@ An SR latch holds each decision for the logic. The IP runs from 1.08 to
 ## Results
 
 Every figure below comes from the clean-clone CI run (`.ci/run` with an
-empty HOME, which calls `make test`) on commit 318878c, at the four locked
+empty HOME, which calls `make test`) on commit 68f28a5, at the four locked
 corners: typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast
 (ff, 1.32 V, 125 C, bcs passives) and hot_low (ff, 1.08 V, 125 C, wcs
 passives). Each shows the worst value over its corners and codes or channels.
@@ -80,7 +80,7 @@ unit of the wrong length in the ladder moves the tap row to 25.4 to 26.3 mV,
 the capture mask one cycle short fails 17 checks of the logic bench, the mux
 shunts gated by the wrong polarity give -252.4 mV of off-channel error, and
 the PA1 inputs crossed in the layout script fail LVS. The CI run took
-21.7 minutes and 147.7 CPU-minutes on eight cores, inside the 25 minutes and
+17.9 minutes and 137.9 CPU-minutes on eight cores, inside the 25 minutes and
 150 CPU-minutes aimed at.
 
 The monitor bench, with deep droops to 0.70 and 0.50 V that return to 11 mV
