@@ -43,7 +43,7 @@ dc vrail 0.5 1.1 0.01
 let drop_source = v(rail0) - v(sense)
 let ron_kohm_sweep = (dc1.drop_sink - drop_source)/2e-6/1e3
 
-* mid-rail is half the supply, where the T-switch is weakest
+* mid-rail is half the supply, the weakest point of the sweep at slow
 let half_vdd = @vsup[dc]/2
 meas dc ron_kohm find ron_kohm_sweep at=$&half_vdd
 

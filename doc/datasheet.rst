@@ -648,10 +648,10 @@ corner and at codes 0, 15 and 31 (signoff sim kickback, extracted core, with
 fast and hot_low). These swings are with the rail 1 mV above the threshold,
 and with it at 0.5 or 1.1 V they reach 14.6 and 29.4 mV (the far-rail
 kickback runs under Results). The published PA1 instead swings its outputs
-from vdd down to the PA2 threshold in every evaluation. PA2 is clocked as published: its outputs start at 0 V and
-rise towards the latch input threshold (0.52 V at slow, stack table) within
-the first few hundred picoseconds of an evaluation, at rates set by PA1's
-difference.
+from vdd down to the PA2 threshold in every evaluation. PA2 is clocked as
+published: its outputs start at 0 V and rise towards the latch input
+threshold (0.52 V at slow, stack table) within the first few hundred
+picoseconds of an evaluation, at rates set by PA1's difference.
 
 ACR delay over the corners. On the schematic phase_gen clkbnew falls 251, 389
 and 185 ps after the comparator's clk edge at typ, slow and fast (hand run of

@@ -62,15 +62,11 @@ run is in `doc/results.rst` (`make results`).
 | Falls with 3 and 10 ns edges (own row) | 0 | 1 | code 0 at typ, slow and hot_low | extracted | missed, listed |
 | Latency gained by the current reuse (own row) | at least 0 | +0.71 ps | slow, 0.96 V | extracted | met |
 
-The kickback row holds the selected rail 1 mV above the threshold, and the
-sense node moves more with the rail far above it. The kickback bench with its
-rail at 0.5 and 1.1 V, at codes 0, 15 and 31, the four corners and the six
-crossings (`signoff sim` on commit f721fc5, extracted core, outside CI) gives
-at most 0.65 mV at 0.5 V and 2.42 mV at 1.1 V (ff, 125 C, 1.08 V, code 0).
-Of the latter, 1.81 mV is a steady drop before the first clock edge, because
-at 125 C and 1.08 V the off channels' output PMOS, gated at vdd, leak from a
-sense node that high. About that level the node moves at most 1.59 mV (ff,
-125 C, 1.32 V, wcs, code 0, read from the waveforms).
+The kickback row holds the selected rail 1 mV above the threshold. With the
+rail at 1.1 V the sense node sits up to 2.42 mV from it, most of that a
+steady drop, and at 0.5 V within 0.65 mV (kickback bench, `signoff sim` on
+commit f721fc5, extracted core, outside CI, set out under Results in the
+datasheet).
 
 The drawn core alone (`signoff run signoff/core.toml`, same CI run) has no
 DRC error, matches its schematic in LVS, and passes its own latency row at
